@@ -2,12 +2,16 @@
 
 VENV := .venv
 CONFIG := signoff/hogback_tia.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac_hi ac_lo noise_hi dc_hi dc_lo pulse_hi pulse_lo step_hi step_lo loop_hi loop_lo power ref
+
+# KLayout's Python holds the kit's PCell library
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 # benches' post-scripts call python3: take the project's own
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test pytest signoff setup clean
+.PHONY: all typical test pytest signoff crossings layout plots setup clean
 
 all: typical
 
@@ -18,7 +22,14 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-typical: setup
+# always redrawn: it takes a second, and a patched copy must never keep an old GDS
+layout:
+	$(PYTHON_EXE) layout/tia_core.py
+
+plots: layout
+	$(PYTHON_EXE) layout/plot_layout.py
+
+typical: setup layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
 test: pytest signoff
@@ -26,11 +37,17 @@ test: pytest signoff
 pytest: setup
 	python3 -m pytest -q tests
 
-# the pending list is printed whatever the verdict; only a FAIL stops CI
-signoff: setup
-	signoff run $(CONFIG); status=$$?; \
-	echo; echo "signoff/pending:"; cat signoff/pending; \
+# every configuration runs whole and the pending list is printed whatever
+# the verdicts; only a FAIL stops CI
+signoff: setup layout
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; echo; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# outside CI: every bench once at each crossing corner, written to doc/crossings.md
+crossings: setup layout
+	python3 benches/crossings.py benches/crossings.toml doc/crossings.md $(BENCHES) -j 3
 
 clean:
 	rm -rf build $(VENV)

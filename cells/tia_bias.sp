@@ -1,8 +1,8 @@
 * tia_bias: tail gate bias, one tail unit as diode
 .subckt tia_bias vdd iref vbp
 
-* one unit of the 40-unit tail: 50 uA in, 2.0 mA in the tail
-xmdiode iref iref vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+* one finger of the tail's 40, same 20u finger: 50 uA in, 2.0 mA in the tail
+xmdiode iref iref vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1
 
 * gate filter, about 1.4 MHz with the tail's 2.7 pF of gate
 * 76 squares, 20 kohm; drawn over an n-well on vdd, so its substrate

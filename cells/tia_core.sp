@@ -1,13 +1,15 @@
 * tia_core: shunt-feedback PMOS-pair TIA with switched rppd feedback
 .subckt tia_core vdd vss in ing out ref vbp rng
 
-* tail: 4 x 10 units of the bias diode (20u/0.5u each), 2.0 mA from 50 uA
+* tail: 4 x 10 fingers of the bias diode (20u/0.5u each), 2.0 mA from 50 uA
 * long L for output resistance; W keeps Vsd,sat near 0.17 V at ss_cold,
-* where only about 0.22 V is left above the common source
-xm5a cs vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40
-xm5b cs vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40
-xm5c cs vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40
-xm5d cs vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40
+* where only about 0.22 V is left above the common source.
+* The finger width must equal the diode's: at 5u fingers against 20u the
+* model gives a third less current for the same total W
+xm5a cs vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=10
+xm5b cs vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=10
+xm5c cs vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=10
+xm5d cs vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=10
 
 * input pair, two units a side for ABBA interdigitation
 * shortest L: ro sets A0, gate area sets the input node; 100u a side
@@ -21,11 +23,12 @@ xm2b out ing cs cs sg13_lv_pmos w=50u l=0.13u ng=10
 * mirror load
 * L 0.5u for ro; 160u a side holds Vgs(M3) near 0.40 V for M1's headroom
 * and Vds,sat(M4) near 0.17 V, about 60 mV under out's rest level.
-* Its gate adds about 0.9 pF on d1: mirror pole near 2.1 GHz
-xm3a d1 d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=16
-xm3b d1 d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=16
-xm4a out d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=16
-xm4b out d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=16
+* Its gate adds about 0.9 pF on d1: mirror pole near 2.1 GHz.
+* 10u fingers, as drawn
+xm3a d1 d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=8
+xm3b d1 d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=8
+xm4a out d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=8
+xm4b out d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=8
 
 * high range: 8 units of 927 ohm (2u x 6.9u), 7.4 kohm typical
 * so that Z_T = (A0 R - Rout)/(1 + A0) stays above 74 dBohm at ff_cold
@@ -54,9 +57,4 @@ xcl out sw_l cap_cmim w=5u l=5u
 xmip rngb rng vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmin rngb rng vss vss sg13_lv_nmos w=1u l=0.13u
 
-* wire loads, estimated until the core is drawn
-xw_in in vss cparasitic c=20f
-xw_out out vss cparasitic c=20f
-xw_cs cs vss cparasitic c=20f
-xw_d1 d1 vss cparasitic c=10f
 .ends tia_core

@@ -1,0 +1,19 @@
+* core_ac_hi: the drawn core alone in the high range, closed as in the product
+* the bias and reference leaves stay schematic in this configuration
+.include ../cells/tia_bias.sp
+.include ../cells/tia_ref.sp
+.include ../cells/hogback_tia.sp
+.include include/fixtures.sp
+.param rangehigh=1 supplyac=0
+
+ipd in 0 dc 0 ac 1
+xdut vdd 0 in out rng iref hogback_tia
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1e5 1e10
+let zt = mag(v(out))
+wrdata ac.txt zt
+.endc
+.end
