@@ -1,19 +1,136 @@
-# Design review table
+Design review table
+===================
 
-The findings of the review of the plan, before any circuit, and of its second
-reading, each with the bench, row or test that covers it and its state. State
-is from the run of 2026-12-22 (`signoff run signoff/hogback_tia.toml`,
-schematic netlists).
+The findings of the review of the plan before any circuit (R1-R9), of its
+second reading (S1) and of the review of the first circuit (C1-C5), each with
+the bench, row or test that covers it and its state. States come from
+``signoff run signoff/hogback_tia.toml`` and ``signoff run signoff/tia_core.toml``
+on 2026-12-22, with the core extracted from its layout and the bias and
+reference leaves as schematics. The commit is named in the README's table of
+results.
 
-| id | failing case | severity | fix | covered by | state |
-|---|---|---|---|---|---|
-| R1 | Transimpedance budgeted from R alone misses 74 and 62 dBohm at ff_cold | high | R sized by Z_T = (A0 R - R_out)/(1 + A0) with the measured A0: 7.42 kOhm and 1.85 kOhm typical | ac_hi, ac_lo, pulse_lo at every corner (hi_zt, lo_zt, lo_pulse) | met on the schematic: 75.44 dBohm, 62.96 dBohm, 1.410 kOhm at the worst corner |
-| R2 | A0 of 15 and a small input node cannot both hold | medium | A0 floor lowered, M2 at 0.13 um, input node under 200 fF (about 115 fF by hand) | loop_hi, loop_lo print a0_db; hi_bw at ss_hot | A0 7.2 (tt) to 6.4 (ss_hot), under the budget of 8 and traded in docs/design.md; hi_bw 216 MHz at ss_hot |
-| R3 | Switch share unmeasurable on the extracted core | medium | nodes `sw_h`, `sw_l` named in the schematic; share from increments above 5 uA | dc_hi, dc_lo (hi_switch, lo_switch) | met on the schematic: 3.81% and 3.55% worst; the layout labels come with the drawn core |
-| R4 | Loop benches built from the leaves miss the top's wire loads | low | `hogback_tia_open` holds every inter-block load; `hogback_tia` only joins `ing` to `in`; loop benches use the open form | loop_hi, loop_lo and their mismatch rows | met on the schematic: 89.8 deg and 78.1 deg worst |
-| R5 | Two-node model misses the mirror pole and Cgd of M2; operating-point read-outs fail when extracted | medium | model parameters from two-port AC runs of the core opened at `ing` | model bench (model_hi_bw) | not built yet, on the pending list |
-| R6 | `linear_ua` undefined when the sweep ends before the knee | medium | dc_lo sweeps to 300 uA; with no knee inside, the figure is the sweep end and the log says so | dc_lo (lo_linear); test_measure.py | met on the schematic: 185 uA worst, knee found at every corner |
-| R7 | A pulse read at its peak counts overshoot as gain | low | pulses read the level settled over their last 20% | pulse_hi, pulse_lo | in place |
-| R8 | Noise worst corner named wrongly | low | ff_hot named as the worst | noise_hi at every corner (hi_noise) | met on the schematic: worst 26.45 nA at ff_hot |
-| R9 | Tail headroom about 0.2 V at ss_cold, less 30-40 mV with the n-well on vdd | medium | pair n-wells on the common source; dc_hi prints the rest voltages | dc_hi at ss_cold (tail_vsd_mv, m1_vsd_mv) | tail 217 mV, M1 391 mV at ss_cold, against Vsd,sat of about 170 mV |
-| S1 | The link model needs the pair's input voltage noise, which AC admittances don't give, and no row checks it. A scratch .noise of the opened core with `in` and `ing` AC-grounded gives 3.0 nV/rtHz at 100 MHz at tt, and 3.4 at ss_hot and ff_hot, mirror included. That is above the 1.4-2.5 nV/rtHz a designer would assume. | medium | the model bench adds a .noise run of the opened core at each corner, `in` and `ing` AC-grounded, refers its output noise to `ing`, and hands that spectrum to the link model | model bench, when built | not built yet, on the pending list (`link_model_noise`) |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R1
+     - Transimpedance budgeted from R alone misses 74 and 62 dBohm at ff_cold.
+     - high
+     - R sized by Z_T = (A0 R - R_out)/(1 + A0) with the measured A0, 7.42 kOhm
+       and 1.85 kOhm typical.
+     - ac_hi, ac_lo, pulse_lo at every corner (hi_zt, lo_zt, lo_pulse)
+     - Met, extracted. 75.45 dBohm (ff_cold), 62.96 dBohm (ff_hot) and
+       1.412 kOhm (ff_hot) at the worst corner.
+   * - R2
+     - An A0 of 15 and a small input node cannot both hold.
+     - medium
+     - A0 floor lowered, M2 at 0.13 um, input node under 200 fF.
+     - loop_hi, loop_lo print a0_db; hi_bw at ss_hot
+     - A0 is 6.3 (ss_hot) to 7.6 (ss_cold), extracted. The floor of 6 holds,
+       and hi_bw is 229.5 MHz at ss_hot.
+   * - R3
+     - The switch share cannot be measured on the extracted core.
+     - medium
+     - Nodes ``sw_h`` and ``sw_l`` are named in the schematic and labelled in
+       the layout's top cell. The share comes from increments above 5 uA.
+     - dc_hi, dc_lo (hi_switch, lo_switch)
+     - Met, extracted. 3.78% (ss_cold) and 3.52% (ss_hot) at the worst corner.
+   * - R4
+     - Loop benches built from the leaves miss the top's wire loads.
+     - low
+     - ``hogback_tia_open`` holds every inter-block load, and ``hogback_tia``
+       only joins ``ing`` to ``in``. The loop benches use the open form.
+     - loop_hi, loop_lo and their mismatch rows
+     - Met, extracted. 89.0 deg and 76.5 deg (ff_hot), and 90.0 deg and
+       78.2 deg as the worst of 16 mismatch samples.
+   * - R5
+     - A two-node model misses the mirror pole and Cgd of M2, and
+       operating-point read-outs fail when extracted.
+     - medium
+     - Model parameters come from two-port AC runs of the core opened at ``ing``.
+     - model bench (model_hi_bw)
+     - Not built yet, on the pending list.
+   * - R6
+     - ``linear_ua`` is undefined when the sweep ends before the knee.
+     - medium
+     - dc_lo sweeps to 300 uA. With no knee inside, the figure is the sweep end
+       and the log says so.
+     - dc_lo (lo_linear), test_measure.py
+     - Met, extracted. 186 uA at ff_hot, with a knee found at every corner.
+   * - R7
+     - A pulse read at its peak counts overshoot as gain.
+     - low
+     - Pulses read the level settled over their last 20%.
+     - pulse_hi, pulse_lo
+     - In place.
+   * - R8
+     - The noise's worst corner was named wrongly.
+     - low
+     - ff_hot named as the worst.
+     - noise_hi at every corner (hi_noise)
+     - Met, extracted. 26.4 nA at ff_hot, the worst corner.
+   * - R9
+     - The tail has about 0.2 V of headroom at ss_cold, less 30-40 mV with the
+       n-well on vdd.
+     - medium
+     - Pair n-wells on the common source. dc_hi prints the rest voltages.
+     - dc_hi at ss_cold (tail_vsd_mv, m1_vsd_mv)
+     - Extracted, at ss_cold: tail 219 mV and M1 407 mV, against a Vsd,sat of
+       about 170 mV.
+   * - S1
+     - The link model needs the pair's input voltage noise, which AC admittances
+       do not give, and no row checks it. A scratch ``.noise`` of the opened core
+       with ``in`` and ``ing`` AC-grounded gives 3.0 nV/rtHz at 100 MHz at tt.
+     - medium
+     - The model bench adds a ``.noise`` run of the opened core at each corner,
+       ``in`` and ``ing`` AC-grounded, refers its output noise to ``ing`` and hands
+       that spectrum to the link model.
+     - model bench, when built
+     - Not built yet, on the pending list (``link_model_noise``).
+   * - C1
+     - The amplifier gain is 6.4-7.6, under the plan's 8. Z_T keeps only
+       0.85-1.0 dB of margin in the low range at the fast, hot corners.
+     - medium
+     - The budget is now at least 6, with the resistors sized from the
+       measured A0. The layout must not cut the low range's margin.
+     - loop_hi a0_db; lo_zt at ff_hot, extracted
+     - lo_zt is 62.96 dBohm at ff_hot, extracted, as on the schematic
+       (62.96). The crossing ff at 1.08 V and 85 C gives the least, listed in
+       the crossings page.
+   * - C2
+     - The high range is overdamped, and its bandwidth is set by M2's Cgd and
+       C_H across R_H with the input node. This is the margin that the layout's
+       input and feedback capacitance may use.
+     - low
+     - The layout keeps the in-to-out and ``in`` wiring short, at most 40 fF of
+       extracted wiring on ``in`` and on ``out``.
+     - in_wiring, out_wiring and core_hi_bw in the core's configuration; hi_bw
+     - Extracted wiring is 3.6 fF on ``in``, 6.7 fF on ``ing`` and 37.5 fF on
+       ``out``. The in-to-out coupling is 1.2 fF. hi_bw is 229.5 MHz at ss_hot.
+   * - C3
+     - R_H's thermal noise is about 70% of the output noise power at tt.
+     - low
+     - Noise falls only with a larger R_H. The datasheet says so.
+     - noise_hi, extracted
+     - 26.4 nA at ff_hot against 60 nA. The datasheet is not written yet.
+   * - C4
+     - The high range's linear input is only 38-75 uA across the crossings. No
+       row holds it, but it is where a user must switch range.
+     - low
+     - The datasheet states it per corner.
+     - dc_hi ``linear_ua``
+     - Extracted: 55 uA (tt), 61.5 (ss_cold), 53 (ss_hot), 59 (ff_cold) and
+       46 uA (ff_hot). The datasheet is not written yet.
+   * - C5
+     - The specification names this table ``doc/design_review.rst``, and the
+       project kept it elsewhere.
+     - low
+     - Documents moved to ``doc/``.
+     - this file
+     - Done.

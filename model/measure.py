@@ -215,6 +215,67 @@ def switch_ratio(current, v_in, v_sw, v_out, i_from, i_to):
     return worst(100 * np.abs(r_switch) / np.abs(r_res), "max")[1]
 
 
+SPICE_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SPICE_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([afpnum]?)[a-zA-Z]*")
+
+
+def spice_value(token):
+    """A SPICE number with an optional scale letter (1.2f, 3e-15)."""
+    match = SPICE_VALUE.fullmatch(token)
+    if not match:
+        raise MeasureError(f"not a SPICE value: '{token}'")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2).lower(), 1.0)
+
+
+def wiring(path, cell, nets):
+    """Extracted wiring capacitance on each net of one subcircuit, in farads.
+
+    Every capacitor card inside the subcircuit counts on both of its nets, so a
+    coupling capacitor between two signal nets is charged to each. A net with
+    no capacitor at all is an error: the netlist is not extracted.
+    """
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
+    inside = False
+    found = False
+    totals = {net: 0.0 for net in nets}
+    touched = set()
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("c"):
+            continue
+        if len(fields) < 4:
+            raise MeasureError(f"{path}:{number}: capacitor card with {len(fields)} fields")
+        try:
+            value = spice_value(fields[3])
+        except MeasureError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        for net in {fields[1], fields[2]}:
+            if net in totals:
+                totals[net] += value
+                touched.add(net)
+    if not found:
+        raise MeasureError(f"{path}: no subcircuit '{cell}'")
+    missing = [net for net in nets if net not in touched]
+    if missing:
+        raise MeasureError(f"{path}: no capacitor on {', '.join(missing)} in '{cell}'"
+                           " (a schematic netlist, or a net name that the layout lacks)")
+    return totals
+
+
 def _figures(pairs):
     """Format (name, value) pairs as figure lines."""
     return [f"{name} = {value:.6g}" for name, value in pairs]
@@ -266,6 +327,12 @@ def run_dc(args):
     return lines + _figures([("z0_kohm", abs(z0) / 1e3), ("sw_ron_pct", ratio)])
 
 
+def run_wiring(args):
+    """Extracted wiring capacitance of named nets, in fF."""
+    totals = wiring(args.file, args.cell, args.nets)
+    return _figures([(f"{net}_wiring_ff", totals[net] * 1e15) for net in args.nets])
+
+
 def parser():
     """Command line of the measure tool."""
     top = argparse.ArgumentParser(prog="measure", description=__doc__)
@@ -297,6 +364,11 @@ def parser():
     dc.add_argument("--from", dest="i_from", type=float, default=5e-6)
     dc.add_argument("--tol", type=float, default=0.10)
     dc.set_defaults(run=run_dc)
+    wires = commands.add_parser("wiring", help="extracted wiring capacitance of named nets")
+    wires.add_argument("file", help="an extracted SPICE netlist")
+    wires.add_argument("--cell", required=True)
+    wires.add_argument("--nets", nargs="+", required=True)
+    wires.set_defaults(run=run_wiring)
     return top
 
 

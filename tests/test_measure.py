@@ -14,7 +14,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from model.measure import (  # noqa: E402
-    MeasureError, bandwidth, integrate_noise, linear_range, read_table, switch_ratio, worst)
+    MeasureError, bandwidth, integrate_noise, linear_range, read_table, switch_ratio, wiring,
+    worst)
 
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+]?[0-9.]")
 BOLTZMANN = 1.380649e-23
@@ -405,3 +406,39 @@ def test_cli_sweep_ends_before_3db(tmp_path):
                         {"frequency": freq, "zmag": 1e3 / np.abs(1 + 1j * freq / 150e6)})
     result, figures = run_cli("ac", path, "--column", "zmag")
     assert result.returncode == 2 and figures == {} and result.stdout == ""
+
+
+# extracted wiring
+
+def test_wiring_known_answer():
+    totals = wiring(CASES / "wiring.spice", "core", ["in", "out"])
+    assert totals["in"] == pytest.approx(3.5e-15, rel=1e-9)
+    assert totals["out"] == pytest.approx(5.5e-15, rel=1e-9)
+
+
+def test_wiring_other_cell_not_counted():
+    totals = wiring(CASES / "wiring.spice", "other", ["in"])
+    assert totals["in"] == pytest.approx(100e-15, rel=1e-9)
+
+
+def test_cli_wiring_figures():
+    result, figures = run_cli("wiring", CASES / "wiring.spice", "--cell", "core", "--nets", "in", "out")
+    assert result.returncode == 0
+    assert figures == pytest.approx({"in_wiring_ff": 3.5, "out_wiring_ff": 5.5})
+
+
+def test_wiring_schematic_netlist_fails():
+    with pytest.raises(MeasureError, match="no capacitor on in"):
+        wiring(ROOT / "cells" / "tia_core.sp", "tia_core", ["in", "out"])
+
+
+def test_wiring_unknown_cell_fails():
+    with pytest.raises(MeasureError, match="no subcircuit 'nothere'"):
+        wiring(CASES / "wiring.spice", "nothere", ["in"])
+
+
+def test_cli_wiring_garbled_value():
+    result, figures = run_cli("wiring", CASES / "wiring_garbled.spice", "--cell", "core",
+                              "--nets", "in")
+    assert result.returncode == 2 and figures == {}
+    assert "wiring_garbled.spice:4" in result.stderr

@@ -12,10 +12,10 @@ that crossing alone.
 
 | item | value |
 |---|---|
-| date | 2026-12-22 15:13 UTC |
-| commit | 8985ca5 with uncommitted changes |
-| netlists, as signoff printed | Schematic of tia_bias, tia_ref, tia_core |
-| wall time | 39 s |
+| date | 2026-12-22 15:27 UTC |
+| commit | 80f93ab with uncommitted changes |
+| netlists, as signoff printed | Schematic of tia_bias, tia_ref |
+| wall time | 186 s |
 
 ## Crossings
 
@@ -36,23 +36,23 @@ at the crossings as well: hi_pulse (tt), power (tt).
 
 | row | unit | limit | ss_cold_high_vdd | ff_hot_low_vdd | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| hi_zt | dBohm | at least 74 | 77.1644 (met on the schematic) | 75.3668 (met on the schematic) | 75.6679 (met on the schematic) | 75.5714 (met on the schematic) | 77.1057 (met on the schematic) | 77.1272 (met on the schematic) |
-| hi_bw | MHz | at least 150 | 237.265 (met on the schematic) | 253.713 (met on the schematic) | 296.415 (met on the schematic) | 275.143 (met on the schematic) | 223.664 (met on the schematic) | 214.478 (met on the schematic) |
-| hi_noise | nA rms | at most 60 | 19.1867 (met on the schematic) | 26.1031 (met on the schematic) | 21.4044 (met on the schematic) | 26.5407 (met on the schematic) | 18.8854 (met on the schematic) | 23.3719 (met on the schematic) |
-| hi_noise_stretch | nA rms | at most 45 | 19.1867 (met on the schematic) | 26.1031 (met on the schematic) | 21.4044 (met on the schematic) | 26.5407 (met on the schematic) | 18.8854 (met on the schematic) | 23.3719 (met on the schematic) |
-| hi_pulse | kohm | at least 5.012 | 7.22235 (met on the schematic) | 5.94729 (met on the schematic) | 6.07604 (met on the schematic) | 6.06716 (met on the schematic) | 7.17185 (met on the schematic) | 7.22391 (met on the schematic) |
-| lo_zt | dBohm | at least 62 | 64.7789 (met on the schematic) | 62.846 (met on the schematic) | 63.1718 (met on the schematic) | 63.0131 (met on the schematic) | 64.7394 (met on the schematic) | 64.7091 (met on the schematic) |
-| lo_bw | MHz | at least 300 | 735.569 (met on the schematic) | 783.031 (met on the schematic) | 896.495 (met on the schematic) | 808.97 (met on the schematic) | 710.907 (met on the schematic) | 673.628 (met on the schematic) |
+| hi_zt | dBohm | at least 74 | 77.1665 (met on the schematic) | 75.3602 (met on the schematic) | 75.6672 (met on the schematic) | 75.566 (met on the schematic) | 77.1086 (met on the schematic) | 77.1298 (met on the schematic) |
+| hi_bw | MHz | at least 150 | 252.767 (met on the schematic) | 271.754 (met on the schematic) | 316.118 (met on the schematic) | 291.28 (met on the schematic) | 241.278 (met on the schematic) | 230.809 (met on the schematic) |
+| hi_noise | nA rms | at most 60 | 19.1139 (met on the schematic) | 26.0805 (met on the schematic) | 21.3486 (met on the schematic) | 26.47 (met on the schematic) | 18.8567 (met on the schematic) | 23.338 (met on the schematic) |
+| hi_noise_stretch | nA rms | at most 45 | 19.1139 (met on the schematic) | 26.0805 (met on the schematic) | 21.3486 (met on the schematic) | 26.47 (met on the schematic) | 18.8567 (met on the schematic) | 23.338 (met on the schematic) |
+| hi_pulse | kohm | at least 5.012 | 7.22424 (met on the schematic) | 5.94777 (met on the schematic) | 6.07586 (met on the schematic) | 6.06762 (met on the schematic) | 7.1743 (met on the schematic) | 7.2284 (met on the schematic) |
+| lo_zt | dBohm | at least 62 | 64.7821 (met on the schematic) | 62.8406 (met on the schematic) | 63.1728 (met on the schematic) | 63.0094 (met on the schematic) | 64.743 (met on the schematic) | 64.7125 (met on the schematic) |
+| lo_bw | MHz | at least 300 | 764.923 (met on the schematic) | 806.42 (met on the schematic) | 917.671 (met on the schematic) | 821.248 (met on the schematic) | 749.511 (met on the schematic) | 703.742 (met on the schematic) |
 | lo_linear | uA | at least 120 | 255 (met on the schematic) | 188 (met on the schematic) | 297 (met on the schematic) | 257 (met on the schematic) | 196 (met on the schematic) | 154 (met on the schematic) |
-| lo_pulse | kohm | at least 1.259 | 1.736619 (met on the schematic) | 1.410338 (met on the schematic) | 1.44018 (met on the schematic) | 1.435138 (met on the schematic) | 1.724265 (met on the schematic) | 1.718788 (met on the schematic) |
-| hi_switch | % | at most 10 | 2.06489 (met on the schematic) | 3.43255 (met on the schematic) | 4.65996 (met on the schematic) | 4.58684 (met on the schematic) | 1.75499 (met on the schematic) | 2.04663 (met on the schematic) |
-| lo_switch | % | at most 10 | 1.95249 (met on the schematic) | 3.29541 (met on the schematic) | 4.31088 (met on the schematic) | 4.31828 (met on the schematic) | 1.68501 (met on the schematic) | 1.9823 (met on the schematic) |
-| ref_corner | kHz | at most 100 | 16.6229 (met on the schematic) | 44.7603 (met on the schematic) | 33.6193 (met on the schematic) | 44.7571 (met on the schematic) | 16.6203 (met on the schematic) | 22.1274 (met on the schematic) |
-| hi_pm | deg | at least 55 | 91.95949 (met on the schematic) | 91.7007 (met on the schematic) | 88.48076 (met on the schematic) | 89.25373 (met on the schematic) | 93.15654 (met on the schematic) | 92.9223 (met on the schematic) |
-| lo_pm | deg | at least 55 | 82.29239 (met on the schematic) | 80.61689 (met on the schematic) | 77.30647 (met on the schematic) | 77.89814 (met on the schematic) | 83.97728 (met on the schematic) | 82.79278 (met on the schematic) |
-| hi_overshoot | % | at most 15 | 0.002771158 (met on the schematic) | 0.005940863 (met on the schematic) | 0.004938394 (met on the schematic) | 0.005809177 (met on the schematic) | 0.002092473 (met on the schematic) | 0.002778492 (met on the schematic) |
-| lo_overshoot | % | at most 15 | 0.6435943 (met on the schematic) | 2.507398 (met on the schematic) | 2.682311 (met on the schematic) | 3.517517 (met on the schematic) | 0.2635409 (met on the schematic) | 0.8421465 (met on the schematic) |
-| power | mW | at most 4.5 | 2.631194 (met on the schematic) | 2.199261 (met on the schematic) | 2.022923 (met on the schematic) | 2.100916 (met on the schematic) | 2.730547 (met on the schematic) | 2.760283 (met on the schematic) |
+| lo_pulse | kohm | at least 1.259 | 1.737319 (met on the schematic) | 1.411301 (met on the schematic) | 1.440547 (met on the schematic) | 1.436094 (met on the schematic) | 1.725025 (met on the schematic) | 1.72025 (met on the schematic) |
+| hi_switch | % | at most 10 | 2.05418 (met on the schematic) | 3.41531 (met on the schematic) | 4.61471 (met on the schematic) | 4.54979 (met on the schematic) | 1.74912 (met on the schematic) | 2.04085 (met on the schematic) |
+| lo_switch | % | at most 10 | 1.9426 (met on the schematic) | 3.27927 (met on the schematic) | 4.27018 (met on the schematic) | 4.28433 (met on the schematic) | 1.6795 (met on the schematic) | 1.97676 (met on the schematic) |
+| ref_corner | kHz | at most 100 | 16.6348 (met on the schematic) | 44.8137 (met on the schematic) | 33.6581 (met on the schematic) | 44.8062 (met on the schematic) | 16.6338 (met on the schematic) | 22.1432 (met on the schematic) |
+| hi_pm | deg | at least 55 | 91.68488 (met on the schematic) | 91.11329 (met on the schematic) | 87.64712 (met on the schematic) | 88.47154 (met on the schematic) | 92.98321 (met on the schematic) | 92.5679 (met on the schematic) |
+| lo_pm | deg | at least 55 | 80.86368 (met on the schematic) | 79.24881 (met on the schematic) | 75.73144 (met on the schematic) | 76.57611 (met on the schematic) | 82.49435 (met on the schematic) | 81.3454 (met on the schematic) |
+| hi_overshoot | % | at most 15 | 0.00207785 (met on the schematic) | 0.005944041 (met on the schematic) | 0.004115667 (met on the schematic) | 0.005811637 (met on the schematic) | 0.002091788 (met on the schematic) | 0.002083058 (met on the schematic) |
+| lo_overshoot | % | at most 15 | 1.298252 (met on the schematic) | 3.53205 (met on the schematic) | 3.744234 (met on the schematic) | 4.529638 (met on the schematic) | 0.7910201 (met on the schematic) | 1.625486 (met on the schematic) |
+| power | mW | at most 4.5 | 2.619259 (met on the schematic) | 2.188131 (met on the schematic) | 2.013747 (met on the schematic) | 2.09167 (met on the schematic) | 2.715459 (met on the schematic) | 2.746454 (met on the schematic) |
 
 ## Misses
 

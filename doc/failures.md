@@ -51,3 +51,37 @@ the pair's gates swapped the output railed, the step moved the wrong way and the
 overshoot still read 0%, a pass. A step that does not rise now prints no figure,
 so the row fails. For the same reason the DC measurement refuses an output that
 falls as the photocurrent grows.
+
+## Tail current a third low once extracted
+The first drawn tail used 20u fingers (4 units of 10) where the schematic had
+5u fingers (4 units of 40), and the mirror 10u fingers where the schematic had
+5u. LVS matched, since it compares total width, but the extracted circuit drew
+1.37 mA against 2.0 mA and the power bench read 1.65 mW at tt. The model's
+current depends on the finger width, not on the total alone. In a scratch `.op`
+at tt, 200u/0.5u driven from the 50 uA bias diode (20u in 5u fingers) gave
+504 uA with 5u fingers and 338 uA with 20u fingers. The schematic now has the
+drawn finger widths: the tail in 20u fingers, the bias diode one 20u finger,
+and the mirror in 10u fingers. The tail is again 40 fingers of the diode, and
+the extracted power bench reads 2.41 mW at tt.
+
+## Implant and salicide-block notches in the first DRC
+The first drawn core had two DRC faults. The pSD of neighbouring PMOS units
+0.6 um apart left 0.24 um notches (pSD.b, 0.31 um). The rppd array at a 2.8 um
+pitch left 0.40 um between SalBlock shapes (Sal.b, 0.42 um). One pSD shape now
+covers each row of PMOS units, and the array pitch is 2.9 um.
+
+## Output wiring over its 40 fF budget
+The first extraction gave 41.1 fF on `out`. The output straps ran over all four
+units of the pair and of the mirror, and a second Metal3 drop ran beside the
+first, which added coupling to `cs`, `d1` and the sources. M2 and M4 sit in
+the middle of their ABBA rows, so the output straps now span those two units
+only, and one drop is kept. That gives 37.5 fF, and `in` has 3.6 fF.
+
+## Planted pair swap no longer caught
+The planted fault that swaps the pair's gates patched only the schematic. Once
+the models configuration simulated the extracted core, the patched schematic
+was no longer simulated, and `hi_pulse` still passed, so the fault check
+failed. LVS in the core's own configuration would flag such a schematic alone.
+The fault now swaps the gates in the schematic and the `ref` and `ing` labels
+in the layout script together, so the two still match and the loop turns
+positive in the extracted core. `hi_pulse` catches it.

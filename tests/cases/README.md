@@ -9,3 +9,5 @@ Files the project wrote for the tests of `model/measure.py`.
 | `truncated_noise.txt` | a short spectrum in wrdata form, written by hand, whose last row is cut off |
 | `garbled_ac.txt` | a short response in wrdata form, written by hand, with a letter O in place of a zero |
 | `empty.txt` | an empty file |
+| `wiring.spice` | a small netlist in the form Magic extracts, written by hand, with known capacitance on `in` (3.5 fF) and `out` (5.5 fF) |
+| `wiring_garbled.spice` | the same form, written by hand, with a letter O in one capacitor's value |
