@@ -32,7 +32,7 @@ plots: layout
 typical: setup layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
-test: pytest signoff
+test: layout pytest signoff
 
 pytest: setup
 	python3 -m pytest -q tests

@@ -101,8 +101,8 @@ results.
        measured A0. The layout must not cut the low range's margin.
      - loop_hi a0_db; lo_zt at ff_hot, extracted
      - lo_zt is 62.96 dBohm at ff_hot, extracted, as on the schematic
-       (62.96). The crossing ff at 1.08 V and 85 C gives the least, listed in
-       the crossings page.
+       (62.96). The crossing of ff MOS at 1.08 V and 85 C gives the least,
+       62.84 dBohm extracted, in the crossings page.
    * - C2
      - The high range is overdamped, and its bandwidth is set by M2's Cgd and
        C_H across R_H with the input node. This is the margin that the layout's

@@ -84,13 +84,21 @@ STRIPE = 0.16
 CONTACT = 0.16
 
 
+def mos_pitch(l):
+    return STRIPE + 2 * 0.11 + l
+
+
+def mos_width(l, ng):
+    return ng * mos_pitch(l) + 0.30
+
+
 class Mos:
     def __init__(self, kind, w, l, ng, x, y, gate_up=True):
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.x, self.y, self.gate_up = x, y, gate_up
         self.finger = w / ng
-        self.pitch = STRIPE + 2 * 0.11 + l
-        self.width = ng * self.pitch + 0.30
+        self.pitch = mos_pitch(l)
+        self.width = mos_width(l, ng)
         place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng}, x, y)
 
     def stripe_x(self, index):
@@ -154,10 +162,7 @@ class Mos:
         hwire("Metal1", min(edge, self.bar_x[0]), max(edge, self.bar_x[1]), self.bar_y, 0.30)
 
 
-def mos_width(l, ng):
-    return ng * (STRIPE + 2 * 0.11 + l) + 0.30
-
-
+GAP = 0.6
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 
 
@@ -165,6 +170,21 @@ def stack(x, y, low, high):
     start, end = STACK.index(low), STACK.index(high)
     for position in range(start, end, 2):
         via(STACK[position], STACK[position + 2], STACK[position + 1], x, y, STACK_PAD)
+
+
+# dummy, A, B, B, A, dummy in one row; unit and dummy are (w, l, ng)
+def abba_row(kind, a, b, unit, dummy, x, y):
+    row = []
+    for role in ["dummy", a, b, b, a, "dummy"]:
+        w, l, ng = dummy if role == "dummy" else unit
+        row.append((role, Mos(kind, w, l, ng, x, y)))
+        x += mos_width(l, ng) + GAP
+    row[0][1].dummy("left")
+    row[-1][1].dummy("right")
+    for role, mos in row[1:-1]:
+        mos.gate()
+        mos.bar()
+    return row
 
 
 # MIM with its top plate brought out on TopMetal1 to a Metal5 island at (tx, ty)
@@ -176,21 +196,10 @@ def mim(w, l, x, y, tx, ty):
 
 
 # row 1: tail halves either side of the pair, all PMOS, actives from y = 0
-PAIR_UNIT = mos_width(0.13, 10)
-PAIR_DUMMY = mos_width(0.13, 2)
 TAIL_UNIT = mos_width(0.5, 10)
-GAP = 0.6
 
-x = 0.0
-pair = []
-for kind in ["dummy", "m1", "m2", "m2", "m1", "dummy"]:
-    if kind == "dummy":
-        pair.append((kind, Mos("pmos", 10, 0.13, 2, x, 0.0)))
-        x += PAIR_DUMMY + GAP
-    else:
-        pair.append((kind, Mos("pmos", 50, 0.13, 10, x, 0.0)))
-        x += PAIR_UNIT + GAP
-pair_right = x - GAP
+pair = abba_row("pmos", "m1", "m2", (50, 0.13, 10), (10, 0.13, 2), 0.0, 0.0)
+pair_right = pair[-1][1].x + pair[-1][1].width
 pair_centre = pair_right / 2
 
 # one implant over each row of PMOS units, so the gaps between them close
@@ -200,12 +209,7 @@ rect("pSD", -0.18, -0.3, pair_right + 0.18, 5.3)
 rect("NWell", -1.0, -2.8, pair_right + 1.0, 5.31)
 place("ntap1", {"w": f"{pair_right:.2f}u", "l": "1u"}, 0.0, -2.3)
 
-for kind, unit in pair:
-    if kind == "dummy":
-        unit.dummy("left" if unit is pair[0][1] else "right")
-        continue
-    unit.gate()
-    unit.bar()
+for kind, unit in pair[1:-1]:
     strap_y = 1.5 if kind == "m1" else 3.5
     unit.strap(strap_y)
     centre = unit.x + unit.width / 2
@@ -258,22 +262,10 @@ rect("Metal1", 0.1, -2.2, pair_right - 0.1, -0.5)
 MIRROR_UNIT = mos_width(0.5, 8)
 MIRROR_DUMMY = mos_width(0.5, 2)
 mirror_width = 2 * MIRROR_DUMMY + 4 * MIRROR_UNIT + 5 * GAP
-x = pair_centre - mirror_width / 2
-mirror = []
-for kind in ["dummy", "m3", "m4", "m4", "m3", "dummy"]:
-    if kind == "dummy":
-        mirror.append((kind, Mos("nmos", 20, 0.5, 2, x, -14.5)))
-        x += MIRROR_DUMMY + GAP
-    else:
-        mirror.append((kind, Mos("nmos", 80, 0.5, 8, x, -14.5)))
-        x += MIRROR_UNIT + GAP
-mirror_left, mirror_right = mirror[0][1].x, x - GAP
-for kind, unit in mirror:
-    if kind == "dummy":
-        unit.dummy("left" if unit is mirror[0][1] else "right")
-        continue
-    unit.gate()
-    unit.bar()
+mirror = abba_row("nmos", "m3", "m4", (80, 0.5, 8), (20, 0.5, 2), pair_centre - mirror_width / 2, -14.5)
+mirror_left = mirror[0][1].x
+mirror_right = mirror[-1][1].x + mirror[-1][1].width
+for kind, unit in mirror[1:-1]:
     unit.strap(-7.5 if kind == "m3" else -11.5)
 inner = [unit for kind, unit in mirror if kind != "dummy"]
 hwire("Metal1", inner[0].gate_x[0], inner[-1].gate_x[1], inner[0].gate_y, 0.26)

@@ -7,7 +7,8 @@ mirror load drives the output directly. Its feedback is one of two rppd
 resistors, each with a cap_cmim across it, selected by NMOS switches from the
 `rng` pin: 74 dBohm and 150 MHz in the high (low-noise) range, 62 dBohm and
 300 MHz in the low (wide-input) range. A mirror bias from a 50 uA reference and
-a filtered vdd/6 divider complete it. It is hand-written ngspice SPICE.
+a filtered vdd/6 divider complete it. The circuit is hand-written ngspice
+SPICE, and the core is drawn by a klayout.db script from the kit's PCells.
 
 ```
                  vdd ------------+----------------+-----------------+
@@ -37,53 +38,73 @@ a filtered vdd/6 divider complete it. It is hand-written ngspice SPICE.
 
 ## Results
 
-All figures are schematic: the core is not drawn yet, so nothing here is
-extracted, although the specification asks for its transimpedance, bandwidth
-and noise rows after extraction. Every figure comes from one run,
-`signoff run signoff/hogback_tia.toml` (the sign-off step of `make test`) on
-2026-12-22 at commit 03efdc9, on the schematic netlists with estimated wire loads. It ended
-SIGNOFF OPEN, with only the model row failing, and that row is on the pending
-list. Mismatch rows take 16 fixed-seed samples at tt and give the worst sample.
+Every figure below is extracted: the core (`tia_core`) is simulated from its
+drawn and extracted layout, with capacitance extraction, and the bias and
+reference leaves as schematics. They come from one run,
+`signoff run signoff/hogback_tia.toml` (the sign-off step of `make test`), on
+2026-12-22 at commit 71e48db. It ended SIGNOFF OPEN, with only the model row
+failing, and that row is on the pending list. Mismatch rows take 16
+fixed-seed samples at tt and give the worst sample. The stretch row for noise
+(45 nA) is met at every corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| hi_zt, transimpedance (dBohm) | >= 74 | 76.37 | 77.29 | 77.21 | 75.44 | 75.46 |
-| hi_bw, bandwidth (MHz) | >= 150 | 253.2 | 232.4 | 216.1 | 285.8 | 274.1 |
-| hi_noise, input noise 1-200 MHz (nA rms) | <= 60 (stretch 45) | 22.93 | 19.05 | 23.52 | 21.32 | 26.45 |
-| hi_pulse, 10 uA pulse (kOhm) | >= 5.012 | 6.604 | | | | |
-| lo_zt, transimpedance (dBohm) | >= 62 | 63.92 | 64.88 | 64.75 | 63.01 | 62.96 |
-| lo_bw, bandwidth (MHz) | >= 300 | 779.8 | 719.8 | 660.7 | 899.3 | 836.3 |
-| lo_linear, linear input (uA) | >= 120 | 221 | 248 | 214 | 236 | 185 |
-| lo_pulse, 120 uA pulse (kOhm) | >= 1.259 | 1.575 | 1.753 | 1.752 | 1.414 | 1.410 |
-| hi_switch, switch share (%) | <= 10 | 2.64 | 3.81 | 3.76 | 2.13 | 2.49 |
-| lo_switch, switch share (%) | <= 10 | 2.51 | 3.55 | 3.55 | 2.04 | 2.41 |
-| ref_corner, reference filter (kHz) | <= 100 | 26.51 | 16.61 | 22.11 | 33.64 | 44.79 |
-| hi_pm, phase margin (deg) | >= 55 | 90.69 | 91.69 | 92.35 | 90.08 | 89.84 |
-| lo_pm, phase margin (deg) | >= 55 | 79.92 | 82.03 | 82.24 | 79.01 | 78.13 |
-| hi_pm_mismatch (deg) | >= 55 | 90.38 | | | | |
-| lo_pm_mismatch (deg) | >= 55 | 79.48 | | | | |
-| hi_overshoot, step (%) | <= 15 | 0.003 | 0.003 | 0.004 | 0.003 | 0.003 |
-| lo_overshoot, step (%) | <= 15 | 1.72 | 0.80 | 1.46 | 1.78 | 2.85 |
-| hi_overshoot_mismatch (%) | <= 15 | 0.004 | | | | |
-| lo_overshoot_mismatch (%) | <= 15 | 1.87 | | | | |
-| power, at rest (mW) | <= 4.5 | 2.417 | | | | |
+| hi_zt, transimpedance (dBohm) | >= 74 | 76.37 | 77.29 | 77.21 | 75.45 | 75.46 |
+| hi_bw, bandwidth (MHz) | >= 150 | 271.0 | 248.1 | 229.5 | 308.3 | 294.5 |
+| hi_noise, input noise 1-200 MHz (nA rms) | <= 60 | 22.88 | 18.98 | 23.43 | 21.29 | 26.41 |
+| hi_pulse, 10 uA pulse (kOhm) | >= 5.012 | 6.607 |  |  |  |  |
+| lo_zt, transimpedance (dBohm) | >= 62 | 63.92 | 64.88 | 64.74 | 63.01 | 62.96 |
+| lo_bw, bandwidth (MHz) | >= 300 | 806.0 | 748.0 | 680.9 | 933.5 | 859.0 |
+| lo_linear, linear input (uA) | >= 120 | 221.0 | 248.0 | 214.0 | 236.0 | 186.0 |
+| lo_pulse, 120 uA pulse (kOhm) | >= 1.259 | 1.576 | 1.753 | 1.753 | 1.415 | 1.412 |
+| hi_switch, switch share (%) | <= 10 | 2.624 | 3.776 | 3.725 | 2.127 | 2.483 |
+| lo_switch, switch share (%) | <= 10 | 2.498 | 3.515 | 3.524 | 2.037 | 2.400 |
+| ref_corner, reference filter (kHz) | <= 100 | 26.53 | 16.63 | 22.13 | 33.68 | 44.83 |
+| hi_pm, phase margin (deg) | >= 55 | 90.08 | 91.36 | 92.00 | 89.38 | 88.99 |
+| lo_pm, phase margin (deg) | >= 55 | 78.38 | 80.63 | 81.03 | 77.30 | 76.53 |
+| hi_pm_mismatch (deg) | >= 55 | 89.96 (worst of 16, sample 6) |  |  |  |  |
+| lo_pm_mismatch (deg) | >= 55 | 78.18 (worst of 16, sample 6) |  |  |  |  |
+| hi_overshoot, step (%) | <= 15 | 0.003 | 0.0027 | 0.0034 | 0.0034 | 0.0042 |
+| lo_overshoot, step (%) | <= 15 | 2.673 | 1.485 | 2.237 | 2.854 | 3.991 |
+| hi_overshoot_mismatch (%) | <= 15 | 0.0038 (worst of 16, sample 4) |  |  |  |  |
+| lo_overshoot_mismatch (%) | <= 15 | 2.739 (worst of 16, sample 6) |  |  |  |  |
+| power, at rest (mW) | <= 4.5 | 2.406 |  |  |  |  |
 | model_hi_bw, model against transistors (%) | <= 10 | not built | | | | |
 
-The planted fault (`tests/faults/swapped_pair.patch`, the pair's gates swapped)
-is caught: the high-range pulse reads -4.8 kOhm with it. Open items are in
-`signoff/pending`, which CI prints.
+The drawn core is judged on its own by `signoff run signoff/tia_core.toml`,
+which ended SIGNOFF PASS in the same session at the same commit. DRC is clean
+and LVS matches (28 devices, 8 ports). It is 76.5 um x 59.2 um (4525 um2),
+with 273 fF of extracted wiring in all, 3.6 fF of it on `in` and 37.5 fF on
+`out` (budget 40 fF each). Its `core_hi_bw` row, the high range closed as in
+the product around the extracted core alone, reads 229.5 MHz at ss_hot, the
+least of the five corners. `doc/design.md` describes the floorplan and what
+the layout costs, and `doc/crossings.md` runs every bench at the crossings
+of the specification's ranges.
+
+![tia_core layout](doc/plots/tia_core_layout.png)
+
+The planted faults are caught. With the pair's gates swapped in the schematic
+and the layout (`tests/faults/swapped_pair.patch`), the high-range pulse reads
+-5.5 kOhm, against at least 5.0 kOhm. With the Via2 on the mirror's output
+drains left out of the layout (`tests/faults/missing_drain_via.patch`), LVS
+finds M4's drains open. Open items are in `signoff/pending`, which CI prints.
 
 ## Use
 
-    make          # the whole circuit at typical: every bench at tt, figures printed
-    make test     # what CI runs: pytest, then the whole sign-off run, then the pending list
+    make             # the whole circuit at typical: every bench at tt, figures printed
+    make test        # what CI runs: the layout, pytest, then each sign-off configuration whole, then the pending list
+    make layout      # build/gds/tia_core.gds from layout/tia_core.py
+    make plots       # doc/plots/tia_core_layout.png from the GDS
+    make crossings   # outside CI: every bench at the crossing corners, written to doc/crossings.md
 
-Both set up a Python virtual environment in `.venv` from `requirements.txt`
-(numpy, scipy, matplotlib, pytest) on first use. They need ngspice, the IHP
-SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on
-the project's machines. `signoff` is a tool this project needs and does not
-contain. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list.
+The first two set up a Python virtual environment in `.venv` from
+`requirements.txt` (numpy, scipy, matplotlib, pytest) on first use. They need
+ngspice, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python with the kit's
+PCell library (`PYTHON_EXE`, by default `/opt/eda/bin/python3`), and
+`signoff`, the sign-off command installed on the project's machines.
+`signoff` is a tool this project needs and does not contain. Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -91,7 +112,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `tia_core`, `tia_bias`, `tia_ref`, and the top `hogback_tia` |
 | `benches/` | plain ngspice decks, one a bench, with shared fixtures in `benches/include/` |
-| `model/` | the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share) |
-| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
+| `layout/` | `tia_core.py`, the klayout.db script that draws the core, and `plot_layout.py`, which renders it |
+| `model/` | the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring) |
+| `signoff/` | the sign-off configurations (`hogback_tia` for the whole circuit, `tia_core` for the drawn core), the locked limits copies and the pending list |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `docs/` | `design.md` (hand calculations), `review.md` (design-review table), `failures.md` |
+| `doc/` | `design.md` (hand calculations and layout), `design_review.rst` (design-review table), `failures.md`, `crossings.md`, `plots/` |

@@ -6,16 +6,19 @@ We run every bench once at each crossing of the specification's ranges that the
 sign-off corners leave out: slow and cold at high supply, fast and hot at low supply,
 and slow transistors against fast passives and the reverse. Mismatch rows are left
 out (samples 0). Each figure and its verdict are as `signoff sim` printed them for
-that crossing alone.
+that crossing alone. signoff says 'on the schematic' while any block is still a
+schematic. The bias and reference leaves are, and the core is simulated as the
+table below says.
 
 ## Run
 
 | item | value |
 |---|---|
-| date | 2026-12-22 15:27 UTC |
-| commit | 80f93ab with uncommitted changes |
+| date | 2026-12-22 15:34 UTC |
+| commit | 71e48db with uncommitted changes |
 | netlists, as signoff printed | Schematic of tia_bias, tia_ref |
-| wall time | 186 s |
+| tia_core | extracted from its layout |
+| wall time | 177 s |
 
 ## Crossings
 

@@ -1,9 +1,12 @@
 # hogback-tia design note
 
-This note gives the hand calculation behind each main size of the first-cut
-circuit, with the figure it predicts beside the one simulated. Every simulated
-figure here is schematic (no layout is drawn yet), from the whole circuit in
-`signoff run signoff/hogback_tia.toml` unless a scratch run is named.
+This note gives the hand calculation behind each main size of the circuit,
+with the figure it predicts beside the one simulated. The figures in the
+sections on the stage are schematic. They come from the whole circuit in
+`signoff run signoff/hogback_tia.toml` at commit 03efdc9, before the core was
+drawn, with estimated wire loads and with the tail and mirror in 5u fingers,
+unless a scratch run is named. The layout section at the end gives the
+extracted figures, and the README's table holds every row extracted.
 
 ## The stage
 
@@ -25,7 +28,7 @@ Silicon Photo-Multipliers (SiPM) in Time-of-Flight Applications*, Chapter 3
 
 | quantity | hand figure | simulated (tt) | why |
 |---|---|---|---|
-| tail current | 40 x 50 uA = 2.0 mA | 1.96 mA | tail is 40 units of the bias diode |
+| tail current | 40 x 50 uA = 2.0 mA | 1.96 mA | tail is 40 fingers of the bias diode |
 | gm of M2 (100u/0.13u at 1 mA) | gm/Id about 10 /V: 10 mS | 9.6 mS (scratch `.op`) | |
 | `ref` | vdd/6 = 200 mV | 200 mV | 4 of 24 rhigh units |
 | rest offset of `in` above `ref` | (Vgs(M3) - ref)/A0 = (0.40 - 0.22)/7.2 = 25 mV | 23.4 mV (dc_hi) | |
@@ -122,7 +125,7 @@ each), 4 below `ref` and 20 above. Its Thevenin resistance is 1.08 MOhm and a
 the ref bench reads 26.5 kHz, and 44.8 kHz at ff_hot, where rhigh and the cap
 are lowest. The divider draws 0.15 uA.
 
-`tia_bias` is one tail unit (20u/0.5u) as a diode. A 20 kOhm rppd and a 3 pF
+`tia_bias` is one tail finger (20u/0.5u) as a diode. A 20 kOhm rppd and a 3 pF
 cap_cmim to vdd filter the tail's gate line (about 1.4 MHz with the tail's
 2.7 pF of gate). Since no current flows in the resistor, `vbp` equals the diode
 voltage. The resistor is drawn over an n-well on vdd, so its substrate
@@ -132,3 +135,69 @@ terminal is vdd. The block has no ground pin.
 
 1.2 V x (2.0 mA + 50 uA + 0.15 uA) = 2.46 mW by hand; the power bench reads
 2.42 mW at tt from a transient at rest, against 4.5 mW.
+
+## Layout
+
+The core is drawn by `layout/tia_core.py` from the kit's PCells, with its
+wires from a short list of paths and vias. It is 76.5 um x 59.2 um
+(4525 um2, the LVS figure). `make plots` renders it to
+`doc/plots/tia_core_layout.png`.
+
+![tia_core layout](plots/tia_core_layout.png)
+
+The floorplan has three rows. The top row is all PMOS. The pair sits in the
+middle in one n-well on `cs`, as dummy, M1a, M2a, M2b, M1b, dummy, all units of
+ten 5u fingers. Its well tie runs under the source bar. The tail's four units
+(ten 20u fingers each) stand two at each side in wells on `vdd`, and one
+Metal1 bar along the bottom of the row joins the tail's drains to the pair's
+sources, so `cs` never leaves the row. The mirror is the second row, in the
+same ABBA order under the pair (dummy, M3a, M4a, M4b, M3b, dummy, eight 10u
+fingers a unit) with its gates towards the pair. Its `d1` and `out` straps
+meet the pair's on two short Metal3 drops. The third row is one array of
+twelve equal rppd units (2u x 6.9u, same direction, 2.9 um pitch). From the
+left it holds a dummy, R_L's two units, R_H's eight and a dummy, and the chains
+zigzag on Metal1 pads. C_L stands at the left of the array and C_H at the
+right, each with its top plate brought out on TopMetal1. S_L and S_H sit right
+under the first unit of their branch, so `sw_l` and `sw_h` are a pad's length
+long and `in` is a 6 um Metal2 strap between the two switches. The range
+inverter is at the bottom left, with `vdd` brought down to it on Metal3.
+
+Every dummy has its gate, drain and source on one net (`cs` in the pair, `vss`
+in the mirror and the array), so LVS drops them. The schematic's finger widths
+are the drawn ones. The model's current depends on the finger width as well as
+on the total, as the failure log records.
+
+Extracted wiring, from `signoff run signoff/tia_core.toml` (the `core_ac_hi`
+bench's `wiring` figures, which count each coupling capacitor on both of its
+nets):
+
+| net | wiring (fF) | budget |
+|---|---|---|
+| `in` | 3.6 | at most 40 |
+| `ing` | 6.7 | |
+| `out` | 37.5 | at most 40 |
+| `cs` | 97.7 | |
+| `d1` | 56.3 | |
+| all nets | 273.3 | |
+
+The in-to-out wiring capacitance is 1.2 fF, beside M2's Cgd of about 35 fF, and
+`d1`'s 56 fF adds some 6% to the mirror node's 0.9 pF.
+
+What the layout costs was measured against the same circuit as a schematic
+with no wire loads (`signoff sim signoff/hogback_tia.toml ... --schematic
+--samples 16`, on the cells of commit 80f93ab). The extracted core is slightly faster, at
+229.5 MHz against 221.4 MHz for hi_bw at ss_hot and 680.9 MHz against
+675.0 MHz for lo_bw. The schematic has no wire loads left, so the difference
+lies in the devices' junction areas and perimeters, which the model estimates
+for the schematic and Magic measures for the layout. We have not traced it
+further. The margin is what the layout takes. hi_pm at ff_hot falls from
+90.2 to 89.0 deg, lo_pm from 78.8 to 76.5 deg, and lo_overshoot at ff_hot
+rises from 2.5% to 4.0%. The first cut's estimated loads (20 fF on `in`, `out`
+and `cs`) had cost more, with hi_bw at 216.1 MHz at ss_hot.
+
+The crossings of the specification's ranges were run twice with
+`make crossings`. The first run was on the schematic, with estimated loads and the
+5u fingers, at commit 8985ca5 with the crossing benches still uncommitted. The second run was
+on the extracted core. Neither found a miss. `doc/crossings.md` holds the
+last run. The least low-range transimpedance is at ff MOS, 1.08 V and 85 C
+(62.84 dBohm extracted), a little under the ff_hot corner's 62.96 dBohm.
