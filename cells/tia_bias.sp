@@ -1,4 +1,4 @@
-* tia_bias: tail gate bias, one tail unit as diode
+* tia_bias: tail gate bias, one tail finger as diode
 .subckt tia_bias vdd iref vbp
 
 * one finger of the tail's 40, same 20u finger: 50 uA in, 2.0 mA in the tail

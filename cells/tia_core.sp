@@ -4,8 +4,8 @@
 * tail: 4 x 10 fingers of the bias diode (20u/0.5u each), 2.0 mA from 50 uA
 * long L for output resistance; W keeps Vsd,sat near 0.17 V at ss_cold,
 * where only about 0.22 V is left above the common source.
-* The finger width must equal the diode's: at 5u fingers against 20u the
-* model gives a third less current for the same total W
+* The finger width must equal the diode's. The model's current per um
+* depends on it, and 20u fingers from a 5u-finger diode gave a third less
 xm5a cs vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=10
 xm5b cs vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=10
 xm5c cs vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=10

@@ -43,7 +43,8 @@ drawn and extracted layout, with capacitance extraction, and the bias and
 reference leaves as schematics. They come from one run,
 `signoff run signoff/hogback_tia.toml` (the sign-off step of `make test`), on
 2026-12-22 at commit 71e48db. It ended SIGNOFF OPEN, with only the model row
-failing, and that row is on the pending list. Mismatch rows take 16
+failing, and that row is on the pending list. CI on a clean clone at commit
+f183799 gave the same figures to every printed digit. Mismatch rows take 16
 fixed-seed samples at tt and give the worst sample. The stretch row for noise
 (45 nA) is met at every corner.
 

@@ -159,7 +159,7 @@ left it holds a dummy, R_L's two units, R_H's eight and a dummy, and the chains
 zigzag on Metal1 pads. C_L stands at the left of the array and C_H at the
 right, each with its top plate brought out on TopMetal1. S_L and S_H sit right
 under the first unit of their branch, so `sw_l` and `sw_h` are a pad's length
-long and `in` is a 6 um Metal2 strap between the two switches. The range
+long and `in` is a 6.7 um Metal2 strap between the two switches. The range
 inverter is at the bottom left, with `vdd` brought down to it on Metal3.
 
 Every dummy has its gate, drain and source on one net (`cs` in the pair, `vss`
