@@ -215,16 +215,20 @@ def switch_ratio(current, v_in, v_sw, v_out, i_from, i_to):
     return worst(100 * np.abs(r_switch) / np.abs(r_res), "max")[1]
 
 
-SPICE_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-SPICE_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([afpnum]?)[a-zA-Z]*")
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+               "f": 1e-15, "a": 1e-18}
+SPICE_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)")
 
 
 def spice_value(token):
-    """A SPICE number with an optional scale letter (1.2f, 3e-15)."""
+    """A SPICE number with an optional scale (1.2f, 3e-15, 2meg); other letters are units."""
     match = SPICE_VALUE.fullmatch(token)
     if not match:
         raise MeasureError(f"not a SPICE value: '{token}'")
-    return float(match.group(1)) * SPICE_SCALE.get(match.group(2).lower(), 1.0)
+    suffix = match.group(2).lower()
+    # meg before m: 1meg is a million, 1m a thousandth
+    scale = 1e6 if suffix.startswith("meg") else SPICE_SCALE.get(suffix[:1], 1.0)
+    return float(match.group(1)) * scale
 
 
 def wiring(path, cell, nets):

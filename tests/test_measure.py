@@ -14,8 +14,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from model.measure import (  # noqa: E402
-    MeasureError, bandwidth, integrate_noise, linear_range, read_table, switch_ratio, wiring,
-    worst)
+    MeasureError, bandwidth, integrate_noise, linear_range, read_table, spice_value,
+    switch_ratio, wiring, worst)
 
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+]?[0-9.]")
 BOLTZMANN = 1.380649e-23
@@ -414,6 +414,13 @@ def test_wiring_known_answer():
     totals = wiring(CASES / "wiring.spice", "core", ["in", "out"])
     assert totals["in"] == pytest.approx(3.5e-15, rel=1e-9)
     assert totals["out"] == pytest.approx(5.5e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("token, value", [
+    ("2f", 2e-15), ("1.5e-15", 1.5e-15), ("250a", 250e-18), ("3pF", 3e-12),
+    ("1meg", 1e6), ("1m", 1e-3), ("2.5k", 2.5e3)])
+def test_spice_values(token, value):
+    assert spice_value(token) == pytest.approx(value, rel=1e-12)
 
 
 def test_wiring_other_cell_not_counted():
