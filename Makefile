@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # benches' post-scripts call python3: take the project's own
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test pytest signoff crossings layout plots setup clean
+.PHONY: all typical model test pytest signoff crossings layout plots setup clean
 
 all: typical
 
@@ -26,11 +26,20 @@ $(VENV)/ready: requirements.txt
 layout:
 	$(PYTHON_EXE) layout/tia_core.py
 
-plots: layout
-	$(PYTHON_EXE) layout/plot_layout.py
-
 typical: setup layout
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
+	signoff sim $(CONFIG) $(BENCHES) model --corner tt --samples 0
+
+# the Python model at typical from fresh block simulations, with its link budget
+model: setup layout
+	signoff sim $(CONFIG) model --corner tt --out build/model
+	python3 -m model.corners build/model/spec
+
+# the datasheet's curves at every corner, and the layout
+plots: setup layout
+	signoff sim $(CONFIG) ac_hi ac_lo noise_hi pulse_hi pulse_lo loop_hi loop_lo model \
+		--samples 0 -j 4 --out build/plots
+	python3 model/plots.py build/plots/spec doc/plots
+	$(PYTHON_EXE) layout/plot_layout.py
 
 test: layout pytest signoff
 

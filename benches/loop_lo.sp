@@ -26,6 +26,9 @@ let loopgain = -1/(1 - 1/(2*(ac1.i1*v2 - ac1.v1*i2) + ac1.v1 + i2))
 
 let gain = mag(loopgain)
 let phase = 180/pi*cph(loopgain)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt gain phase
 meas ac low find gain at=1e5
 meas ac crossover when gain=1 fall=1
 meas ac phase_c find phase at=crossover

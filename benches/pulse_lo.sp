@@ -9,7 +9,10 @@ ipd in 0 dc 0 pwl(0 0 5n 0 5.1n {ipulse} 25.1n {ipulse} 25.2n 0)
 xdut vdd 0 in out rng iref hogback_tia
 
 .control
+set wr_singlescale
+set wr_vecnames
 tran 5p 60n
+wrdata pulse.txt v(out)
 meas tran rest avg v(out) from=2n to=5n
 * settled level: the pulse's last 20%
 meas tran level avg v(out) from=21.1n to=25.1n

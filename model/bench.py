@@ -1,0 +1,153 @@
+"""The model bench: block simulations of one corner, the model from them, and its figures."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import link, tia
+from model.measure import MeasureError, bandwidth, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = {"ports": "model_ports.sp", "noise": "model_noise.sp", "closed": "model_closed.sp"}
+SWEEP_HZ = (1e5, 1e10)
+LIB_LINE = re.compile(r"^\s*\.lib\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+# default link: 200 Mb/s NRZ, so that the specified 150 MHz is 0.75 of the
+# bit rate, a little above the usual 0.7 for NRZ; PRBS-15 at Q = 7
+BIT_RATE = 200e6
+PRBS_ORDER = 15
+Q = 7.0
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or left no usable result."""
+
+
+def spiceinit(header):
+    """ngspice start-up for the run folder: the kit's compact models and our benches."""
+    libraries = LIB_LINE.findall(Path(header).read_text())
+    if not libraries:
+        raise BenchError(f"{header}: no .lib line to find the kit's models by")
+    osdi = Path(libraries[0]).parent.parent / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        if not (osdi / name).is_file():
+            raise BenchError(f"{osdi / name}: compact model missing")
+        lines.append(f"osdi {osdi / name}")
+    lines.append(f"setcs sourcepath = ( $sourcepath {ROOT / 'benches'} )")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(run, name, header, netlist, result):
+    """Run one deck in the run folder; the result file must be written afresh."""
+    text = (ROOT / "benches" / DECKS[name]).read_text()
+    text = text.replace(".include header.spice", f".include {header}")
+    text = text.replace(".include cells.spice", f".include {netlist}")
+    deck = run / DECKS[name]
+    deck.write_text(text)
+    output = run / result
+    output.unlink(missing_ok=True)
+    with open(run / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    failure = re.search(r"^.*\berror\b.*$", (run / f"{name}.log").read_text(), re.IGNORECASE | re.MULTILINE)
+    if status != 0 or failure:
+        detail = failure.group(0).strip() if failure else f"exit status {status}"
+        raise BenchError(f"{deck.name}: ngspice failed ({detail}); see {name}.log")
+    if not output.is_file():
+        raise BenchError(f"{deck.name}: no {result} written; see {name}.log")
+    return output
+
+
+def require_sweep(path, freq):
+    """A file that stops before the sweep's end is short."""
+    if freq[0] > SWEEP_HZ[0] * (1 + 1e-6) or freq[-1] < SWEEP_HZ[1] * (1 - 1e-6):
+        raise MeasureError(f"{path}: covers {freq[0]:g} to {freq[-1]:g} Hz, not the sweep's"
+                           f" {SWEEP_HZ[0]:g} to {SWEEP_HZ[1]:g} Hz (short file)")
+
+
+def evaluate(ports, noise, closed, temp_c, bit_rate=BIT_RATE, order=PRBS_ORDER, q=Q):
+    """The model's parameters and figures from the three result files."""
+    freq, y = tia.read_admittances(ports)
+    require_sweep(ports, freq)
+    noise_freq, e_n = tia.read_input_noise(noise)
+    require_sweep(noise, noise_freq)
+    response = read_table(closed, ["frequency", "zt"])
+    require_sweep(closed, response["frequency"])
+
+    parameters = tia.from_admittances(freq, y, temp_c)
+    model = tia.figures(parameters, noise_freq, e_n)
+    _, bw_xtor, _ = bandwidth(response["frequency"], response["zt"], tia.MID_HZ)
+    budget = link.budget(lambda f: tia.transimpedance(parameters, f), model.in_rms_a,
+                         bit_rate, order=order, q=q)
+    return parameters, model, bw_xtor, budget, (noise_freq, e_n)
+
+
+def report(parameters, model, bw_xtor, budget, e_n_at_100mhz):
+    """Figures by name, model first."""
+    p = parameters
+    pairs = [
+        ("bw_mhz", model.bw_hz / 1e6),
+        ("bw_xtor_mhz", bw_xtor / 1e6),
+        ("bw_error_pct", 100 * abs(model.bw_hz - bw_xtor) / bw_xtor),
+        ("zt_dbohm", 20 * math.log10(model.zt_ohm)),
+        ("peaking_db", model.peaking_db),
+        ("in_rms_na", model.in_rms_a * 1e9),
+        ("a0", model.a0),
+        ("crossover_mhz", model.crossover_hz / 1e6),
+        ("pm_deg", model.pm_deg),
+        ("ct_ff", p.c_t * 1e15),
+        ("cf_ff", p.c_f * 1e15),
+        ("cout_ff", p.c_out * 1e15),
+        ("rf_kohm", p.r_f / 1e3),
+        ("gm_ms", p.gm * 1e3),
+        ("go_ms", p.g_o * 1e3),
+        ("mirror_pole_ghz", p.f_pole / 1e9),
+        ("mirror_zero_ghz", p.f_zero / 1e9),
+        ("en_nv", e_n_at_100mhz * 1e9),
+        ("bit_rate_mbps", budget.bit_rate / 1e6),
+        ("prbs_order", budget.order),
+        ("q", budget.q),
+        ("eye_kohm", budget.opening_ohm / 1e3),
+        ("isi_pct", budget.isi_pct),
+        ("sens_ua_pp", budget.i_pp * 1e6),
+    ]
+    return {name: float(value) for name, value in pairs}
+
+
+def main():
+    try:
+        run = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        print(f"model bench: {missing} is not set (run it through signoff)", file=sys.stderr)
+        return 2
+
+    try:
+        (run / ".spiceinit").write_text(spiceinit(header))
+        files = {name: simulate(run, name, header, netlist, f"{name}.txt") for name in DECKS}
+        parameters, model, bw_xtor, budget, (noise_freq, e_n) = evaluate(
+            files["ports"], files["noise"], files["closed"], temp_c)
+    except (BenchError, MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    e_n_at = float(np.interp(8.0, np.log10(noise_freq), e_n))
+    figures = report(parameters, model, bw_xtor, budget, e_n_at)
+    (run / "model.json").write_text(json.dumps(
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters.as_dict(),
+         "figures": figures}, indent=1) + "\n")
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,245 @@
+"""Tests of the TIA model, its parameters from admittances, and the model bench's files."""
+
+import json
+import math
+import shutil
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from model import bench, corners, tia  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+# a stage near the product's, with the mirror's pair pushed out of the way
+STAGE = tia.Parameters(c_t=320e-15, r_f=7.6e3, c_f=50e-15, gm=9e-3, g_o=1.25e-3,
+                       c_out=350e-15, f_pole=1e13, f_zero=1e13, temp_c=27.0)
+
+
+def write_wrdata(path, columns):
+    """Write columns as ngspice wrdata does (wr_singlescale, wr_vecnames)."""
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write("".join(f" {name:<15}" for name in names) + "\n")
+        for row in rows:
+            handle.write("".join(f"{value: .10e} " for value in row) + "\n")
+    return path
+
+
+# closed forms
+
+def test_dc_transimpedance():
+    p = replace(STAGE, f_pole=1.3e9, f_zero=2.2e9)
+    expected = -(p.gm * p.r_f - 1) / (p.gm + p.g_o)
+    assert tia.transimpedance(p, [1.0])[0] == pytest.approx(expected, rel=1e-6)
+    assert expected < 0
+
+
+def test_mirror_pole_zero_pair():
+    # G(s)/gm = (1 + s/wz)/(1 + s/wp): half the signal comes late through the mirror
+    p = replace(STAGE, f_pole=1e9, f_zero=2e9)
+    shape = tia.transconductance(p, 2j * math.pi * np.array([1e9, 1e15])) / p.gm
+    assert shape[0] == pytest.approx((1 + 0.5j) / (1 + 1j), rel=1e-9)
+    assert shape[1] == pytest.approx(0.5, rel=1e-5)
+
+
+def test_single_pole_bandwidth():
+    # no C_F and no C_out: one pole at (gm + g_o) / (C_T (1 + g_o R))
+    p = replace(STAGE, c_f=0.0, c_out=0.0)
+    pole = (p.gm + p.g_o) / (2 * math.pi * p.c_t * (1 + p.g_o * p.r_f))
+    zt, bw, peaking = tia.response(p)
+    assert zt == pytest.approx((p.gm * p.r_f - 1) / (p.gm + p.g_o), rel=1e-5)
+    assert bw == pytest.approx(pole, rel=1e-3)
+    assert peaking == 0.0
+
+
+@pytest.mark.parametrize("c_t, c_out", [(0.3e-12, 1e-12), (1e-12, 1e-12)])
+def test_second_order_bandwidth_and_peaking(c_t, c_out):
+    p = replace(STAGE, c_t=c_t, c_out=c_out, c_f=0.0, r_f=7.5e3, gm=9e-3, g_o=1.25e-3)
+    omega = math.sqrt((p.g_o + p.gm) / (p.r_f * c_t * c_out))
+    q = omega * c_t * c_out / (c_t * p.g_o + (c_out + c_t) / p.r_f)
+    shape = 1 - 1 / (2 * q * q)
+    f3db = omega / (2 * math.pi) * math.sqrt(shape + math.sqrt(shape * shape + 1))
+    peak_db = 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q))) if q > 1 / math.sqrt(2) else 0.0
+    _, bw, peaking = tia.response(p)
+    assert bw == pytest.approx(f3db, rel=2e-3)
+    assert peaking == pytest.approx(peak_db, abs=0.01)
+
+
+def test_single_pole_loop():
+    # no C_T: T(s) = gm / (g_o + s C_out)
+    p = replace(STAGE, c_t=0.0)
+    a0 = p.gm / p.g_o
+    crossover, margin = tia.phase_margin(p)
+    assert abs(tia.loop_gain(p, [1.0])[0]) == pytest.approx(a0, rel=1e-6)
+    assert crossover == pytest.approx(math.sqrt(p.gm ** 2 - p.g_o ** 2) / (2 * math.pi * p.c_out), rel=1e-3)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(a0 * a0 - 1))), abs=0.1)
+
+
+def test_phase_margin_needs_gain():
+    with pytest.raises(MeasureError, match="below one"):
+        tia.phase_margin(replace(STAGE, gm=0.5 * STAGE.g_o))
+
+
+def test_resistor_noise_single_pole():
+    # no C_T and no C_out: R_F's noise reaches the output through one pole at 1/(2 pi R C_F)
+    p = replace(STAGE, c_t=0.0, c_out=0.0)
+    freq = np.geomspace(1e5, 1e10, 501)
+    pole = 1 / (2 * math.pi * p.r_f * p.c_f)
+    gain = p.gm * p.r_f / (p.gm + p.g_o)
+    band = pole * (math.atan(200e6 / pole) - math.atan(1e6 / pole))
+    out_rms = math.sqrt(4 * BOLTZMANN * (p.temp_c + 273.15) / p.r_f * band) * gain
+    midband = abs(tia.transimpedance(p, [1e6])[0])
+    assert tia.input_noise(p, freq, np.zeros_like(freq)) == pytest.approx(out_rms / midband, rel=1e-4)
+
+
+def test_amplifier_noise_shaped_by_input_node():
+    # an ideal amplifier: e_n reaches the output as 1 + Z_F s C_T
+    p = replace(STAGE, gm=1e3, g_o=1e-9)
+    freq = np.array([1e3, 1e8, 1e9])
+    from_en, _ = tia.noise_gains(p, freq)
+    s = 2j * math.pi * freq
+    expected = 1 + s * p.c_t / (1 / p.r_f + s * p.c_f)
+    assert np.abs(from_en) == pytest.approx(np.abs(expected), rel=1e-4)
+    assert abs(from_en[0]) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_white_amplifier_noise_scales():
+    freq = np.geomspace(1e5, 1e10, 501)
+    quiet = tia.figures(STAGE, freq, np.zeros_like(freq)).in_rms_a
+    noisy = tia.figures(STAGE, freq, np.full_like(freq, 3e-9)).in_rms_a
+    louder = tia.figures(STAGE, freq, np.full_like(freq, 6e-9)).in_rms_a
+    amplifier, doubled = math.sqrt(noisy ** 2 - quiet ** 2), math.sqrt(louder ** 2 - quiet ** 2)
+    assert doubled == pytest.approx(2 * amplifier, rel=1e-6)
+
+
+# parameters from admittances
+
+def synthetic_ports(p, freq, c_gate=70e-15, c_gd=35e-15):
+    """The 3x3 Y matrix (in, ing, out) of a stage with known parameters.
+
+    The gate keeps c_gate of C_T and c_gd of C_F,eff; the in side keeps the rest.
+    """
+    s = 2j * math.pi * np.asarray(freq)
+    y_f = 1 / p.r_f + s * (p.c_f - c_gd)
+    forward = p.gm * (1 + s / (2 * math.pi * p.f_zero)) / (1 + s / (2 * math.pi * p.f_pole))
+    y = np.zeros((s.size, 3, 3), dtype=complex)
+    y[:, 0, 0] = s * (p.c_t - c_gate) + y_f
+    y[:, 0, 2] = y[:, 2, 0] = -y_f
+    y[:, 1, 1] = s * (c_gate + c_gd)
+    y[:, 1, 2] = -s * c_gd
+    y[:, 2, 1] = forward - s * c_gd
+    y[:, 2, 2] = p.g_o + s * p.c_out + y_f + s * c_gd
+    return y
+
+
+def write_ports(path, freq, y):
+    columns = {"frequency": freq}
+    for i in range(3):
+        for j in range(3):
+            columns[f"y{i + 1}{j + 1}_re"] = y[:, i, j].real
+            columns[f"y{i + 1}{j + 1}_im"] = y[:, i, j].imag
+    return write_wrdata(path, columns)
+
+
+def test_parameters_from_admittances():
+    p = replace(STAGE, f_pole=1.3e9, f_zero=2.2e9)
+    freq = np.geomspace(1e5, 1e10, 101)
+    found = tia.from_admittances(freq, synthetic_ports(p, freq), p.temp_c)
+    for name, value in p.as_dict().items():
+        assert getattr(found, name) == pytest.approx(value, rel=1e-5), name
+
+
+def test_parameters_need_positive_gm():
+    p = replace(STAGE, gm=-STAGE.gm)
+    freq = np.geomspace(1e5, 1e10, 101)
+    with pytest.raises(MeasureError, match="gm is not positive"):
+        tia.from_admittances(freq, synthetic_ports(p, freq), 27.0)
+
+
+def test_garbled_admittance_file():
+    with pytest.raises(MeasureError, match=r"garbled_ports.txt:3: field 13 is not a number"):
+        tia.read_admittances(CASES / "garbled_ports.txt")
+
+
+def test_truncated_spectrum_file():
+    with pytest.raises(MeasureError, match="truncated"):
+        tia.read_input_noise(CASES / "truncated_input_noise.txt")
+
+
+# the bench's files
+
+def bench_files(folder, p, stop=1e10):
+    freq = np.geomspace(1e5, stop, 101)
+    ports = write_ports(folder / "ports.txt", freq, synthetic_ports(p, freq))
+    noise = write_wrdata(folder / "noise.txt", {"frequency": freq, "inoise_spectrum": np.full_like(freq, 3e-9)})
+    closed = write_wrdata(folder / "closed.txt",
+                          {"frequency": freq, "zt": np.abs(tia.transimpedance(p, freq))})
+    return ports, noise, closed
+
+
+def test_evaluate_agrees_with_itself(tmp_path):
+    p = replace(STAGE, f_pole=1.3e9, f_zero=2.2e9)
+    parameters, model, bw_xtor, budget, _ = bench.evaluate(*bench_files(tmp_path, p), p.temp_c)
+    assert model.bw_hz == pytest.approx(bw_xtor, rel=2e-3)
+    assert 150e6 < model.bw_hz < 400e6
+    assert budget.bit_rate == bench.BIT_RATE and budget.order == 15 and budget.q == 7.0
+    assert budget.i_pp == pytest.approx(2 * 7.0 * model.in_rms_a * budget.midband_ohm / budget.opening_ohm)
+
+
+def test_evaluate_short_file(tmp_path):
+    _, noise, closed = bench_files(tmp_path, STAGE)
+    short = tmp_path / "short"
+    short.mkdir()
+    ports, _, _ = bench_files(short, STAGE, stop=1e9)
+    with pytest.raises(MeasureError, match="short file"):
+        bench.evaluate(ports, noise, closed, 27.0)
+
+
+def test_failed_simulation_is_an_error(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    shutil.copy(CASES / "broken_deck.sp", tmp_path / "benches" / "broken_deck.sp")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setitem(bench.DECKS, "broken", "broken_deck.sp")
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(bench.BenchError, match="broken_deck.sp: ngspice failed"):
+        bench.simulate(run, "broken", "header.spice", "cells.spice", "broken.txt")
+
+
+def test_bench_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench.main() == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# corners
+
+@pytest.mark.parametrize("sense, expected", [("min", "ss_hot"), ("max", "ff_cold")])
+def test_worst_corner_both_orders(sense, expected):
+    values = {"tt": 271.0, "ss_hot": 229.5, "ff_cold": 308.3, "ss_cold": 248.1}
+    forward = corners.worst_corner(values, sense)
+    backward = corners.worst_corner(dict(reversed(list(values.items()))), sense)
+    assert forward == backward == (expected, values[expected])
+
+
+def test_corners_garbled_result(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model.json").write_text(json.dumps({"figures": {"bw_mhz": "fast"}}))
+    with pytest.raises(MeasureError, match="bw_mhz missing or not a number"):
+        corners.read_corners(tmp_path)
+
+
+def test_corners_without_runs(tmp_path):
+    with pytest.raises(MeasureError, match="no model bench runs"):
+        corners.read_corners(tmp_path)

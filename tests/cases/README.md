@@ -1,6 +1,6 @@
 # Test inputs
 
-Files the project wrote for the tests of `model/measure.py`.
+Files the project wrote for the tests of `model/`.
 
 | file | how it was made |
 |---|---|
@@ -11,3 +11,6 @@ Files the project wrote for the tests of `model/measure.py`.
 | `empty.txt` | an empty file |
 | `wiring.spice` | a small netlist in the form Magic extracts, written by hand, with known capacitance on `in` (3.5 fF) and `out` (5.5 fF) |
 | `wiring_garbled.spice` | the same form, written by hand, with a letter O in one capacitor's value |
+| `garbled_ports.txt` | three rows of the model bench's admittance file, written by hand, with a letter O in one field |
+| `truncated_input_noise.txt` | a short amplifier noise spectrum in wrdata form, written by hand, whose last row is cut off |
+| `broken_deck.sp` | a deck written by hand that names a model no library holds, so ngspice fails |
