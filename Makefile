@@ -22,9 +22,12 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# always redrawn: it takes a second, and a patched copy must never keep an old GDS
+# always redrawn: it takes a second, and a patched copy must never keep an old GDS.
+# The kit's PCell library writes a fixed file name under TMPDIR as it loads, so
+# each copy of the project gets its own TMPDIR or parallel builds collide
 layout:
-	$(PYTHON_EXE) layout/tia_core.py
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/tia_core.py
 
 typical: setup layout
 	signoff sim $(CONFIG) $(BENCHES) model --corner tt --samples 0
@@ -39,7 +42,7 @@ plots: setup layout
 	signoff sim $(CONFIG) ac_hi ac_lo noise_hi pulse_hi pulse_lo loop_hi loop_lo model \
 		--samples 0 -j 4 --out build/plots
 	python3 model/plots.py build/plots/spec doc/plots
-	$(PYTHON_EXE) layout/plot_layout.py
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/plot_layout.py
 
 test: layout pytest signoff
 
