@@ -54,7 +54,8 @@ pytest: setup
 signoff: setup layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; echo; done; \
-	echo "signoff/pending:"; cat signoff/pending; \
+	echo "signoff/pending:"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open items)"; fi; \
 	exit $$status
 
 # outside CI: every bench once at each crossing corner, written to doc/crossings.md

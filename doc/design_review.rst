@@ -54,8 +54,10 @@ results.
        operating-point read-outs fail when extracted.
      - medium
      - Model parameters come from two-port AC runs of the core opened at ``ing``.
-     - model bench (model_hi_bw)
-     - Not built yet, on the pending list.
+     - model bench at every corner (model_hi_bw), test_tia.py
+     - Met, extracted and model. The model has the mirror's pole-zero pair and
+       takes C_F,eff from the in-to-out admittance. Its bandwidth is within
+       1.95% of the transistors' at every corner (ff_hot the worst).
    * - R6
      - ``linear_ua`` is undefined when the sweep ends before the knee.
      - medium
@@ -91,8 +93,9 @@ results.
      - The model bench adds a ``.noise`` run of the opened core at each corner,
        ``in`` and ``ing`` AC-grounded, refers its output noise to ``ing`` and hands
        that spectrum to the link model.
-     - model bench, when built
-     - Not built yet, on the pending list (``link_model_noise``).
+     - model bench at every corner (``model_noise.sp``)
+     - In place. e_n is 2.5-3.4 nV/rtHz at 100 MHz, and the model's input
+       noise is within 0.2% of noise_hi at every corner.
    * - C1
      - The amplifier gain is 6.4-7.6, under the plan's 8. Z_T keeps only
        0.85-1.0 dB of margin in the low range at the fast, hot corners.
@@ -118,7 +121,8 @@ results.
      - low
      - Noise falls only with a larger R_H. The datasheet says so.
      - noise_hi, extracted
-     - 26.4 nA at ff_hot against 60 nA. The datasheet is not written yet.
+     - 26.4 nA at ff_hot against 60 nA. In the model the branch's noise is
+       74% of the power at tt, and the datasheet says so.
    * - C4
      - The high range's linear input is only 38-75 uA across the crossings. No
        row holds it, but it is where a user must switch range.
@@ -126,7 +130,7 @@ results.
      - The datasheet states it per corner.
      - dc_hi ``linear_ua``
      - Extracted: 55 uA (tt), 61.5 (ss_cold), 53 (ss_hot), 59 (ff_cold) and
-       46 uA (ff_hot). The datasheet is not written yet.
+       46 uA (ff_hot), in the datasheet's range-switching table.
    * - C5
      - The specification names this table ``doc/design_review.rst``, and the
        project kept it elsewhere.

@@ -8,7 +8,9 @@ resistors, each with a cap_cmim across it, selected by NMOS switches from the
 `rng` pin: 74 dBohm and 150 MHz in the high (low-noise) range, 62 dBohm and
 300 MHz in the low (wide-input) range. A mirror bias from a 50 uA reference and
 a filtered vdd/6 divider complete it. The circuit is hand-written ngspice
-SPICE, and the core is drawn by a klayout.db script from the kit's PCells.
+SPICE, and the core is drawn by a klayout.db script from the kit's PCells. A
+Python model, with its parameters from simulations of the extracted core at
+each corner, gives the transimpedance, bandwidth, noise and a link budget.
 
 ```
                  vdd ------------+----------------+-----------------+
@@ -38,15 +40,16 @@ SPICE, and the core is drawn by a klayout.db script from the kit's PCells.
 
 ## Results
 
-Every figure below is extracted: the core (`tia_core`) is simulated from its
-drawn and extracted layout, with capacitance extraction, and the bias and
-reference leaves as schematics. They come from one run,
+Every transistor figure below is extracted: the core (`tia_core`) is
+simulated from its drawn and extracted layout, with capacitance extraction,
+and the bias and reference leaves as schematics. The figures come from one run,
 `signoff run signoff/hogback_tia.toml` (the sign-off step of `make test`), on
-2026-12-22 at commit 71e48db. It ended SIGNOFF OPEN, with only the model row
-failing, and that row is on the pending list. CI on a clean clone at commit
-f183799 gave the same figures to every printed digit. Mismatch rows take 16
-fixed-seed samples at tt and give the worst sample. The stretch row for noise
-(45 nA) is met at every corner.
+2026-12-22 at commit 0c4c397, which ended SIGNOFF PASS. The model rows compare
+the Python model, with its parameters from that corner's simulations of the
+extracted core, against the transistors. Mismatch rows take 16 fixed-seed
+samples at tt and give the worst sample. The stretch row for noise (45 nA) is
+met at every corner. The [datasheet](doc/datasheet.md) gives the operating
+conditions, the high range's linear input, the link budget and the curves.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -65,12 +68,16 @@ fixed-seed samples at tt and give the worst sample. The stretch row for noise
 | lo_pm, phase margin (deg) | >= 55 | 78.38 | 80.63 | 81.03 | 77.30 | 76.53 |
 | hi_pm_mismatch (deg) | >= 55 | 89.96 (worst of 16, sample 6) |  |  |  |  |
 | lo_pm_mismatch (deg) | >= 55 | 78.18 (worst of 16, sample 6) |  |  |  |  |
-| hi_overshoot, step (%) | <= 15 | 0.003 | 0.0027 | 0.0034 | 0.0034 | 0.0042 |
+| hi_overshoot, step (%) | <= 15 | 0.003034 | 0.002730 | 0.003435 | 0.003377 | 0.004209 |
 | lo_overshoot, step (%) | <= 15 | 2.673 | 1.485 | 2.237 | 2.854 | 3.991 |
 | hi_overshoot_mismatch (%) | <= 15 | 0.0038 (worst of 16, sample 4) |  |  |  |  |
 | lo_overshoot_mismatch (%) | <= 15 | 2.739 (worst of 16, sample 6) |  |  |  |  |
 | power, at rest (mW) | <= 4.5 | 2.406 |  |  |  |  |
-| model_hi_bw, model against transistors (%) | <= 10 | not built | | | | |
+| model_hi_bw, model against transistors (%) | <= 10 | 1.534 | 1.212 | 1.476 | 1.434 | 1.948 |
+| model_bw, the model's own bandwidth (MHz) | >= 150 | 275.2 | 251.1 | 232.9 | 312.7 | 300.2 |
+
+At 200 Mb/s NRZ over a PRBS-15 record, the model's eye needs 0.27 to 0.37 uA
+peak-to-peak of photocurrent for Q = 7 (BER 1.3e-12), the most at ff_hot.
 
 The drawn core is judged on its own by `signoff run signoff/tia_core.toml`,
 which ended SIGNOFF PASS in the same session at the same commit. DRC is clean
@@ -86,16 +93,20 @@ of the specification's ranges.
 
 The planted faults are caught. With the pair's gates swapped in the schematic
 and the layout (`tests/faults/swapped_pair.patch`), the high-range pulse reads
--5.5 kOhm, against at least 5.0 kOhm. With the Via2 on the mirror's output
-drains left out of the layout (`tests/faults/missing_drain_via.patch`), LVS
-finds M4's drains open. Open items are in `signoff/pending`, which CI prints.
+-5.5 kOhm, against at least 5.0 kOhm. With C_H typed and drawn 30u wide
+instead of 3u (`tests/faults/wide_feedback_cap.patch`), the model's own
+bandwidth falls to 88 MHz at ss_hot, against at least 150 MHz. With the Via2
+on the mirror's output drains left out of the layout
+(`tests/faults/missing_drain_via.patch`), LVS finds M4's drains open. Open
+items are in `signoff/pending`, which CI prints.
 
 ## Use
 
     make             # the whole circuit at typical: every bench at tt, figures printed
     make test        # what CI runs: the layout, pytest, then each sign-off configuration whole, then the pending list
     make layout      # build/gds/tia_core.gds from layout/tia_core.py
-    make plots       # doc/plots/tia_core_layout.png from the GDS
+    make model       # the Python model at typical from fresh block simulations, with its link budget
+    make plots       # the datasheet's curves in doc/plots/, from the benches at every corner, and the layout
     make crossings   # outside CI: every bench at the crossing corners, written to doc/crossings.md
 
 The first two set up a Python virtual environment in `.venv` from
@@ -114,7 +125,7 @@ means that everything that failed is on the pending list.
 | `cells/` | one SPICE subcircuit a block: `tia_core`, `tia_bias`, `tia_ref`, and the top `hogback_tia` |
 | `benches/` | plain ngspice decks, one a bench, with shared fixtures in `benches/include/` |
 | `layout/` | `tia_core.py`, the klayout.db script that draws the core, and `plot_layout.py`, which renders it |
-| `model/` | the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring) |
+| `model/` | the small-signal model (`tia.py`), the link budget (`link.py`), the `model` bench (`bench.py`), the plots (`plots.py`) and the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring) |
 | `signoff/` | the sign-off configurations (`hogback_tia` for the whole circuit, `tia_core` for the drawn core), the locked limits copies and the pending list |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | `design.md` (hand calculations and layout), `design_review.rst` (design-review table), `failures.md`, `crossings.md`, `plots/` |
+| `doc/` | `datasheet.md`, `design.md` (hand calculations, model and layout), `design_review.rst` (design-review table), `failures.md`, `crossings.md`, `plots/` |

@@ -87,8 +87,8 @@ low range's phase margin at ff_hot, where its loop is fastest.
 The mirror pole is gm3 / C(d1): 12 mS over about 0.9 pF of mirror gate, near
 2.1 GHz, well above either loop's crossover (about 200 MHz high, 560 MHz low).
 The loop benches measure 89.8 deg (high) and 78.1 deg (low) at the worst
-corner, against 55 deg. The small-signal steps overshoot at most 2.9% (low range,
-ff_hot).
+corner, against 55 deg. The small-signal steps overshoot at most 2.9% (low
+range, ff_hot).
 
 ## Noise
 
@@ -135,6 +135,90 @@ terminal is vdd. The block has no ground pin.
 
 1.2 V x (2.0 mA + 50 uA + 0.15 uA) = 2.46 mW by hand; the power bench reads
 2.42 mW at tt from a transient at rest, against 4.5 mW.
+
+## Model
+
+The Python model (`model/tia.py`) keeps two nodes, the input node `x` with
+C_T and the output with g_o and C_out, and joins them by the feedback
+admittance Y_F = 1/R_F + s C_F,eff. R_F is the branch and its switch, and
+C_F,eff is the feedback capacitor plus M2's Cgd and the in-to-out wiring. The
+pair's transconductance carries the mirror's pole-zero pair, because the half
+of the signal that goes through M1 and the mirror arrives late:
+
+    G(s) = gm (1 + s/wz) / (1 + s/wp)
+
+    (s C_T + Y_F) V_x - Y_F V_o = I
+    (G - Y_F) V_x + (g_o + s C_out + Y_F) V_o = 0
+
+    Z_T = -(G - Y_F) / D,   D = (s C_T + Y_F)(g_o + s C_out) + Y_F (s C_T + G)
+
+At DC this is the design formula, Z_T = -(gm R_F - 1)/(gm + g_o). The loop gain
+is the return ratio of G, T = G Y_F / ((s C_T + Y_F)(g_o + s C_out) + s C_T
+Y_F), so T(0) = gm/g_o = A0.
+
+The parameters come from the `model` bench at each corner, never from device
+read-outs. It runs three decks in the sign-off run folder, each around the
+extracted core with the schematic bias and reference leaves and the bench
+fixtures (photodiode, 100 fF load). `model_ports.sp` opens the loop at `ing`.
+A 1 kH inductor keeps `in` and `ing` joined at DC, so the operating point is
+the product's, and each of `in`, `ing` and `out` is driven or held at AC ground
+through 1 mF. Three AC runs give the 3 x 3 admittance matrix (ports 1 `in`,
+2 `ing`, 3 `out`), and joining `in` to `ing` gives
+
+| parameter | from | read at |
+|---|---|---|
+| R_F, C_F,eff | Y_F = -(Y13 + Y23) | 1/Re at 1 MHz, mean Im/w over 10 MHz-1 GHz |
+| gm, wp, wz | G = Y31 + Y32 + Y_F | Re at 1 MHz, complex fit over 1 MHz-3 GHz |
+| C_T | Y11 + Y12 + Y21 + Y22 - Y_F | mean Im/w over 10 MHz-1 GHz |
+| g_o, C_out | Y33 - Y_F | Re at 1 MHz, mean Im/w over 10 MHz-1 GHz |
+
+`model_noise.sp` is the same opened core with `in` and `ing` AC-grounded and
+`out` free. Its input-referred spectrum at the `ing` source is the amplifier's
+e_n, with the pair, the mirror, the tail and the reference divider in it
+(review case S1). `model_closed.sp` is the high range closed on transistors,
+as in `ac_hi`, for the comparison.
+
+At tt the extracted core gives C_T = 320 fF (250 fF of it the photodiode),
+C_F,eff = 49.7 fF, R_F = 7.61 kOhm, gm = 9.01 mS, g_o = 1.26 mS, C_out = 346 fF
+(100 fF of it the load), a mirror pole at 1.30 GHz with its zero at 2.18 GHz,
+and e_n = 3.0 nV/rtHz at 100 MHz (the `model` bench in `signoff run
+signoff/hogback_tia.toml` at commit 0c4c397). The model's bandwidth lies within
+2% of the transistors' at every corner. The datasheet gives the model against
+the transistors corner by corner.
+
+What each part of the model is worth was tried in a scratch evaluation on the
+same bench files (from `make plots` on the tree of commit 0c4c397). Without the
+mirror's pair the model reads 2.3-3.8% low, so the mirror pole, at five to six
+times the closed-loop bandwidth, is a small effect here. Lumping M2's Cgd into
+the input node instead of across the feedback makes the model 67-81% fast. That
+is the overdamped high range of review finding C2, where C_F,eff sets the
+bandwidth and 36-39 fF of it is M2's Cgd.
+
+Noise is 4kT/R_F from the feedback branch plus e_n. The model puts e_n at the
+transconductor's input, behind the whole input node, so it reaches the output
+through the noise gain 1 + Z_F s C_T, and both are integrated over 1-200 MHz
+and divided by the midband Z_T as in `noise_hi`. The model reads 22.9 nA at tt
+and 26.4 nA at ff_hot, within 0.2% of `noise_hi`. R_F's noise also reaches
+`out` in the `model_noise` run, where it is referred to `ing` as about
+i_n/gm = 0.16 nV/rtHz. It is counted twice, which adds about 0.3% to the
+amplifier's noise power.
+
+The model's loop margin is 96-101 deg with crossovers of 323-477 MHz, where the
+loop benches read 89-92 deg and 178-238 MHz. The two are different loop gains
+of the same circuit. Tian's probe at `in`/`ing` leaves M2's Cgd inside the
+amplifier as local feedback, and the return ratio of G counts it in the loop.
+The closed-loop Z_T, which both share, agrees. The sign-off rows are the
+probe's.
+
+The link budget (`model/link.py`) sends a PRBS-15 NRZ record (32767 bits, 32
+samples a bit) through Z_T(s). The record is periodic, so one FFT over a
+period gives the exact steady state. The eye is folded at the sampling instant
+of widest opening, and the photocurrent for a Q factor is
+I_pp = 2 Q sigma / opening, with sigma the output noise. The default bit rate
+is 200 Mb/s, where the specified 150 MHz bandwidth would be 0.75 of the bit
+rate, a little above the usual 0.7 for NRZ. At every corner the eye's ISI is
+under 0.2% and 0.27-0.37 uA peak-to-peak gives Q = 7 (BER 1.3e-12). The
+bit rate, the PRBS order and Q are arguments of `link.budget`.
 
 ## Layout
 
@@ -183,21 +267,21 @@ nets):
 The in-to-out wiring capacitance is 1.2 fF, beside M2's Cgd of about 35 fF, and
 `d1`'s 56 fF adds some 6% to the mirror node's 0.9 pF.
 
-What the layout costs was measured against the same circuit as a schematic
-with no wire loads (`signoff sim signoff/hogback_tia.toml ... --schematic
---samples 16`, on the cells of commit 80f93ab). The extracted core is slightly faster, at
-229.5 MHz against 221.4 MHz for hi_bw at ss_hot and 680.9 MHz against
-675.0 MHz for lo_bw. The schematic has no wire loads left, so the difference
-lies in the devices' junction areas and perimeters, which the model estimates
-for the schematic and Magic measures for the layout. We have not traced it
-further. The margin is what the layout takes. hi_pm at ff_hot falls from
-90.2 to 89.0 deg, lo_pm from 78.8 to 76.5 deg, and lo_overshoot at ff_hot
-rises from 2.5% to 4.0%. The first cut's estimated loads (20 fF on `in`, `out`
-and `cs`) had cost more, with hi_bw at 216.1 MHz at ss_hot.
+What the layout costs was measured against the same circuit as a schematic with
+no wire loads (`signoff sim signoff/hogback_tia.toml ... --schematic --samples
+16`, on the cells of commit 80f93ab). The extracted core is slightly faster, at
+229.5 MHz against 221.4 MHz for hi_bw at ss_hot and 680.9 MHz against 675.0 MHz
+for lo_bw. The schematic has no wire loads left, so the difference lies in the
+devices' junction areas and perimeters, which the model estimates for the
+schematic and Magic measures for the layout. We have not traced it further. The
+margin is what the layout takes. hi_pm at ff_hot falls from 90.2 to 89.0 deg,
+lo_pm from 78.8 to 76.5 deg, and lo_overshoot at ff_hot rises from 2.5% to
+4.0%. The first cut's estimated loads (20 fF on `in`, `out` and `cs`) had cost
+more, with hi_bw at 216.1 MHz at ss_hot.
 
-The crossings of the specification's ranges were run twice with
-`make crossings`. The first run was on the schematic, with estimated loads and the
-5u fingers, at commit 8985ca5 with the crossing benches still uncommitted. The second run was
-on the extracted core. Neither found a miss. `doc/crossings.md` holds the
-last run. The least low-range transimpedance is at ff MOS, 1.08 V and 85 C
-(62.84 dBohm extracted), a little under the ff_hot corner's 62.96 dBohm.
+The crossings of the specification's ranges were run twice with `make
+crossings`. The first run was on the schematic, with estimated loads and the 5u
+fingers, at commit 8985ca5 with the crossing benches still uncommitted. The
+second run was on the extracted core. Neither found a miss. `doc/crossings.md`
+holds the last run. The least low-range transimpedance is at ff MOS, 1.08 V and
+85 C (62.84 dBohm extracted), a little under the ff_hot corner's 62.96 dBohm.

@@ -85,3 +85,18 @@ failed. LVS in the core's own configuration would flag such a schematic alone.
 The fault now swaps the gates in the schematic and the `ref` and `ing` labels
 in the layout script together, so the two still match and the loop turns
 positive in the extracted core. `hi_pulse` catches it.
+
+## Goal on the model's bandwidth measured nothing
+The first `[[goal]]` named the model bench's figure `model.bw_mhz`, and the
+goals check ended in an error: "this run measured no figure model.bw_mhz". A
+goal reads only the run's row figures (`spec.*`). The model's own bandwidth is
+now a project row, `model_bw` (at least 150 MHz), and the goal holds
+`spec.model_bw`.
+
+## Parallel layout builds collided
+With two faults that rebuild the layout, the fault check builds two patched
+copies at once. One build failed with `FileNotFoundError:
+/tmp/bondpad_code_pre.py`. The kit's PCell library writes a preprocessed module
+under a fixed name in the temporary folder as it loads and removes it after,
+so two loads at once remove each other's file. `make layout` now gives the
+script a TMPDIR inside the copy's own `build/`.
