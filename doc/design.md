@@ -152,9 +152,12 @@ of the signal that goes through M1 and the mirror arrives late:
 
     Z_T = -(G - Y_F) / D,   D = (s C_T + Y_F)(g_o + s C_out) + Y_F (s C_T + G)
 
-At DC this is the design formula, Z_T = -(gm R_F - 1)/(gm + g_o). The loop gain
-is the return ratio of G, T = G Y_F / ((s C_T + Y_F)(g_o + s C_out) + s C_T
-Y_F), so T(0) = gm/g_o = A0.
+At DC this is the design formula, Z_T = -(gm R_F - 1)/(gm + g_o). The loop
+gain is the return ratio of G,
+
+    T = G Y_F / ((s C_T + Y_F)(g_o + s C_out) + s C_T Y_F)
+
+so T(0) = gm/g_o = A0.
 
 The parameters come from the `model` bench at each corner, never from device
 read-outs. It runs three decks in the sign-off run folder, each around the
