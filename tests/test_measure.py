@@ -16,21 +16,11 @@ sys.path.insert(0, str(ROOT))
 from model.measure import (  # noqa: E402
     MeasureError, bandwidth, integrate_noise, linear_range, read_table, spice_value,
     switch_ratio, wiring, worst)
+from wrdata import write_wrdata  # noqa: E402
 
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+]?[0-9.]")
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
-
-
-def write_wrdata(path, columns):
-    """Write columns as ngspice wrdata does (wr_singlescale, wr_vecnames)."""
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write("".join(f" {name:<15}" for name in names) + "\n")
-        for row in rows:
-            handle.write("".join(f"{value: .8e} " for value in row) + "\n")
-    return path
 
 
 def run_cli(*args):

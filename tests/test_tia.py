@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
+from wrdata import write_wrdata  # noqa: E402
 from model import bench, corners, tia  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -22,17 +23,6 @@ BOLTZMANN = 1.380649e-23
 # a stage near the product's, with the mirror's pair pushed out of the way
 STAGE = tia.Parameters(c_t=320e-15, r_f=7.6e3, c_f=50e-15, gm=9e-3, g_o=1.25e-3,
                        c_out=350e-15, f_pole=1e13, f_zero=1e13, temp_c=27.0)
-
-
-def write_wrdata(path, columns):
-    """Write columns as ngspice wrdata does (wr_singlescale, wr_vecnames)."""
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write("".join(f" {name:<15}" for name in names) + "\n")
-        for row in rows:
-            handle.write("".join(f"{value: .10e} " for value in row) + "\n")
-    return path
 
 
 # closed forms
