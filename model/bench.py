@@ -47,8 +47,10 @@ def spiceinit(header):
 def simulate(run, name, header, netlist, result):
     """Run one deck in the run folder; the result file must be written afresh."""
     text = (ROOT / "benches" / DECKS[name]).read_text()
-    text = text.replace(".include header.spice", f".include {header}")
-    text = text.replace(".include cells.spice", f".include {netlist}")
+    for line, path in ((".include header.spice", header), (".include cells.spice", netlist)):
+        if line not in text:
+            raise BenchError(f"{DECKS[name]}: no '{line}' line to point at the run's own file")
+        text = text.replace(line, f".include {path}")
     deck = run / DECKS[name]
     deck.write_text(text)
     output = run / result
@@ -56,7 +58,8 @@ def simulate(run, name, header, netlist, result):
     with open(run / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
-    failure = re.search(r"^.*\berror\b.*$", (run / f"{name}.log").read_text(), re.IGNORECASE | re.MULTILINE)
+    failure = re.search(r"^.*\berror\b.*$", (run / f"{name}.log").read_text(),
+                        re.IGNORECASE | re.MULTILINE)
     if status != 0 or failure:
         detail = failure.group(0).strip() if failure else f"exit status {status}"
         raise BenchError(f"{deck.name}: ngspice failed ({detail}); see {name}.log")

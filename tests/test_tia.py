@@ -202,8 +202,10 @@ def test_failed_simulation_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setitem(bench.DECKS, "broken", "broken_deck.sp")
     run = tmp_path / "run"
     run.mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (run / name).write_text("* empty\n")
     with pytest.raises(bench.BenchError, match="broken_deck.sp: ngspice failed"):
-        bench.simulate(run, "broken", "header.spice", "cells.spice", "broken.txt")
+        bench.simulate(run, "broken", run / "header.spice", run / "cells.spice", "broken.txt")
 
 
 def test_bench_outside_signoff(monkeypatch, capsys):
