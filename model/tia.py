@@ -72,7 +72,7 @@ def transimpedance(p, freq):
 
 
 def loop_gain(p, freq):
-    """T(s), broken at the transconductor's control input; T(0) = gm/g_o nearly."""
+    """T(s), broken at the transconductor's control input; T(0) = gm/g_o."""
     s = _s(freq)
     y_f = feedback(p, s)
     open_determinant = (s * p.c_t + y_f) * (p.g_o + s * p.c_out) + s * p.c_t * y_f

@@ -126,7 +126,7 @@ high range's Z_T(s). The rate was chosen so that the specified 150 MHz is 0.75
 of the bit rate. The table gives the eye's vertical opening per ampere of
 peak-to-peak photocurrent, the intersymbol interference, and the peak-to-peak
 photocurrent for Q = 7 (BER 1.3e-12) with the model's input noise. The noise
-and link figures are estimates from .noise: the transistor noise comes from
+and link figures are estimates from .noise. The transistor noise comes from
 small-signal .noise runs at the operating point, and the link budget treats
 that noise as Gaussian and stationary, with no large-signal or supply noise.
 
@@ -175,8 +175,9 @@ extracted.
 
 ![input noise density](plots/noise.png)
 
-High-range input-referred noise density at the five corners: the `noise_hi`
-bench's output noise over |Z_T| (extracted, solid) and the model's (dashed).
+High-range input-referred noise density at the five corners. The solid curves
+are the `noise_hi` bench's output noise over |Z_T| (extracted), the dashed ones
+the model's.
 
 ![pulse responses](plots/pulse.png)
 
