@@ -1,9 +1,7 @@
 * model_noise: the amplifier's input voltage noise, core opened at ing
 * in and ing are AC-grounded and out is free, so the spectrum referred to
 * vport_ing is the pair's, the mirror's and the bias's noise at the gate
-* runs in the sign-off run folder, beside its header and extracted netlist
-.include header.spice
-.include cells.spice
+* the model bench adds the corner's header and extracted core after the title
 .include ../cells/tia_bias.sp
 .include ../cells/tia_ref.sp
 .include ../cells/hogback_tia.sp

@@ -1,7 +1,5 @@
 * model_ports: admittances of the high range's core opened at ing
-* runs in the sign-off run folder, beside its header and extracted netlist
-.include header.spice
-.include cells.spice
+* the model bench adds the corner's header and extracted core after the title
 .include ../cells/tia_bias.sp
 .include ../cells/tia_ref.sp
 .include ../cells/hogback_tia.sp

@@ -14,7 +14,9 @@ from model import link, tia
 from model.measure import MeasureError, bandwidth, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = {"ports": "model_ports.sp", "noise": "model_noise.sp", "closed": "model_closed.sp"}
+# deck and the file it writes; the closed loop is the core's own bench
+DECKS = {"ports": ("model_ports.sp", "ports.txt"), "noise": ("model_noise.sp", "noise.txt"),
+         "closed": ("core_ac_hi.sp", "ac.txt")}
 SWEEP_HZ = (1e5, 1e10)
 LIB_LINE = re.compile(r"^\s*\.lib\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -44,15 +46,17 @@ def spiceinit(header):
     return "\n".join(lines) + "\n"
 
 
-def simulate(run, name, header, netlist, result):
-    """Run one deck in the run folder; the result file must be written afresh."""
-    text = (ROOT / "benches" / DECKS[name]).read_text()
-    for line, path in ((".include header.spice", header), (".include cells.spice", netlist)):
-        if line not in text:
-            raise BenchError(f"{DECKS[name]}: no '{line}' line to point at the run's own file")
-        text = text.replace(line, f".include {path}")
-    deck = run / DECKS[name]
-    deck.write_text(text)
+def simulate(run, name, header, netlist):
+    """Run one deck in the run folder, with the corner's header and netlist after its title.
+
+    The result file must be written afresh.
+    """
+    deck_name, result = DECKS[name]
+    title, _, body = (ROOT / "benches" / deck_name).read_text().partition("\n")
+    if not title.startswith("*"):
+        raise BenchError(f"{deck_name}: first line is not a title")
+    deck = run / deck_name
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     output = run / result
     output.unlink(missing_ok=True)
     with open(run / f"{name}.log", "w") as log:
@@ -68,11 +72,11 @@ def simulate(run, name, header, netlist, result):
     return output
 
 
-def require_sweep(path, freq):
+def require_sweep(path, freq, low=SWEEP_HZ[0], high=SWEEP_HZ[1]):
     """A file that stops before the sweep's end is short."""
-    if freq[0] > SWEEP_HZ[0] * (1 + 1e-6) or freq[-1] < SWEEP_HZ[1] * (1 - 1e-6):
-        raise MeasureError(f"{path}: covers {freq[0]:g} to {freq[-1]:g} Hz, not the sweep's"
-                           f" {SWEEP_HZ[0]:g} to {SWEEP_HZ[1]:g} Hz (short file)")
+    if freq[0] > low * (1 + 1e-6) or freq[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"{path}: covers {freq[0]:g} to {freq[-1]:g} Hz, not the"
+                           f" {low:g} to {high:g} Hz needed (short file)")
 
 
 def evaluate(ports, noise, closed, temp_c, bit_rate=BIT_RATE, order=PRBS_ORDER, q=Q):
@@ -136,7 +140,7 @@ def main():
 
     try:
         (run / ".spiceinit").write_text(spiceinit(header))
-        files = {name: simulate(run, name, header, netlist, f"{name}.txt") for name in DECKS}
+        files = {name: simulate(run, name, header, netlist) for name in DECKS}
         parameters, model, bw_xtor, budget, (noise_freq, e_n) = evaluate(
             files["ports"], files["noise"], files["closed"], temp_c)
     except (BenchError, MeasureError) as error:

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -49,9 +50,10 @@ class PlotError(Exception):
 # reading
 
 def covers(path, freq, low, high):
-    if freq[0] > low * (1 + 1e-6) or freq[-1] < high * (1 - 1e-6):
-        raise PlotError(f"{path}: covers {freq[0]:g} to {freq[-1]:g} Hz,"
-                        f" {low:g} to {high:g} Hz needed")
+    try:
+        bench.require_sweep(path, freq, low, high)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def read(path, names):
@@ -151,22 +153,22 @@ def log_interp(freq, values, at):
     return np.interp(np.log10(at), np.log10(freq), values)
 
 
-def unity_crossing(path, freq, gain, phase):
-    """Unity crossing (Hz) in log f and log |T|, and the phase margin there.
-
-    As in the loop benches, the margin gives up twice the phase at the sweep's
-    start, the probe's own error, so that the plot agrees with the table.
-    """
-    if gain[0] <= 1:
-        raise PlotError(f"{path}: loop gain is below one at the lowest frequency")
-    below = np.nonzero(gain < 1)[0]
-    if below.size == 0:
-        raise PlotError(f"{path}: no unity crossing up to {freq[-1]:g} Hz")
-    k = below[0]
-    log_f = np.interp(0.0, np.log10(gain[k - 1:k + 1])[::-1], np.log10(freq[k - 1:k + 1])[::-1])
-    unwrapped = unwrap_degrees(phase)
-    phase_at = float(np.interp(log_f, np.log10(freq), unwrapped))
-    return 10 ** log_f, phase_at, 180 + phase_at - 2 * abs(phase[0])
+def bench_figures(path, names):
+    """Figures as the loop bench printed them in its log ("name = value")."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlotError(f"{path}: cannot read: {error.strerror}") from None
+    values = {}
+    for name in names:
+        match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise PlotError(f"{path}: no figure {name}")
+        try:
+            values[name] = float(match.group(1))
+        except ValueError:
+            raise PlotError(f"{path}: figure {name} is not a number: '{match.group(1)}'") from None
+    return values
 
 
 def unwrap_degrees(phase):
@@ -287,10 +289,11 @@ def plot_loop(data, out, run):
             phase.semilogx(table["frequency"], unwrap_degrees(table["phase"]), style,
                            color=colour, linewidth=0.6, alpha=0.3)
 
+        # the crossing and margin that the loop bench printed, so the plot shows the row's figure
         table = data["loop"][key, "tt"]
-        path = run / f"loop_{key}" / "tt" / "loop.txt"
-        crossing, phase_at, margin = unity_crossing(path, table["frequency"], table["gain"],
-                                                    table["phase"])
+        printed = bench_figures(run / f"loop_{key}" / "tt" / "run.log", ["crossover_mhz", "pm_deg"])
+        crossing, margin = printed["crossover_mhz"] * 1e6, printed["pm_deg"]
+        phase_at = float(log_interp(table["frequency"], unwrap_degrees(table["phase"]), crossing))
         magnitude.semilogx(table["frequency"], 20 * np.log10(table["gain"]), style,
                            color=colour, linewidth=1.3, label=f"{label}, tt")
         phase.semilogx(table["frequency"], unwrap_degrees(table["phase"]), style, color=colour,

@@ -199,13 +199,13 @@ def test_failed_simulation_is_an_error(tmp_path, monkeypatch):
     (tmp_path / "benches").mkdir()
     shutil.copy(CASES / "broken_deck.sp", tmp_path / "benches" / "broken_deck.sp")
     monkeypatch.setattr(bench, "ROOT", tmp_path)
-    monkeypatch.setitem(bench.DECKS, "broken", "broken_deck.sp")
+    monkeypatch.setitem(bench.DECKS, "broken", ("broken_deck.sp", "broken.txt"))
     run = tmp_path / "run"
     run.mkdir()
     for name in ("header.spice", "cells.spice"):
         (run / name).write_text("* empty\n")
     with pytest.raises(bench.BenchError, match="broken_deck.sp: ngspice failed"):
-        bench.simulate(run, "broken", run / "header.spice", run / "cells.spice", "broken.txt")
+        bench.simulate(run, "broken", run / "header.spice", run / "cells.spice")
 
 
 def test_bench_outside_signoff(monkeypatch, capsys):

@@ -40,9 +40,11 @@ each corner, gives the transimpedance, bandwidth, noise and a link budget.
 
 ## Results
 
-Every transistor figure below is extracted: the core (`tia_core`) is
-simulated from its drawn and extracted layout, with capacitance extraction,
-and the bias and reference leaves as schematics. The figures come from one run,
+Each row says whether its figure is extracted, schematic or model. An
+extracted figure simulates the core (`tia_core`) from its drawn and extracted
+layout, with capacitance extraction, and the bias and reference leaves as
+schematics. The reference filter's corner belongs to `tia_ref` alone, which is
+not drawn, so it is a schematic figure. The figures come from one run,
 `signoff run signoff/hogback_tia.toml` (the sign-off step of `make test`), on
 2026-12-22 at commit 0c4c397, which ended SIGNOFF PASS. The model rows compare
 the Python model, with its parameters from that corner's simulations of the
@@ -51,30 +53,30 @@ samples at tt and give the worst sample. The stretch row for noise (45 nA) is
 met at every corner. The [datasheet](doc/datasheet.md) gives the operating
 conditions, the high range's linear input, the link budget and the curves.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| hi_zt, transimpedance (dBohm) | >= 74 | 76.37 | 77.29 | 77.21 | 75.45 | 75.46 |
-| hi_bw, bandwidth (MHz) | >= 150 | 271.0 | 248.1 | 229.5 | 308.3 | 294.5 |
-| hi_noise, input noise 1-200 MHz (nA rms) | <= 60 | 22.88 | 18.98 | 23.43 | 21.29 | 26.41 |
-| hi_pulse, 10 uA pulse (kOhm) | >= 5.012 | 6.607 |  |  |  |  |
-| lo_zt, transimpedance (dBohm) | >= 62 | 63.92 | 64.88 | 64.74 | 63.01 | 62.96 |
-| lo_bw, bandwidth (MHz) | >= 300 | 806.0 | 748.0 | 680.9 | 933.5 | 859.0 |
-| lo_linear, linear input (uA) | >= 120 | 221.0 | 248.0 | 214.0 | 236.0 | 186.0 |
-| lo_pulse, 120 uA pulse (kOhm) | >= 1.259 | 1.576 | 1.753 | 1.753 | 1.415 | 1.412 |
-| hi_switch, switch share (%) | <= 10 | 2.624 | 3.776 | 3.725 | 2.127 | 2.483 |
-| lo_switch, switch share (%) | <= 10 | 2.498 | 3.515 | 3.524 | 2.037 | 2.400 |
-| ref_corner, reference filter (kHz) | <= 100 | 26.53 | 16.63 | 22.13 | 33.68 | 44.83 |
-| hi_pm, phase margin (deg) | >= 55 | 90.08 | 91.36 | 92.00 | 89.38 | 88.99 |
-| lo_pm, phase margin (deg) | >= 55 | 78.38 | 80.63 | 81.03 | 77.30 | 76.53 |
-| hi_pm_mismatch (deg) | >= 55 | 89.96 (worst of 16, sample 6) |  |  |  |  |
-| lo_pm_mismatch (deg) | >= 55 | 78.18 (worst of 16, sample 6) |  |  |  |  |
-| hi_overshoot, step (%) | <= 15 | 0.003034 | 0.002730 | 0.003435 | 0.003377 | 0.004209 |
-| lo_overshoot, step (%) | <= 15 | 2.673 | 1.485 | 2.237 | 2.854 | 3.991 |
-| hi_overshoot_mismatch (%) | <= 15 | 0.0038 (worst of 16, sample 4) |  |  |  |  |
-| lo_overshoot_mismatch (%) | <= 15 | 2.739 (worst of 16, sample 6) |  |  |  |  |
-| power, at rest (mW) | <= 4.5 | 2.406 |  |  |  |  |
-| model_hi_bw, model against transistors (%) | <= 10 | 1.534 | 1.212 | 1.476 | 1.434 | 1.948 |
-| model_bw, the model's own bandwidth (MHz) | >= 150 | 275.2 | 251.1 | 232.9 | 312.7 | 300.2 |
+| row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| hi_zt, transimpedance (dBohm) | extracted | >= 74 | 76.37 | 77.29 | 77.21 | 75.45 | 75.46 |
+| hi_bw, bandwidth (MHz) | extracted | >= 150 | 271.0 | 248.1 | 229.5 | 308.3 | 294.5 |
+| hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 22.88 | 18.98 | 23.43 | 21.29 | 26.41 |
+| hi_pulse, 10 uA pulse (kOhm) | extracted | >= 5.012 | 6.607 |  |  |  |  |
+| lo_zt, transimpedance (dBohm) | extracted | >= 62 | 63.92 | 64.88 | 64.74 | 63.01 | 62.96 |
+| lo_bw, bandwidth (MHz) | extracted | >= 300 | 806.0 | 748.0 | 680.9 | 933.5 | 859.0 |
+| lo_linear, linear input (uA) | extracted | >= 120 | 221.0 | 248.0 | 214.0 | 236.0 | 186.0 |
+| lo_pulse, 120 uA pulse (kOhm) | extracted | >= 1.259 | 1.576 | 1.753 | 1.753 | 1.415 | 1.412 |
+| hi_switch, switch share (%) | extracted | <= 10 | 2.624 | 3.776 | 3.725 | 2.127 | 2.483 |
+| lo_switch, switch share (%) | extracted | <= 10 | 2.498 | 3.515 | 3.524 | 2.037 | 2.400 |
+| ref_corner, reference filter (kHz) | schematic | <= 100 | 26.53 | 16.63 | 22.13 | 33.68 | 44.83 |
+| hi_pm, phase margin (deg) | extracted | >= 55 | 90.08 | 91.36 | 92.00 | 89.38 | 88.99 |
+| lo_pm, phase margin (deg) | extracted | >= 55 | 78.38 | 80.63 | 81.03 | 77.30 | 76.53 |
+| hi_pm_mismatch (deg) | extracted | >= 55 | 89.96 (worst of 16, sample 6) |  |  |  |  |
+| lo_pm_mismatch (deg) | extracted | >= 55 | 78.18 (worst of 16, sample 6) |  |  |  |  |
+| hi_overshoot, step (%) | extracted | <= 15 | 0.003034 | 0.002730 | 0.003435 | 0.003377 | 0.004209 |
+| lo_overshoot, step (%) | extracted | <= 15 | 2.673 | 1.485 | 2.237 | 2.854 | 3.991 |
+| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.0038 (worst of 16, sample 4) |  |  |  |  |
+| lo_overshoot_mismatch (%) | extracted | <= 15 | 2.739 (worst of 16, sample 6) |  |  |  |  |
+| power, at rest (mW) | extracted | <= 4.5 | 2.406 |  |  |  |  |
+| model_hi_bw, model against transistors (%) | model | <= 10 | 1.534 | 1.212 | 1.476 | 1.434 | 1.948 |
+| model_bw, the model's own bandwidth (MHz) | model | >= 150 | 275.2 | 251.1 | 232.9 | 312.7 | 300.2 |
 
 At 200 Mb/s NRZ over a PRBS-15 record, the model's eye needs 0.27 to 0.37 uA
 peak-to-peak of photocurrent for Q = 7 (BER 1.3e-12), the most at ff_hot.

@@ -160,9 +160,9 @@ gain is the return ratio of G,
 so T(0) = gm/g_o = A0.
 
 The parameters come from the `model` bench at each corner, never from device
-read-outs. It runs three decks in the sign-off run folder, each around the
-extracted core with the schematic bias and reference leaves and the bench
-fixtures (photodiode, 100 fF load). `model_ports.sp` opens the loop at `ing`.
+read-outs. It runs three decks in the sign-off run folder, each with the
+corner's header and the extracted core added after its title, the schematic
+bias and reference leaves, and the bench fixtures (photodiode, 100 fF load). `model_ports.sp` opens the loop at `ing`.
 A 1 kH inductor keeps `in` and `ing` joined at DC, so the operating point is
 the product's, and each of `in`, `ing` and `out` is driven or held at AC ground
 through 1 mF. Three AC runs give the 3 x 3 admittance matrix (ports 1 `in`,
@@ -178,8 +178,8 @@ through 1 mF. Three AC runs give the 3 x 3 admittance matrix (ports 1 `in`,
 `model_noise.sp` is the same opened core with `in` and `ing` AC-grounded and
 `out` free. Its input-referred spectrum at the `ing` source is the amplifier's
 e_n, with the pair, the mirror, the tail and the reference divider in it
-(review case S1). `model_closed.sp` is the high range closed on transistors,
-as in `ac_hi`, for the comparison.
+(review case S1). The core's own bench, `core_ac_hi.sp`, closes the high
+range on transistors for the comparison.
 
 At tt the extracted core gives C_T = 320 fF (250 fF of it the photodiode),
 C_F,eff = 49.7 fF, R_F = 7.61 kOhm, gm = 9.01 mS, g_o = 1.26 mS, C_out = 346 fF
