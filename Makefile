@@ -3,7 +3,8 @@
 VENV := .venv
 CONFIG := signoff/hogback_tia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac_hi ac_lo noise_hi dc_hi dc_lo pulse_hi pulse_lo step_hi step_lo loop_hi loop_lo power ref
+BENCHES := ac_hi ac_lo noise_hi dc_hi dc_lo pulse_hi pulse_lo step_hi step_lo loop_hi loop_lo power ref \
+	ac_mid noise_mid dc_mid loop_mid loop_mid_small step_mid powerdown wakeup range_change overload_hi psrr
 
 # KLayout's Python holds the kit's PCell library
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -39,7 +40,7 @@ model: setup layout
 
 # the datasheet's curves at every corner, and the layout
 plots: setup layout
-	signoff sim $(CONFIG) ac_hi ac_lo noise_hi pulse_hi pulse_lo loop_hi loop_lo model \
+	signoff sim $(CONFIG) ac_hi ac_lo noise_hi noise_mid pulse_hi pulse_lo loop_hi loop_lo model \
 		--samples 0 -j 4 --out build/plots
 	python3 model/plots.py build/plots/spec doc/plots
 	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/plot_layout.py

@@ -1,10 +1,12 @@
 * ac_hi: high-range transimpedance and bandwidth
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
-.param rangehigh=1 supplyac=0
+.include include/pins.sp
+.param range1=1 range0=0 pdown=0 supplyac=0
 
 ipd in 0 dc 0 ac 1
-xdut vdd 0 in out rng iref hogback_tia
+xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xpd in 0 photodiode
 
 .control
 set wr_singlescale

@@ -1,14 +1,16 @@
 * loop_lo: broken-loop gain of the low range by Tian's probe at in/ing
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
-.param rangehigh=0 supplyac=0
+.include include/pins.sp
+.param range1=0 range0=0 pdown=0 supplyac=0
 .param probe_v=1 probe_i=0
 
 * probe: + on the feedback side (in), - on the amplifier side (ing)
 ipd in 0 dc 0
 vprobe in ing dc 0 ac {probe_v}
 iprobe 0 in dc 0 ac {probe_i}
-xdut vdd 0 in ing out rng iref hogback_tia_open
+xdut vdd 0 in ing out rng1 rng0 pd iref hogback_tia_open
+xpd in 0 photodiode
 
 .control
 * voltage injection

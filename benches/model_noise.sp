@@ -6,9 +6,11 @@
 .include ../cells/tia_ref.sp
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
-.param rangehigh=1 supplyac=0
+.include include/pins.sp
+.param range1=1 range0=0 pdown=0 supplyac=0
 
-xdut vdd 0 in ing out rng iref hogback_tia_open
+xdut vdd 0 in ing out rng1 rng0 pd iref hogback_tia_open
+xpd in 0 photodiode
 
 * DC loop through 1 kH, AC grounds through 1 mF, as in model_ports
 lclose in ing 1k

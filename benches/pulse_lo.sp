@@ -1,12 +1,14 @@
 * pulse_lo: strong photocurrent pulse in the low range, and its recovery
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
-.param rangehigh=0 supplyac=0
+.include include/pins.sp
+.param range1=0 range0=0 pdown=0 supplyac=0
 .param ipulse=120u
 
 * 20 ns pulse from 5 ns with 100 ps edges
 ipd in 0 dc 0 pwl(0 0 5n 0 5.1n {ipulse} 25.1n {ipulse} 25.2n 0)
-xdut vdd 0 in out rng iref hogback_tia
+xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xpd in 0 photodiode
 
 .control
 set wr_singlescale

@@ -1,12 +1,14 @@
 * step_lo: small photocurrent step in the low range, overshoot
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
-.param rangehigh=0 supplyac=0
+.include include/pins.sp
+.param range1=0 range0=0 pdown=0 supplyac=0
 .param istep=8u
 
 * step at 5 ns with a 100 ps edge
 ipd in 0 dc 0 pwl(0 0 5n 0 5.1n {istep})
-xdut vdd 0 in out rng iref hogback_tia
+xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xpd in 0 photodiode
 
 .control
 tran 5p 40n

@@ -1,13 +1,32 @@
 * tia_bias: tail gate bias, one tail finger as diode
-.subckt tia_bias vdd iref vbp
+.subckt tia_bias vdd vss iref vbp pd
 
 * one finger of the tail's 40, same 20u finger: 50 uA in, 2.0 mA in the tail
-xmdiode iref iref vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1
+xmdiode diode diode vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1
 
 * gate filter, about 1.4 MHz with the tail's 2.7 pF of gate
 * 76 squares, 20 kohm; drawn over an n-well on vdd, so its substrate
 * terminal is vdd and its parasitic goes to the tail's own source rail
-xrfilter iref vbp vdd rppd w=0.5u l=38u b=0
+xrfilter diode vbp vdd rppd w=0.5u l=38u b=0
 * 3 pF to vdd: vbp follows vdd steps, so the tail's Vsg holds
 xcbypass vbp vdd cap_cmim w=45u l=45u
+
+* power-down inverter, minimum gate
+xpdinvp pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpdinvn pdb pd vss vss sg13_lv_nmos w=1u l=0.13u
+
+* tail off: vbp to vdd
+* 1u: about 2 kohm, so 5.7 pF of vbp reaches vdd in some 50 ns; off, it
+* leaks at most a few nA through the filter, 0.1 mV on vbp
+xmpullup vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* diode cut from iref
+* The diode's gate stays on its own drain, ahead of the cut, so the switch's
+* drop moves iref and not the mirrored voltage. 4u: 85 mV at ss_cold, where
+* its source sits at 0.37 V and the gate sees only 0.71 V of drive
+xmcut diode pdb iref vss sg13_lv_nmos w=4u l=0.13u
+
+* iref clamp: the sink is fed from vss while powered down
+* 2u: 0.26-0.45 kohm, iref held 13-23 mV below ground
+xmclamp iref pd vss vss sg13_lv_nmos w=2u l=0.13u
 .ends tia_bias

@@ -1,5 +1,5 @@
 * tia_core: shunt-feedback PMOS-pair TIA with switched rppd feedback
-.subckt tia_core vdd vss in ing out ref vbp rng
+.subckt tia_core vdd vss in ing out ref vbp rng1 rng0 pd
 
 * tail: 4 x 10 fingers of the bias diode (20u/0.5u each), 2.0 mA from 50 uA
 * long L for output resistance; W keeps Vsd,sat near 0.17 V at ss_cold,
@@ -32,8 +32,8 @@ xm4b out d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=8
 
 * high range: 8 units of 927 ohm (2u x 6.9u), 7.4 kohm typical
 * so that Z_T = (A0 R - Rout)/(1 + A0) stays above 74 dBohm at ff_cold
-* S_H: about 150 ohm at 1 V of drive, 2% of the branch; gate on rng itself
-xsh sw_h rng in vss sg13_lv_nmos w=5u l=0.13u ng=2
+* S_H: about 150 ohm at 1 V of drive, 2% of the branch
+xsh sw_h selh in vss sg13_lv_nmos w=5u l=0.13u ng=2
 xrh1 sw_h rh1 vss rppd w=2u l=6.9u b=0
 xrh2 rh1 rh2 vss rppd w=2u l=6.9u b=0
 xrh3 rh2 rh3 vss rppd w=2u l=6.9u b=0
@@ -45,16 +45,49 @@ xrh8 rh7 out vss rppd w=2u l=6.9u b=0
 * C_H 13.5 fF: the smallest MIM worth drawing, M2's Cgd (35 fF) does the rest
 xch out sw_h cap_cmim w=3u l=3u
 
+* mid range: 5 of the same units, 4.6 kohm typical, for the 0.65 pF photodiode
+* four units miss 70 dBohm at the fast corners
+* S_M: 8u for a branch 1.6x below R_H, about 95 ohm, 2%
+xsm sw_m selm in vss sg13_lv_nmos w=8u l=0.13u ng=2
+xrm1 sw_m rm1 vss rppd w=2u l=6.9u b=0
+xrm2 rm1 rm2 vss rppd w=2u l=6.9u b=0
+xrm3 rm2 rm3 vss rppd w=2u l=6.9u b=0
+xrm4 rm3 rm4 vss rppd w=2u l=6.9u b=0
+xrm5 rm4 out vss rppd w=2u l=6.9u b=0
+xcm out sw_m cap_cmim w=3u l=3u
+
 * low range: 2 of the same units, 1.85 kohm typical
 * S_L: 4x S_H for a branch 4x lower, about 36 ohm
-xsl sw_l rngb in vss sg13_lv_nmos w=20u l=0.13u ng=4
+xsl sw_l sell in vss sg13_lv_nmos w=20u l=0.13u ng=4
 xrl1 sw_l rl1 vss rppd w=2u l=6.9u b=0
 xrl2 rl1 out vss rppd w=2u l=6.9u b=0
 * C_L 37.5 fF holds the low range's margin at ff_hot, its fastest loop
 xcl out sw_l cap_cmim w=5u l=5u
 
-* range inverter: rng is static, so it only has to drive S_L's gate
-xmip rngb rng vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmin rngb rng vss vss sg13_lv_nmos w=1u l=0.13u
+* range decoder: rng1 high selects the high range whatever rng0 is,
+* then rng0 picks mid (1) or low (0), so exactly one switch is on.
+* The pins are static, so minimum gates; S_H is driven through a buffer
+* so that all three switches turn over with the same two gate delays.
+* Series PMOS of the NORs at 4u, twice the inverters', for equal pull-up
+xip1 rng1b rng1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xin1 rng1b rng1 vss vss sg13_lv_nmos w=1u l=0.13u
+xiph selh rng1b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xinh selh rng1b vss vss sg13_lv_nmos w=1u l=0.13u
+xip0 rng0b rng0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xin0 rng0b rng0 vss vss sg13_lv_nmos w=1u l=0.13u
+* selm = nor(rng1, rng0b)
+xpm1 pm rng1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpm2 selm rng0b pm vdd sg13_lv_pmos w=4u l=0.13u
+xnm1 selm rng1 vss vss sg13_lv_nmos w=1u l=0.13u
+xnm2 selm rng0b vss vss sg13_lv_nmos w=1u l=0.13u
+* sell = nor(rng1, rng0)
+xpl1 pl rng1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpl2 sell rng0 pl vdd sg13_lv_pmos w=4u l=0.13u
+xnl1 sell rng1 vss vss sg13_lv_nmos w=1u l=0.13u
+xnl2 sell rng0 vss vss sg13_lv_nmos w=1u l=0.13u
+
+* output pull-down for power-down: the tail is off then, and this holds out
+* at vss for the next stage. Smallest device, about 1 fF on out when off
+xmpd out pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends tia_core

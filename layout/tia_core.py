@@ -274,8 +274,8 @@ hwire("Metal2", inner[0].x, inner[-1].x + inner[-1].width, -7.5, 0.30)    # d1
 hwire("Metal2", inner[1].x, inner[2].x + inner[2].width, -11.5, 0.30)   # out
 label("Metal1", "vss", mirror_left + 1.0, inner[0].bar_y)
 
-# substrate tie under the mirror
-tie_left, tie_right = -5.0, 32.5
+# substrate tie under the mirror, wide enough for the array's dummies
+tie_left, tie_right = -11.5, 38.8
 place("ptap1", {"w": f"{tie_right - tie_left:.2f}u", "l": "1u"}, tie_left, -16.9)
 rect("Metal1", mirror_left, -16.0, mirror_right, -15.15)
 
@@ -292,11 +292,11 @@ for xo in OUT_X:
     via2(xo, 3.5)
     via2(xo, -11.5)
 
-# row 3: one rppd array, dummy, R_L (2), R_H (8), dummy
+# row 3: one rppd array, dummy, R_L (2), R_H (8), R_M (5), dummy
 R_PITCH = 2.9
 R_BOTTOM = -25.83
-array_left = pair_centre - (11 * R_PITCH + 2.0) / 2
-r_x = [array_left + k * R_PITCH for k in range(12)]
+array_left = pair_centre - (16 * R_PITCH + 2.0) / 2
+r_x = [array_left + k * R_PITCH for k in range(17)]
 for rx in r_x:
     place("rppd", {"w": "2u", "l": "6.9u", "b": 0}, rx, R_BOTTOM)
 pad_low, pad_high = R_BOTTOM - 0.28, R_BOTTOM + 6.9 + 0.28
@@ -306,101 +306,161 @@ def jumper(k, y):
     rect("Metal1", r_x[k] + 1.9, y - 0.15, r_x[k + 1] + 0.1, y + 0.15)
 
 
-jumper(1, pad_high)
-for k in (3, 5, 7, 9):
+# R_H runs from its far end back to unit 3, so R_L and R_H meet out at one
+# jumper and no out strap crosses the array
+for k in (1, 3, 5, 7, 9, 11, 13):
     jumper(k, pad_high)
-for k in (4, 6, 8):
+for k in (2, 4, 6, 8, 12, 14):
     jumper(k, pad_low)
 
-# dummies tied to the substrate ties above and below
+# dummies tied to the substrate ties, the left one above only: the decoder
+# sits below it
 BOTTOM_TIE = -37.0
-for k, edge in ((0, r_x[0] - 0.45), (11, r_x[11] + 2.45)):
-    vwire("Metal1", edge, BOTTOM_TIE, -16.2, 0.30)
+for k, edge, low in ((0, r_x[0] - 0.45, pad_low - 0.15), (16, r_x[16] + 2.45, BOTTOM_TIE)):
+    vwire("Metal1", edge, low, -16.2, 0.30)
     hwire("Metal1", min(edge, r_x[k] + 0.1), max(edge, r_x[k] + 1.9), pad_low, 0.30)
     hwire("Metal1", min(edge, r_x[k] + 0.1), max(edge, r_x[k] + 1.9), pad_high, 0.30)
 
-# out: both branch ends on Metal2 over the resistor bodies
-OUT_LINE = R_BOTTOM + 0.6
-for k in (2, 10):
-    via1(r_x[k] + 1.0, pad_low)
-    vwire("Metal2", r_x[k] + 1.0, pad_low, OUT_LINE, 0.30)
-hwire("Metal2", r_x[2] + 0.85, r_x[10] + 1.15, OUT_LINE, 0.30)
-OUT_DROP = OUT_X[0]
-vwire("Metal3", OUT_DROP, OUT_LINE - 0.2, -11.5, 0.40)
-via2(OUT_DROP, OUT_LINE)
+# out: the R_L/R_H jumper up the gap beside unit 2, R_M's end straight up
+CAP_LINE = -17.3
+OUT_GAP = r_x[2] + 2.45
+via1(OUT_GAP, pad_low)
+vwire("Metal2", OUT_GAP, pad_low, CAP_LINE, 0.30)
+via2(OUT_GAP, CAP_LINE)
+R_M_END = r_x[15] + 1.0
+vwire("Metal1", R_M_END, pad_high, CAP_LINE, 0.30)
+via12(R_M_END, CAP_LINE)
+vwire("Metal3", OUT_X[0], CAP_LINE - 0.2, -11.5, 0.40)
 label("Metal1", "sw_l", r_x[1] + 0.3, pad_low, 0.08)
-label("Metal1", "sw_h", r_x[3] + 0.3, pad_low, 0.08)
+label("Metal1", "sw_h", r_x[10] + 0.3, pad_low, 0.08)
+label("Metal1", "sw_m", r_x[11] + 0.3, pad_low, 0.08)
+
+# output pull-down right of the mirror, drain down onto R_M's end
+pull_down = Mos("nmos", 0.5, 0.13, 1, R_M_END - 0.66, -15.5)
+pull_down.gate()
+rect("Metal1", pull_down.stripe_x(0) - 0.08, -15.93, pull_down.stripe_x(0) + 0.08, -15.5)
+via1(R_M_END, -15.25)
+vwire("Metal2", R_M_END, CAP_LINE, -15.25, 0.30)
+pd_x = (pull_down.gate_x[0] + pull_down.gate_x[1]) / 2
+via1(pd_x, pull_down.gate_y, STACK_PAD)
+label("Metal2", "pd", pd_x, pull_down.gate_y)
 
 # switches under the start of each branch, drains up to the pads
 SWITCH_TOP = -27.6
 s_l = Mos("nmos", 20, 0.13, 4, r_x[1] + 1.0 - mos_width(0.13, 4) / 2, SWITCH_TOP - 5.0, gate_up=False)
-s_h = Mos("nmos", 5, 0.13, 2, r_x[3] + 1.0 - mos_width(0.13, 2) / 2, SWITCH_TOP - 2.5, gate_up=False)
+s_h = Mos("nmos", 5, 0.13, 2, r_x[10] + 1.0 - mos_width(0.13, 2) / 2, SWITCH_TOP - 2.5, gate_up=False)
+s_m = Mos("nmos", 8, 0.13, 2, r_x[11] + 1.0 - mos_width(0.13, 2) / 2, SWITCH_TOP - 4.0, gate_up=False)
 IN_LINE = SWITCH_TOP - 1.25
-for switch, k in ((s_l, 1), (s_h, 3)):
+for switch, k in ((s_l, 1), (s_h, 10), (s_m, 11)):
     switch.gate()
     switch.bar()
     rect("Metal1", r_x[k] + 0.3, switch.bar_y, r_x[k] + 1.7, pad_low)
     switch.strap(IN_LINE)
-hwire("Metal2", s_l.odd()[0] - 0.2, s_h.odd()[-1] + 0.2, IN_LINE, 0.30)
+hwire("Metal2", s_l.odd()[0] - 0.2, s_m.odd()[-1] + 0.2, IN_LINE, 0.30)
 label("Metal2", "in", s_h.odd()[-1], IN_LINE)
 
-# feedback capacitors beside their branches, top plates to out on Metal3
-CAP_LINE = -17.3
-mim(5, 5, -12.5, -25.5, -10.0, CAP_LINE)
-mim(3, 3, r_x[11] + 5.5, -25.0, r_x[11] + 7.0, CAP_LINE)
-for tx in (-10.0, r_x[11] + 7.0):
-    stack(tx, CAP_LINE, "Metal3", "Metal5")
-hwire("Metal3", -10.2, r_x[11] + 7.2, CAP_LINE, 0.40)
-label("Metal3", "out", OUT_DROP, CAP_LINE)
+# feedback capacitors at the array's ends, just under the out line so their
+# top plates reach it with the least TopMetal1
+CAP_TOP = CAP_LINE - 1.7
+C_L_X, C_M_X, C_H_X = r_x[0] - 6.3, r_x[16] + 3.3, r_x[16] + 8.3
+caps = [(5, 5, C_L_X, C_L_X + 3.9), (3, 3, C_M_X, C_M_X + 1.1), (3, 3, C_H_X, C_H_X + 1.1)]
+for w, l, cap_x, top_x in caps:
+    mim(w, l, cap_x, CAP_TOP - l, top_x, CAP_LINE)
+    stack(top_x, CAP_LINE, "Metal3", "Metal5")
+hwire("Metal3", caps[0][3] - 0.2, caps[2][3] + 0.2, CAP_LINE, 0.40)
+label("Metal3", "out", OUT_X[0], CAP_LINE)
 
-# bottom plates: sw_l and sw_h on Metal4 from the branch starts
-for k, plate_x, stub in ((1, -6.4, (-6.9, -5.9)), (3, r_x[11] + 4.6, (r_x[11] + 4.4, r_x[11] + 5.4))):
-    stack(r_x[k] + 1.0, pad_low, "Metal1", "Metal4")
-    hwire("Metal4", min(r_x[k] + 1.0, plate_x) - 0.2, max(r_x[k] + 1.0, plate_x) + 0.2, pad_low, 0.40)
-    vwire("Metal4", plate_x, pad_low - 0.2, -22.8, 0.40)
-    rect("Metal5", stub[0], -23.5, stub[1], -22.5)
-    via("Metal4", "Metal5", "Via4", plate_x, -23.0, STACK_PAD)
+# bottom plates on Metal4 from the branch starts; sw_h runs under the
+# array's pads, clear of sw_m
+SW_H_RUN = SWITCH_TOP + 0.2
+for k, edge, plate_x, stub_y, run in ((1, C_L_X + 5.6, C_L_X + 5.9, CAP_TOP - 4.0, pad_low),
+                                      (11, C_M_X - 0.6, C_M_X - 0.9, CAP_TOP - 2.0, pad_low),
+                                      (10, C_H_X - 0.6, C_H_X - 0.9, CAP_TOP - 2.0, SW_H_RUN)):
+    start = r_x[k] + 1.0
+    stack(start, pad_low, "Metal1", "Metal4")
+    vwire("Metal4", start, run - 0.2, pad_low + 0.2, 0.40)
+    hwire("Metal4", min(start, plate_x) - 0.2, max(start, plate_x) + 0.2, run, 0.40)
+    vwire("Metal4", plate_x, run - 0.2, stub_y + 0.2, 0.40)
+    rect("Metal5", edge - 0.5, stub_y - 0.5, edge + 0.5, stub_y + 0.5)
+    via("Metal4", "Metal5", "Via4", plate_x, stub_y, STACK_PAD)
 
-# range inverter at the bottom left, vdd brought down on Metal3
-INV_TOP = -29.0
-inv_p = Mos("pmos", 2, 0.13, 1, -20.5, INV_TOP - 2.0)
-inv_n = Mos("nmos", 1, 0.13, 1, -16.5, INV_TOP - 1.0)
-for unit in (inv_p, inv_n):
-    unit.gate()
-    unit.bar()
-    unit.strap(INV_TOP - 0.5)
-hwire("Metal1", inv_p.gate_x[0], inv_n.gate_x[1], inv_p.gate_y, 0.26)
-rect("NWell", -23.2, INV_TOP - 3.5, inv_p.x + inv_p.width + 0.6, INV_TOP + 1.0)
-place("ntap1", {"w": "1u", "l": "2u"}, -22.6, INV_TOP - 2.0)
-hwire("Metal1", -22.1, inv_p.bar_x[1], inv_p.bar_y, 0.30)
-vwire("Metal1", -22.1, inv_p.bar_y, INV_TOP - 1.8, 0.40)
+# range decoder at the bottom left. Each column is one gate input: a PMOS
+# over an NMOS on one poly line, contacted in the gap on its left, where the
+# inputs run on Metal2 and rng1b on Metal1
+DEC_N, DEC_P = -34.2, -31.0
+TRACK = {"rng1": DEC_N + 1.4, "rng0": DEC_N + 2.1, "rng0b": DEC_N + 2.8, "rng1b": DEC_N + 2.8}
+VDD_RAIL = -26.4
 VDD_X = left_tap + 0.5
-vwire("Metal3", VDD_X, inv_p.bar_y - 0.2, 10.2, 0.40)
+columns = [(2, "rng1"), (2, "rng1b"), (2, "rng0"), (4, "rng1"), (4, "rng0b"), (4, "rng1"), (4, "rng0")]
+dec_x = [-22.4 + 1.6 * k for k in range(len(columns))]
+for x, (p_w, net) in zip(dec_x, columns):
+    place("pmos", {"w": f"{p_w}u", "l": "0.13u", "ng": 1}, x, DEC_P)
+    place("nmos", {"w": "1u", "l": "0.13u", "ng": 1}, x, DEC_N)
+    track = TRACK[net]
+    rect("GatPoly", x + 0.34, DEC_N + 1.0, x + 0.47, DEC_P)
+    rect("GatPoly", x - 0.45, track - 0.15, x + 0.47, track + 0.15)
+    rect("Cont", x - 0.38, track - 0.08, x - 0.22, track + 0.08)
+    if net == "rng1b":
+        rect("Metal1", x - 0.43, track - 0.13, x - 0.17, track + 0.13)
+    else:
+        via1(x - 0.30, track, STACK_PAD)
+left, right = [x + 0.15 for x in dec_x], [x + 0.66 for x in dec_x]
+
+
+def stripe(x, y1, y2):
+    rect("Metal1", x - 0.08, min(y1, y2), x + 0.08, max(y1, y2))
+
+
+# supplies: PMOS sources up to the rail, NMOS sources down to the tie
+for c in (0, 1, 2, 3, 5):
+    stripe(left[c], DEC_P + columns[c][0], VDD_RAIL)
+for xs in (left[0], left[1], left[2], right[3], left[4], right[5], left[6]):
+    stripe(xs, DEC_N, BOTTOM_TIE)
+hwire("Metal1", VDD_X - 0.5, right[6], VDD_RAIL, 0.40)
+
+# gate outputs: inverters and the NORs' PMOS drains down to the NMOS drains
+SELL_LINE, SELH_LINE, SELM_LINE = DEC_N - 0.55, DEC_N - 1.2, DEC_N - 1.85
+stripe(right[0], DEC_N + 1.0, DEC_P)
+stripe(right[1], SELH_LINE, DEC_P)
+stripe(right[2], DEC_N + 1.0, DEC_P)
+stripe(right[4], SELM_LINE, DEC_P)
+stripe(right[6], SELL_LINE, DEC_P)
+
+# NORs: series PMOS joined on Metal1, parallel NMOS drains on Metal2
+for c in (3, 5):
+    hwire("Metal1", right[c] - 0.08, left[c + 1] + 0.08, DEC_P + 2.0, 0.30)
+    via1(left[c], DEC_N + 0.5)
+    via1(right[c + 1], DEC_N + 0.5)
+    hwire("Metal2", left[c], right[c + 1], DEC_N + 0.5, 0.30)
+
+# inputs and the inverted ones
+hwire("Metal1", right[0], dec_x[1] - 0.17, TRACK["rng1b"], 0.26)
+via1(right[2], TRACK["rng0b"])
+hwire("Metal2", dec_x[0] - 0.5, dec_x[5] - 0.1, TRACK["rng1"], 0.30)
+hwire("Metal2", dec_x[2] - 0.5, dec_x[6] - 0.1, TRACK["rng0"], 0.30)
+hwire("Metal2", right[2] - 0.15, dec_x[6] - 0.1, TRACK["rng0b"], 0.30)
+label("Metal2", "rng1", dec_x[0] - 0.3, TRACK["rng1"])
+label("Metal2", "rng0", dec_x[2] - 0.3, TRACK["rng0"])
+
+# well and its tie, vdd brought down on Metal3
+rect("NWell", VDD_X - 0.8, DEC_P - 0.31, dec_x[6] + 1.12, VDD_RAIL + 0.3)
+place("ntap1", {"w": "1u", "l": "2u"}, VDD_X - 0.5, DEC_P + 2.0)
+rect("Metal1", VDD_X - 0.42, DEC_P + 3.9, VDD_X + 0.42, VDD_RAIL)
+vwire("Metal3", VDD_X, VDD_RAIL - 0.2, 10.2, 0.40)
 via2(VDD_X, 10.0)
-stack(VDD_X, inv_p.bar_y, "Metal1", "Metal3")
-hwire("Metal1", VDD_X, -22.1, inv_p.bar_y, 0.30)
+stack(VDD_X, VDD_RAIL, "Metal1", "Metal3")
 
-# rngb to S_L's gate
-RNGB_LINE = INV_TOP - 0.5
-hwire("Metal2", inv_p.odd()[0] - 0.2, s_l.gate_x[0] + 0.3, RNGB_LINE, 0.30)
-vwire("Metal3", s_l.gate_x[0] + 0.3, s_l.gate_y - 0.2, RNGB_LINE + 0.2, 0.40)
-via2(s_l.gate_x[0] + 0.3, RNGB_LINE)
-via12(s_l.gate_x[0] + 0.3, s_l.gate_y)
+# decoder outputs to the switch gates on Metal3 under the switches
+for line, xs, switch, gate_x in ((SELL_LINE, right[6], s_l, s_l.gate_x[0] + 0.3),
+                                 (SELH_LINE, right[1], s_h, s_h.gate_x[1] - 0.3),
+                                 (SELM_LINE, right[4], s_m, s_m.gate_x[1] - 0.3)):
+    stack(xs, line, "Metal1", "Metal3")
+    hwire("Metal3", xs - 0.2, gate_x + 0.2, line, 0.40)
+    vwire("Metal3", gate_x, line - 0.2, switch.gate_y, 0.40)
+    via12(gate_x, switch.gate_y)
 
-# rng: inverter input and S_H's gate, on Metal3 under the switches
-RNG_LINE = -34.6
-rng_x = inv_n.gate_x[1] + 0.4
-rect("Metal1", inv_n.gate_x[1] - 0.1, inv_n.gate_y - 0.13, rng_x + 0.2, inv_n.gate_y + 0.13)
-via12(rng_x, inv_n.gate_y)
-vwire("Metal3", rng_x, RNG_LINE - 0.2, inv_n.gate_y, 0.40)
-hwire("Metal3", rng_x - 0.2, s_h.gate_x[1] - 0.3 + 0.2, RNG_LINE, 0.40)
-vwire("Metal3", s_h.gate_x[1] - 0.3, RNG_LINE, s_h.gate_y, 0.40)
-via12(s_h.gate_x[1] - 0.3, s_h.gate_y)
-label("Metal3", "rng", rng_x, RNG_LINE)
-
-# substrate tie along the bottom, the inverter's source down to it
-place("ptap1", {"w": f"{r_x[11] + 3.5 + 22.0:.2f}u", "l": "1u"}, -22.0, BOTTOM_TIE - 0.5)
-vwire("Metal1", inv_n.bar_x[0] + 0.08, BOTTOM_TIE, inv_n.bar_y, 0.30)
+# substrate tie along the bottom
+place("ptap1", {"w": f"{r_x[16] + 3.0 - VDD_X + 0.5:.2f}u", "l": "1u"}, VDD_X - 0.5, BOTTOM_TIE - 0.5)
 
 out_path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "tia_core.gds")
 os.makedirs(os.path.dirname(out_path), exist_ok=True)

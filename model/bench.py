@@ -1,4 +1,4 @@
-"""The model bench: block simulations of one corner, the model from them, and its figures."""
+"""The model bench: one corner's block simulations, each range's model from them, its figures."""
 
 import json
 import math
@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -14,9 +15,30 @@ from model import link, tia
 from model.measure import MeasureError, bandwidth, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
-# deck and the file it writes; the closed loop is the core's own bench
-DECKS = {"ports": ("model_ports.sp", "ports.txt"), "noise": ("model_noise.sp", "noise.txt"),
-         "closed": ("core_ac_hi.sp", "ac.txt")}
+# deck and the file it writes; the high range closes the loop with the core's own bench
+DECKS = {"ports_hi": ("model_ports.sp", "ports.txt"),
+         "noise": ("model_noise.sp", "noise.txt"),
+         "closed_hi": ("core_ac_hi.sp", "ac.txt"),
+         "ports_mid": ("model_ports_mid.sp", "ports.txt"),
+         "closed_mid": ("model_closed_mid.sp", "ac.txt"),
+         "ports_lo": ("model_ports_lo.sp", "ports.txt"),
+         "closed_lo": ("model_closed_lo.sp", "ac.txt")}
+
+
+class Range(NamedTuple):
+    prefix: str       # of its figures
+    ports: str        # its decks
+    closed: str
+    photodiode: str   # on in, in both decks
+
+
+# The amplifier's noise is read once, in the high range, for all three: in and
+# ing are AC-grounded there, so the range only loads out, and at tt the mid
+# range's e_n reads within 0.2% of the high range's.
+RANGES = {"hi": Range("", "ports_hi", "closed_hi", "photodiode"),
+          "mid": Range("mid_", "ports_mid", "closed_mid", "photodiode_large"),
+          "lo": Range("lo_", "ports_lo", "closed_lo", "photodiode")}
+
 SWEEP_HZ = (1e5, 1e10)
 LIB_LINE = re.compile(r"^\s*\.lib\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -49,7 +71,8 @@ def spiceinit(header):
 def simulate(run, name, header, netlist):
     """Run one deck in the run folder, with the corner's header and netlist after its title.
 
-    The result file must be written afresh.
+    The result file must be written afresh. Decks of different ranges write
+    the same file, so it is kept as NAME.txt, which must be no other deck's file.
     """
     deck_name, result = DECKS[name]
     title, _, body = (ROOT / "benches" / deck_name).read_text().partition("\n")
@@ -69,7 +92,9 @@ def simulate(run, name, header, netlist):
         raise BenchError(f"{deck.name}: ngspice failed ({detail}); see {name}.log")
     if not output.is_file():
         raise BenchError(f"{deck.name}: no {result} written; see {name}.log")
-    return output
+    kept = run / f"{name}.txt"
+    output.replace(kept)
+    return kept
 
 
 def require_sweep(path, freq, low=SWEEP_HZ[0], high=SWEEP_HZ[1]):
@@ -79,8 +104,16 @@ def require_sweep(path, freq, low=SWEEP_HZ[0], high=SWEEP_HZ[1]):
                            f" {low:g} to {high:g} Hz needed (short file)")
 
 
+class Result(NamedTuple):
+    parameters: tia.Parameters
+    model: tia.Figures
+    bw_xtor: float
+    budget: link.Budget
+    noise: tuple
+
+
 def evaluate(ports, noise, closed, temp_c, bit_rate=BIT_RATE, order=PRBS_ORDER, q=Q):
-    """The model's parameters and figures from the three result files."""
+    """One range's parameters and figures from its ports, noise and closed-loop files."""
     freq, y = tia.read_admittances(ports)
     require_sweep(ports, freq)
     noise_freq, e_n = tia.read_input_noise(noise)
@@ -93,13 +126,19 @@ def evaluate(ports, noise, closed, temp_c, bit_rate=BIT_RATE, order=PRBS_ORDER, 
     _, bw_xtor, _ = bandwidth(response["frequency"], response["zt"], tia.MID_HZ)
     budget = link.budget(lambda f: tia.transimpedance(parameters, f), model.in_rms_a,
                          bit_rate, order=order, q=q)
-    return parameters, model, bw_xtor, budget, (noise_freq, e_n)
+    return Result(parameters, model, bw_xtor, budget, (noise_freq, e_n))
 
 
-def report(parameters, model, bw_xtor, budget, e_n_at_100mhz):
-    """Figures by name, model first."""
-    p = parameters
-    pairs = [
+def evaluate_ranges(files, temp_c):
+    """Every range's result from the run's files by deck name."""
+    return {key: evaluate(files[deck.ports], files["noise"], files[deck.closed], temp_c)
+            for key, deck in RANGES.items()}
+
+
+def range_figures(result):
+    """One range's figures by name, model first."""
+    p, model, bw_xtor, budget = result.parameters, result.model, result.bw_xtor, result.budget
+    return [
         ("bw_mhz", model.bw_hz / 1e6),
         ("bw_xtor_mhz", bw_xtor / 1e6),
         ("bw_error_pct", 100 * abs(model.bw_hz - bw_xtor) / bw_xtor),
@@ -117,13 +156,31 @@ def report(parameters, model, bw_xtor, budget, e_n_at_100mhz):
         ("go_ms", p.g_o * 1e3),
         ("mirror_pole_ghz", p.f_pole / 1e9),
         ("mirror_zero_ghz", p.f_zero / 1e9),
+        ("eye_kohm", budget.opening_ohm / 1e3),
+        ("isi_pct", budget.isi_pct),
+        ("sens_ua_pp", budget.i_pp * 1e6),
+    ]
+
+
+def report(results, e_n_at_100mhz):
+    """Figures by name: each range's, the high range's without a prefix, then the shared ones."""
+    pairs = []
+    for key, result in results.items():
+        pairs += [(RANGES[key].prefix + name, value) for name, value in range_figures(result)]
+
+    # the mid range on the standard photodiode, for its margin
+    small = tia.on_photodiode(results["mid"].parameters, RANGES["mid"].photodiode, "photodiode")
+    _, small_bw, _ = tia.response(small)
+    _, small_pm = tia.phase_margin(small)
+
+    budget = results["hi"].budget
+    pairs += [
+        ("mid_small_bw_mhz", small_bw / 1e6),
+        ("mid_small_pm_deg", small_pm),
         ("en_nv", e_n_at_100mhz * 1e9),
         ("bit_rate_mbps", budget.bit_rate / 1e6),
         ("prbs_order", budget.order),
         ("q", budget.q),
-        ("eye_kohm", budget.opening_ohm / 1e3),
-        ("isi_pct", budget.isi_pct),
-        ("sens_ua_pp", budget.i_pp * 1e6),
     ]
     return {name: float(value) for name, value in pairs}
 
@@ -141,16 +198,16 @@ def main():
     try:
         (run / ".spiceinit").write_text(spiceinit(header))
         files = {name: simulate(run, name, header, netlist) for name in DECKS}
-        parameters, model, bw_xtor, budget, (noise_freq, e_n) = evaluate(
-            files["ports"], files["noise"], files["closed"], temp_c)
+        results = evaluate_ranges(files, temp_c)
+        noise_freq, e_n = results["hi"].noise
+        figures = report(results, float(np.interp(8.0, np.log10(noise_freq), e_n)))
     except (BenchError, MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    e_n_at = float(np.interp(8.0, np.log10(noise_freq), e_n))
-    figures = report(parameters, model, bw_xtor, budget, e_n_at)
+    parameters = {key: result.parameters.as_dict() for key, result in results.items()}
     (run / "model.json").write_text(json.dumps(
-        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters.as_dict(),
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters,
          "figures": figures}, indent=1) + "\n")
     print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
     return 0

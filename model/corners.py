@@ -1,4 +1,4 @@
-"""The model bench's figures across corners, with the worst of each and the link budget."""
+"""The model bench's figures across corners by range, the worst of each, the link budget."""
 
 import argparse
 import json
@@ -22,6 +22,9 @@ COLUMNS = [
     ("sens_ua_pp", "uA pp", "max"),
 ]
 
+# prefix of a range's figures, and the range in words
+RANGES = [("", "high range, standard photodiode"), ("mid_", "mid range, large photodiode")]
+
 
 def read_corners(spec_dir):
     """Figures of every corner's model.json under SPEC_DIR/model/, typical first."""
@@ -38,7 +41,8 @@ def read_corners(spec_dir):
             raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
         except (ValueError, KeyError, TypeError):
             raise MeasureError(f"{path}: not a model bench result (no figures)") from None
-        for name in [column[0] for column in COLUMNS] + ["bit_rate_mbps", "prbs_order", "q"]:
+        names = [prefix + column[0] for prefix, _ in RANGES for column in COLUMNS]
+        for name in names + ["bit_rate_mbps", "prbs_order", "q"]:
             value = figures.get(name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise MeasureError(f"{path}: figure {name} missing or not a number")
@@ -53,32 +57,36 @@ def worst_corner(values, sense):
     return names[index], value
 
 
-def table(corners):
-    """A Markdown table, one corner a row, then the worst of each column."""
+def table(corners, prefix=""):
+    """A Markdown table of one range, one corner a row, then the worst of each column."""
     header = ["corner"] + [f"{name} ({unit})" for name, unit, _ in COLUMNS]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for corner, figures in corners.items():
-        lines.append("| " + " | ".join([corner] + [f"{figures[name]:.4g}" for name, _, _ in COLUMNS]) + " |")
+        cells = [f"{figures[prefix + name]:.4g}" for name, _, _ in COLUMNS]
+        lines.append("| " + " | ".join([corner] + cells) + " |")
     if len(corners) < 2:
         return lines
     worst_cells = []
     for name, _, sense in COLUMNS:
-        corner, value = worst_corner({key: figures[name] for key, figures in corners.items()}, sense)
+        values = {key: figures[prefix + name] for key, figures in corners.items()}
+        corner, value = worst_corner(values, sense)
         worst_cells.append(f"{value:.4g} ({corner})")
     lines.append("| worst | " + " | ".join(worst_cells) + " |")
     return lines
 
 
-def budget_lines(corners):
-    """The link budget in words, corner by corner."""
+def budget_lines(corners, prefix="", label="high range, standard photodiode"):
+    """One range's link budget in words, corner by corner."""
     lines = []
     for corner, figures in corners.items():
+        eye, isi = figures[prefix + "eye_kohm"], figures[prefix + "isi_pct"]
+        noise, sensitivity = figures[prefix + "in_rms_na"], figures[prefix + "sens_ua_pp"]
         lines.append(
-            f"{corner}: {figures['bit_rate_mbps']:.0f} Mb/s NRZ, PRBS-{figures['prbs_order']:.0f},"
-            f" Q = {figures['q']:g} (BER {ber_from_q(figures['q']):.2g}):"
-            f" eye opening {figures['eye_kohm']:.3g} kOhm x I_pp, ISI {figures['isi_pct']:.2g}%,"
-            f" noise {figures['in_rms_na']:.3g} nA rms, needs {figures['sens_ua_pp']:.3g} uA pp"
-            f" ({figures['sens_ua_pp'] / 2:.3g} uA average)")
+            f"{corner}, {label}: {figures['bit_rate_mbps']:.0f} Mb/s NRZ,"
+            f" PRBS-{figures['prbs_order']:.0f}, Q = {figures['q']:g}"
+            f" (BER {ber_from_q(figures['q']):.2g}): eye opening {eye:.3g} kOhm x I_pp,"
+            f" ISI {isi:.2g}%, noise {noise:.3g} nA rms, needs {sensitivity:.3g} uA pp"
+            f" ({sensitivity / 2:.3g} uA average)")
     return lines
 
 
@@ -91,9 +99,12 @@ def main(argv=None):
     except MeasureError as error:
         print(f"corners: {error}", file=sys.stderr)
         return 2
-    print("\n".join(table(corners)))
-    print()
-    print("\n".join(budget_lines(corners)))
+    for prefix, label in RANGES:
+        print(f"{label}:")
+        print("\n".join(table(corners, prefix)))
+        print()
+    for prefix, label in RANGES:
+        print("\n".join(budget_lines(corners, prefix, label)))
     return 0
 
 

@@ -29,6 +29,7 @@ CORNERS = {
 }
 RANGES = {"hi": ("high range", "-", 74.0), "lo": ("low range", "--", 62.0)}
 RANGE_COLOURS = {"hi": "#2b59c3", "lo": "#c0392b"}
+NOISE_RANGES = {"hi": "high range, standard photodiode", "mid": "mid range, large photodiode"}
 
 AC_HZ = (1e5, 1e10)
 LOOP_HZ = (1e4, 1e11)
@@ -71,16 +72,17 @@ def read_response(path, low, high, names=("frequency", "zt")):
     return table
 
 
-def read_parameters(path):
+def read_parameters(path, key):
     try:
         data = json.loads(path.read_text())
     except OSError as error:
         raise PlotError(f"{path}: cannot read: {error.strerror}") from None
     except ValueError as error:
         raise PlotError(f"{path}: not JSON ({error})") from None
-    values = data.get("parameters") if isinstance(data, dict) else None
+    ranges = data.get("parameters") if isinstance(data, dict) else None
+    values = ranges.get(key) if isinstance(ranges, dict) else None
     if not isinstance(values, dict):
-        raise PlotError(f"{path}: no 'parameters' object")
+        raise PlotError(f"{path}: no '{key}' range under 'parameters'")
     if not all(isinstance(value, (int, float)) and math.isfinite(value)
                for value in values.values()):
         raise PlotError(f"{path}: a parameter is not a finite number")
@@ -112,20 +114,21 @@ def read_run(run):
                 data["pulse"][key, corner] = read_pulse(
                     run / f"pulse_{key}" / corner / "pulse.txt")
 
-        folder = run / "noise_hi" / corner
-        spectrum = read_response(folder / "noise.txt", *NOISE_VIEW_HZ,
-                                 names=("frequency", "onoise_spectrum"))
-        response = read_response(folder / "ac.txt", *NOISE_VIEW_HZ)
-        data["noise"][corner] = (spectrum, response)
-
         folder = run / "model" / corner
-        parameters = read_parameters(folder / "model.json")
         try:
             noise_freq, e_n = tia.read_input_noise(folder / "noise.txt")
         except measure.MeasureError as error:
             raise PlotError(str(error)) from None
         covers(folder / "noise.txt", noise_freq, *NOISE_VIEW_HZ)
-        data["model"][corner] = (parameters, noise_freq, e_n)
+        for key in NOISE_RANGES:
+            parameters = read_parameters(folder / "model.json", key)
+            data["model"][key, corner] = (parameters, noise_freq, e_n)
+
+            bench_folder = run / f"noise_{key}" / corner
+            spectrum = read_response(bench_folder / "noise.txt", *NOISE_VIEW_HZ,
+                                     names=("frequency", "onoise_spectrum"))
+            response = read_response(bench_folder / "ac.txt", *NOISE_VIEW_HZ)
+            data["noise"][key, corner] = (spectrum, response)
     return data
 
 
@@ -212,45 +215,48 @@ def plot_zt(data, out):
 
 
 def plot_noise(data, out):
-    fig, axis = figure()
+    fig, axes = figure(tall=True, panels=len(NOISE_RANGES))
     low, high = tia.NOISE_BAND_HZ
-    axis.axvspan(low, high, color="0.95", zorder=0)
-    axis.text(math.sqrt(low * high), 0.3, "1-200 MHz integration band", fontsize=7, color="0.4",
-              ha="center")
+    for axis, (key, label) in zip(axes, NOISE_RANGES.items()):
+        axis.axvspan(low, high, color="0.95", zorder=0)
+        axis.text(math.sqrt(low * high), 0.3, "1-200 MHz integration band", fontsize=7,
+                  color="0.4", ha="center")
 
-    transistor_rms, model_rms = [], []
-    for corner, (_, colour) in CORNERS.items():
-        spectrum, response = data["noise"][corner]
-        freq = spectrum["frequency"]
-        view = within(freq, *NOISE_VIEW_HZ)
-        zt = log_interp(response["frequency"], response["zt"], freq[view])
-        axis.semilogx(freq[view], spectrum["onoise_spectrum"][view] / zt * 1e12, color=colour,
-                      linewidth=2.4, alpha=0.4)
-        out_rms = measure.integrate_noise(freq, spectrum["onoise_spectrum"], low, high)
-        transistor_rms.append(out_rms / measure.midband(response["frequency"], response["zt"],
-                                                        tia.MID_HZ))
+        transistor_rms, model_rms = [], []
+        for corner, (_, colour) in CORNERS.items():
+            spectrum, response = data["noise"][key, corner]
+            freq = spectrum["frequency"]
+            view = within(freq, *NOISE_VIEW_HZ)
+            zt = log_interp(response["frequency"], response["zt"], freq[view])
+            axis.semilogx(freq[view], spectrum["onoise_spectrum"][view] / zt * 1e12,
+                          color=colour, linewidth=2.4, alpha=0.4)
+            out_rms = measure.integrate_noise(freq, spectrum["onoise_spectrum"], low, high)
+            transistor_rms.append(out_rms / measure.midband(response["frequency"],
+                                                            response["zt"], tia.MID_HZ))
 
-        parameters, noise_freq, e_n = data["model"][corner]
-        view = within(noise_freq, *NOISE_VIEW_HZ)
-        model_freq = noise_freq[view]
-        density = (tia.output_noise(parameters, model_freq, e_n[view])
-                   / np.abs(tia.transimpedance(parameters, model_freq)))
-        axis.semilogx(model_freq, density * 1e12, "--", color=colour, linewidth=0.9)
-        model_rms.append(tia.figures(parameters, noise_freq, e_n).in_rms_a)
+            parameters, noise_freq, e_n = data["model"][key, corner]
+            view = within(noise_freq, *NOISE_VIEW_HZ)
+            model_freq = noise_freq[view]
+            density = (tia.output_noise(parameters, model_freq, e_n[view])
+                       / np.abs(tia.transimpedance(parameters, model_freq)))
+            axis.semilogx(model_freq, density * 1e12, "--", color=colour, linewidth=0.9)
+            model_rms.append(tia.figures(parameters, noise_freq, e_n).in_rms_a)
 
-    axis.set_xlim(*NOISE_VIEW_HZ)
-    axis.set_ylim(bottom=0)
-    axis.set_xlabel("frequency (Hz)", fontsize=9)
-    axis.set_ylabel("input noise (pA/√Hz)", fontsize=9)
-    axis.set_title("High-range input-referred noise, extracted core and model", fontsize=10)
-    axis.text(0.02, 0.97, f"1-200 MHz rms: transistors {min(transistor_rms) * 1e9:.1f}"
-              f" to {max(transistor_rms) * 1e9:.1f} nA, model {min(model_rms) * 1e9:.1f}"
-              f" to {max(model_rms) * 1e9:.1f} nA", transform=axis.transAxes, fontsize=7,
-              va="top")
+        axis.set_xlim(*NOISE_VIEW_HZ)
+        axis.set_ylim(bottom=0)
+        axis.set_ylabel("input noise (pA/√Hz)", fontsize=9)
+        axis.set_title(label, fontsize=9)
+        axis.text(0.02, 0.95, f"1-200 MHz rms: transistors {min(transistor_rms) * 1e9:.1f}"
+                  f" to {max(transistor_rms) * 1e9:.1f} nA, model {min(model_rms) * 1e9:.1f}"
+                  f" to {max(model_rms) * 1e9:.1f} nA", transform=axis.transAxes, fontsize=7,
+                  va="top")
+
     kinds = [Line2D([], [], color="0.3", linewidth=2.4, alpha=0.4, label="transistors"),
              Line2D([], [], color="0.3", linestyle="--", linewidth=0.9, label="model")]
-    axis.legend(handles=corner_handles() + kinds, fontsize=7, loc="upper left", ncol=2,
-                bbox_to_anchor=(0.0, 0.9), framealpha=0.9)
+    axes[0].legend(handles=corner_handles() + kinds, fontsize=7, loc="upper left", ncol=2,
+                   bbox_to_anchor=(0.0, 0.85), framealpha=0.9)
+    axes[-1].set_xlabel("frequency (Hz)", fontsize=9)
+    fig.suptitle("Input-referred noise, extracted core and model", fontsize=10)
     fig.tight_layout()
     return save(fig, out, "noise.png")
 
@@ -324,7 +330,7 @@ def plot_loop(data, out, run):
 
 
 def plot_eye(data, out):
-    parameters, noise_freq, e_n = data["model"]["tt"]
+    parameters, noise_freq, e_n = data["model"]["hi", "tt"]
     noise = tia.figures(parameters, noise_freq, e_n).in_rms_a
     budget = link.budget(lambda freq: tia.transimpedance(parameters, freq), noise,
                          bench.BIT_RATE, order=bench.PRBS_ORDER, q=bench.Q)

@@ -1,7 +1,7 @@
 """Small-signal model of the shunt-feedback TIA: transimpedance, loop gain and noise."""
 
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -21,10 +21,13 @@ MID_HZ = 1e6
 NOISE_BAND_HZ = (1e6, 200e6)
 GRID_HZ = np.geomspace(1e5, 1e10, 1001)
 
+# the benches' photodiodes, junction and pad (benches/include/photodiode.sp)
+PHOTODIODES = {"photodiode": 0.1e-12 + 0.15e-12, "photodiode_large": 0.5e-12 + 0.15e-12}
+
 
 @dataclass(frozen=True)
 class Parameters:
-    """The stage at one corner: input node, amplifier and feedback."""
+    """The stage at one corner in one range: input node, amplifier and feedback."""
 
     c_t: float       # input node, photodiode included (F)
     r_f: float       # feedback resistor and its switch (ohm)
@@ -38,6 +41,20 @@ class Parameters:
 
     def as_dict(self):
         return asdict(self)
+
+
+def on_photodiode(p, fitted, other):
+    """The stage fitted with one photodiode, on another: C_T moves by their difference.
+
+    The photodiode is a capacitance from in to ground, so nothing else moves.
+    """
+    for name in (fitted, other):
+        if name not in PHOTODIODES:
+            raise ValueError(f"no photodiode '{name}' (photodiodes: {', '.join(PHOTODIODES)})")
+    c_t = p.c_t + PHOTODIODES[other] - PHOTODIODES[fitted]
+    if not c_t > 0:
+        raise ValueError(f"C_T of {c_t:g} F on {other}: was the stage fitted with {fitted}?")
+    return replace(p, c_t=c_t)
 
 
 def _s(freq):
@@ -192,8 +209,11 @@ def _mirror(freq, shape):
 
 
 def from_admittances(freq, y, temp_c):
-    """Parameters from the 3x3 Y matrix of the core opened at ing.
+    """Parameters of one range from the 3x3 Y matrix of the core opened at ing.
 
+    Only the selected branch's switch is on, so Y_F,eff gives that range's R_F
+    and C_F,eff (the other branches add their off switches' few fF), and Y_x
+    holds the photodiode that the deck put on in.
     Ports 1 in, 2 ing, 3 out; y[k, i, j] is the current into port i per volt
     on port j. Joining in and ing gives the input node x:
       Y_F,eff = -(Y13 + Y23)           in-to-out, C_F,eff and R_F

@@ -6,6 +6,7 @@ import shutil
 import sys
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -16,13 +17,19 @@ sys.path.insert(0, str(ROOT))
 
 from wrdata import write_wrdata  # noqa: E402
 from model import bench, corners, tia  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
+from model.measure import MeasureError, wiring  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
 # a stage near the product's, with the mirror's pair pushed out of the way
 STAGE = tia.Parameters(c_t=320e-15, r_f=7.6e3, c_f=50e-15, gm=9e-3, g_o=1.25e-3,
                        c_out=350e-15, f_pole=1e13, f_zero=1e13, temp_c=27.0)
+
+# the three ranges on one amplifier, mid on the large photodiode
+HIGH = replace(STAGE, f_pole=1.3e9, f_zero=2.2e9)
+MID = replace(HIGH, c_t=735e-15, r_f=4.75e3, c_f=52e-15)
+LOW = replace(HIGH, c_t=350e-15, r_f=1.9e3, c_f=76e-15)
+RANGES = {"hi": HIGH, "mid": MID, "lo": LOW}
 
 
 # closed forms
@@ -112,6 +119,35 @@ def test_white_amplifier_noise_scales():
     assert doubled == pytest.approx(2 * amplifier, rel=1e-6)
 
 
+# photodiodes
+
+def test_photodiode_swap_moves_single_pole():
+    # one pole at (gm + g_o) / (C_T (1 + g_o R)): 0.4 pF more scales it by C_T / (C_T + 0.4 pF)
+    small = replace(STAGE, c_f=0.0, c_out=0.0)
+    large = tia.on_photodiode(small, "photodiode", "photodiode_large")
+    assert large.c_t == pytest.approx(small.c_t + 0.4e-12, rel=1e-12)
+    assert replace(large, c_t=small.c_t) == small
+    _, bw_small, _ = tia.response(small)
+    _, bw_large, _ = tia.response(large)
+    assert bw_large / bw_small == pytest.approx(small.c_t / (small.c_t + 0.4e-12), rel=2e-3)
+    back = tia.on_photodiode(large, "photodiode_large", "photodiode")
+    assert back.c_t == pytest.approx(small.c_t, rel=1e-12)
+
+
+def test_photodiode_swap_refuses():
+    with pytest.raises(ValueError, match="no photodiode 'photodiode_huge'"):
+        tia.on_photodiode(STAGE, "photodiode", "photodiode_huge")
+    # 320 fF cannot have held the large photodiode's 650 fF
+    with pytest.raises(ValueError, match="was the stage fitted with photodiode_large"):
+        tia.on_photodiode(STAGE, "photodiode_large", "photodiode")
+
+
+@pytest.mark.parametrize("name", sorted(tia.PHOTODIODES))
+def test_photodiodes_match_the_fixture(name):
+    fixture = wiring(ROOT / "benches" / "include" / "photodiode.sp", name, ["cathode"])
+    assert tia.PHOTODIODES[name] == pytest.approx(fixture["cathode"], rel=1e-9)
+
+
 # parameters from admittances
 
 def synthetic_ports(p, freq, c_gate=70e-15, c_gd=35e-15):
@@ -141,8 +177,9 @@ def write_ports(path, freq, y):
     return write_wrdata(path, columns)
 
 
-def test_parameters_from_admittances():
-    p = replace(STAGE, f_pole=1.3e9, f_zero=2.2e9)
+@pytest.mark.parametrize("key", RANGES)
+def test_parameters_from_admittances(key):
+    p = RANGES[key]
     freq = np.geomspace(1e5, 1e10, 101)
     found = tia.from_admittances(freq, synthetic_ports(p, freq), p.temp_c)
     for name, value in p.as_dict().items():
@@ -214,6 +251,111 @@ def test_bench_outside_signoff(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
+def test_each_deck_keeps_its_result(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    for name, volts in (("one", 1), ("two", 2)):
+        (tmp_path / "benches" / f"{name}.sp").write_text(
+            f"* {name}\nv1 a 0 {volts}\nr1 a 0 1k\n.control\nset wr_vecnames\nop\n"
+            "wrdata same.txt v(a)\n.endc\n.end\n")
+        monkeypatch.setitem(bench.DECKS, name, (f"{name}.sp", "same.txt"))
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    run = tmp_path / "run"
+    run.mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (run / name).write_text("* empty\n")
+    kept = [bench.simulate(run, name, run / "header.spice", run / "cells.spice")
+            for name in ("one", "two")]
+    assert [path.name for path in kept] == ["one.txt", "two.txt"]
+    assert [float(path.read_text().split()[-1]) for path in kept] == [1.0, 2.0]
+
+
+def test_kept_results_are_no_other_decks_file():
+    written = {result for _, result in bench.DECKS.values()}
+    for name, (_, result) in bench.DECKS.items():
+        assert f"{name}.txt" == result or f"{name}.txt" not in written, name
+
+
+# every range
+
+def run_files(folder, stop=None):
+    """The model bench's files for all three ranges; stop cuts one file's sweep short."""
+    freq = np.geomspace(1e5, 1e10, 401)
+    noise = {"frequency": freq, "inoise_spectrum": np.full_like(freq, 3e-9)}
+    files = {"noise": write_wrdata(folder / "noise.txt", noise)}
+    for key, p in RANGES.items():
+        for kind in ("ports", "closed"):
+            name = f"{kind}_{key}"
+            sweep = np.geomspace(1e5, stop[1], 321) if stop and stop[0] == name else freq
+            if kind == "ports":
+                files[name] = write_ports(folder / f"{name}.txt", sweep, synthetic_ports(p, sweep))
+            else:
+                zt = np.abs(tia.transimpedance(p, sweep))
+                files[name] = write_wrdata(folder / f"{name}.txt", {"frequency": sweep, "zt": zt})
+    return files
+
+
+def test_evaluate_ranges(tmp_path):
+    results = bench.evaluate_ranges(run_files(tmp_path), 27.0)
+    assert list(results) == ["hi", "mid", "lo"]
+    for key, p in RANGES.items():
+        assert results[key].parameters.r_f == pytest.approx(p.r_f, rel=1e-5), key
+        assert results[key].parameters.c_t == pytest.approx(p.c_t, rel=1e-5), key
+        assert results[key].model.bw_hz == pytest.approx(results[key].bw_xtor, rel=2e-3), key
+
+
+def test_report_every_range(tmp_path):
+    results = bench.evaluate_ranges(run_files(tmp_path), 27.0)
+    figures = bench.report(results, 3e-9)
+    assert figures["rf_kohm"] == pytest.approx(7.6, rel=1e-5)
+    assert figures["mid_rf_kohm"] == pytest.approx(4.75, rel=1e-5)
+    assert figures["lo_rf_kohm"] == pytest.approx(1.9, rel=1e-5)
+    assert figures["mid_ct_ff"] == pytest.approx(735, rel=1e-5)
+    assert figures["mid_zt_dbohm"] == pytest.approx(
+        20 * math.log10(abs(tia.transimpedance(MID, [1e6])[0])), abs=1e-6)
+    assert figures["mid_bw_mhz"] == pytest.approx(results["mid"].model.bw_hz / 1e6)
+    assert figures["mid_eye_kohm"] == pytest.approx(results["mid"].budget.opening_ohm / 1e3)
+    # the mid range on the standard photodiode: 0.4 pF off C_T
+    _, small_bw, _ = tia.response(replace(MID, c_t=MID.c_t - 0.4e-12))
+    assert figures["mid_small_bw_mhz"] == pytest.approx(small_bw / 1e6, rel=1e-4)
+    assert figures["en_nv"] == pytest.approx(3.0)
+    for name in ("bw_mhz", "bw_xtor_mhz", "bw_error_pct", "zt_dbohm", "in_rms_na", "pm_deg",
+                 "eye_kohm", "isi_pct", "sens_ua_pp"):
+        assert name in figures and f"mid_{name}" in figures, name
+    for name in ("bit_rate_mbps", "prbs_order", "q"):
+        assert name in figures, name
+
+
+@pytest.mark.parametrize("model_hz, xtor_hz, error_pct",
+                         [(270e6, 250e6, 8.0), (250e6, 270e6, 7.4074)])
+def test_bandwidth_error_is_absolute(model_hz, xtor_hz, error_pct):
+    model = tia.Figures(zt_ohm=4e3, bw_hz=model_hz, peaking_db=0.0, a0=7.0, crossover_hz=3e8,
+                        pm_deg=90.0, in_rms_a=35e-9)
+    budget = SimpleNamespace(opening_ohm=4e3, isi_pct=0.1, i_pp=0.5e-6)
+    figures = dict(bench.range_figures(bench.Result(MID, model, xtor_hz, budget, None)))
+    assert figures["bw_error_pct"] == pytest.approx(error_pct, rel=1e-4)
+
+
+def test_garbled_mid_range_file(tmp_path):
+    files = run_files(tmp_path)
+    files["ports_mid"] = shutil.copy(CASES / "garbled_ports.txt", tmp_path / "ports_mid.txt")
+    with pytest.raises(MeasureError, match=r"ports_mid.txt:3: field 13 is not a number"):
+        bench.evaluate_ranges(files, 27.0)
+
+
+@pytest.mark.parametrize("name", ["ports_mid", "closed_mid"])
+def test_short_mid_range_file(tmp_path, name):
+    files = run_files(tmp_path, stop=(name, 1e9))
+    with pytest.raises(MeasureError, match=rf"{name}.txt: covers 100000 to 1e\+09 Hz.*short file"):
+        bench.evaluate_ranges(files, 27.0)
+
+
+def test_missing_mid_range_file(tmp_path):
+    files = run_files(tmp_path)
+    files["closed_mid"].unlink()
+    with pytest.raises(MeasureError, match="closed_mid.txt: cannot read"):
+        bench.evaluate_ranges(files, 27.0)
+
+
 # corners
 
 @pytest.mark.parametrize("sense, expected", [("min", "ss_hot"), ("max", "ff_cold")])
@@ -234,4 +376,34 @@ def test_corners_garbled_result(tmp_path):
 
 def test_corners_without_runs(tmp_path):
     with pytest.raises(MeasureError, match="no model bench runs"):
+        corners.read_corners(tmp_path)
+
+
+def corner_run(folder, corner, bw_mhz, mid_bw_mhz, drop=None):
+    """A model.json whose figures are all 1 but the two bandwidths."""
+    names = [prefix + name for prefix, _ in corners.RANGES for name, _, _ in corners.COLUMNS]
+    figures = dict.fromkeys(names + ["bit_rate_mbps", "prbs_order", "q"], 1.0)
+    figures.update(bw_mhz=bw_mhz, mid_bw_mhz=mid_bw_mhz)
+    figures.pop(drop, None)
+    (folder / "model" / corner).mkdir(parents=True)
+    (folder / "model" / corner / "model.json").write_text(json.dumps({"figures": figures}))
+
+
+@pytest.mark.parametrize("order", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
+def test_corners_mid_range_table(tmp_path, order):
+    # the high range is slowest at ff_cold here, the mid range at ss_hot
+    bandwidths = {"ss_hot": (260.0, 220.0), "ff_cold": (250.0, 300.0)}
+    for corner in order:
+        corner_run(tmp_path, corner, *bandwidths[corner])
+    read = corners.read_corners(tmp_path)
+    read = {corner: read[corner] for corner in order}
+    assert corners.table(read)[-1].startswith("| worst | 250 (ff_cold) |")
+    assert corners.table(read, "mid_")[-1].startswith("| worst | 220 (ss_hot) |")
+    assert any(line.startswith("ss_hot, mid range") for line in
+               corners.budget_lines(read, "mid_", "mid range, large photodiode"))
+
+
+def test_corners_without_mid_range(tmp_path):
+    corner_run(tmp_path, "tt", 260.0, 265.0, drop="mid_sens_ua_pp")
+    with pytest.raises(MeasureError, match="mid_sens_ua_pp missing or not a number"):
         corners.read_corners(tmp_path)

@@ -9,10 +9,5 @@ rsupply supply vdd 0.5
 ibias iref 0 50u
 rbias iref 0 10meg
 
-* range pin through 1 kohm: rangehigh = 1 selects the high range
-vrange rangedrive 0 {rangehigh*vdd}
-rrange rangedrive rng 1k
-
-* photodiode on the input, next stage's estimated load on the output
-xpd in 0 photodiode
+* next stage's estimated load on the output
 cload out 0 100f

@@ -3,3 +3,9 @@
 cjunction cathode anode 0.1p
 cpad cathode anode 0.15p
 .ends photodiode
+
+* the large photodiode for the mid range: 0.5 pF junction, the same pad
+.subckt photodiode_large cathode anode
+cjunction cathode anode 0.5p
+cpad cathode anode 0.15p
+.ends photodiode_large

@@ -1,0 +1,21 @@
+* model_closed_mid: the mid range closed as in the product, large photodiode
+* the model bench adds the corner's header and core after the title; bias and reference stay schematic
+.include ../cells/tia_bias.sp
+.include ../cells/tia_ref.sp
+.include ../cells/hogback_tia.sp
+.include include/fixtures.sp
+.include include/pins.sp
+.param range1=0 range0=1 pdown=0 supplyac=0
+
+ipd in 0 dc 0 ac 1
+xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xpd in 0 photodiode_large
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1e5 1e10
+let zt = mag(v(out))
+wrdata ac.txt zt
+.endc
+.end

@@ -1,0 +1,14 @@
+* model_ports_lo: admittances of the low range's core opened at ing
+* the model bench adds the corner's header and extracted core after the title
+.include ../cells/tia_bias.sp
+.include ../cells/tia_ref.sp
+.include ../cells/hogback_tia.sp
+.include include/fixtures.sp
+.include include/pins.sp
+.param range1=0 range0=0 pdown=0 supplyac=0
+
+xdut vdd 0 in ing out rng1 rng0 pd iref hogback_tia_open
+xpd in 0 photodiode
+
+.include include/ports.sp
+.end

@@ -1,0 +1,14 @@
+* model_ports_mid: admittances of the mid range's core opened at ing, large photodiode
+* the model bench adds the corner's header and extracted core after the title
+.include ../cells/tia_bias.sp
+.include ../cells/tia_ref.sp
+.include ../cells/hogback_tia.sp
+.include include/fixtures.sp
+.include include/pins.sp
+.param range1=0 range0=1 pdown=0 supplyac=0
+
+xdut vdd 0 in ing out rng1 rng0 pd iref hogback_tia_open
+xpd in 0 photodiode_large
+
+.include include/ports.sp
+.end

@@ -1,0 +1,31 @@
+* powerdown: supply current and output level with pd held high
+.include ../cells/hogback_tia.sp
+.include include/fixtures.sp
+.include include/pins.sp
+.param range1=1 range0=0 pdown=1 supplyac=0
+
+ipd in 0 dc 0
+xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xpd in 0 photodiode
+
+.control
+save v(out) v(iref) i(vsupply)
+
+* no transient fallback for the operating point, so a failed one stops here
+optran 1 1 1 0 10u 0
+op
+if $sim_status gt 0
+  echo "powerdown_error: the operating point did not converge"
+  quit 1
+end
+
+tran 1n 2u
+
+* the supply's own current, drawn out of it, as a magnitude
+meas tran drawn avg i(vsupply) from=0.5u to=2u
+meas tran out_v max v(out) from=0.5u to=2u
+meas tran iref_v avg v(iref) from=0.5u to=2u
+let supply_ua = abs(drawn)*1e6
+print supply_ua out_v iref_v
+.endc
+.end
