@@ -36,6 +36,11 @@ if $sim_status gt 0
   echo "wakeup_error: the transient did not finish"
   quit 1
 end
+set wr_singlescale
+set wr_vecnames
+let supply_ma = -1e3*i(vsupply)
+let ref = v(xdut.xopen.ref)
+wrdata wakeup.txt v(pd) supply_ma v(out) ref
 
 * final and rest from the run's last 2 us
 let pd_half = 0.5*v(supply)[0]

@@ -138,3 +138,75 @@ results.
      - Documents moved to ``doc/``.
      - this file
      - Done.
+
+Review of the modes and the whole macro
+---------------------------------------
+
+The findings of the review of the mid range, power-down, the mode-change rows
+and the drawn macro (M1-M5). States come from ``signoff run
+signoff/hogback_tia.toml`` with the redrawn core extracted and the bias and
+reference leaves as schematics; the commit is named in the README's table of
+results. M4 and M5 belong to the drawn leaves and the macro, which are not
+built yet, and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - M1
+     - A bias leaf without ground has no inverter for ``pdb``, cannot pull
+       ``vbp`` to ``vdd``, starves the tail through a PMOS cut, and lets the
+       reference sink drive ``iref`` below ground, so 50 uA comes from ``vdd``.
+     - high
+     - ``tia_bias`` has ``vss``, its own inverter, a PMOS pull-up on ``pdb``,
+       an NMOS cut on ``pdb`` with the diode's gate ahead of it, and an NMOS
+       clamp from ``iref`` to ``vss`` on ``pd``.
+     - powerdown at every corner (pd_current, pd_out)
+     - Met. 0.47 uA at ff_hot against 10 uA, ``out`` at 0.14 mV. The tail
+       current at ss_cold moved by 0.02% with the cut switch in place.
+   * - M2
+     - M1's gate charge kicks ``ref`` by about 8 mV at wake-up, and the
+       1.08 MOhm divider on 5.4 pF takes 5-12 us to bring ``out`` back within
+       2 mV.
+     - high
+     - ``tia_ref`` joins a 33 kOhm divider of the same count to ``ref`` for a
+       window of 1.5-5.1 us after ``pd`` falls, timed by rhigh on a cap_cmim.
+       The bench starts powered down, with no ``uic``, and runs 32 us.
+     - wakeup at every corner (wake_us)
+     - Met. 0.94 us at ss_cold against 2 us. Without the window (scratch
+       copy) it is 5.5-12.3 us. Not held under mismatch: the two dividers'
+       ratio mismatch is 0.7 mV sigma on ``ref`` (scratch run), which the
+       design note discusses.
+   * - M3
+     - Four units for R_M miss 70 dBohm at the fast corners. Five give
+       71.3 dBohm but only about 60 uA of linear input at ff MOS, wcs, 85 C.
+     - medium
+     - Five units. The crossing is run first.
+     - ac_mid at ff_cold and ff_hot (mid_zt); dc_mid at every corner and at
+       the crossing
+     - Met. mid_zt is 71.28 dBohm at ff_cold. mid_linear is 74 uA at ff_hot,
+       and 61.5 uA at ff_wcs_hot on the schematic. ``doc/crossings.md`` has
+       the extracted crossing.
+   * - M4
+     - Side by side, the leaves' devices take 13,900 um2 of the macro's
+       15,000 before rails and gaps.
+     - medium
+     - The 5.4 pF cap_cmim is drawn over the rhigh array.
+     - the macro's LVS area
+     - Open: the bias and reference leaves and the macro are not drawn yet.
+       The fast-settle path adds some 2,500 um2 of rppd, rhigh and cap_cmim
+       to ``tia_ref`` by estimate, so the area needs a new budget.
+   * - M5
+     - The ``model`` bench lists only ``tia_core``, so once the leaves are
+       drawn its transistor runs would use the schematic bias and reference.
+     - low
+     - The bench lists all three leaves in its ``cell``.
+     - the model bench's note in the run
+     - Open until the leaves are drawn; today they have no layout, and the
+       model bench uses their schematics as every other bench does.

@@ -117,6 +117,137 @@ common source: out_max = 0.79 - 0.2 = 0.59 V at tt. Over a rest level of 0.22 V
 and 1.57 kOhm that allows 235 uA. dc_lo finds 221 uA at tt and 185 uA at ff_hot,
 against 120 uA.
 
+## Mid range
+
+The mid range is for a photodiode of 0.5 pF junction plus the 0.15 pF pad,
+2.6 times the standard one. On it the high range falls to about 140 MHz at
+ss_hot, so the mid range trades some transimpedance for bandwidth. R_M is five
+units of the same rppd segment (4.64 kOhm typical), with S_M (8u/0.13u, about
+95 Ohm) at its `in` end and the smallest cap_cmim (3u x 3u, 13.5 fF) across it.
+
+Transimpedance binds at the fast corners, as in the other ranges. With rppd at
+0.891 of typical, R = 4.13 kOhm plus 75 Ohm of switch, A0 = 7.5 and
+R_out = 0.77 kOhm,
+
+    Z_T = (7.5 x 4.2 kOhm - 0.77 kOhm) / 8.5 = 3.62 kOhm = 71.2 dBohm
+
+against 70 dBohm. ac_mid reads 71.28 dBohm at ff_cold and ff_hot, extracted.
+Four units would give 69.3 dBohm and fail, which is why the branch is five
+(design review finding M3).
+
+The bandwidth follows from the same single-pole formula as the high range.
+C_T is now 0.65 pF plus about 115 fF of input node, and C_F is C_M plus M2's
+Cgd, about 49 fF. At tt
+
+    f_3dB = 1 / (2 pi 4.73 kOhm (49 fF + 765 fF / 8.2)) = 237 MHz
+
+and ac_mid reads 270 MHz at tt and 223 MHz at ss_hot, the least, against
+150 MHz. The loop is as overdamped as the high range's. loop_mid gives
+85-88 deg with the large photodiode and loop_mid_small 83-87 deg with the
+standard one, so no compensation had to be added for either photodiode.
+
+The branch's own noise is sqrt(4kT/R x 199 MHz) = 26.5 nA at 27 C. The
+amplifier's 3.0 nV/rtHz across the 0.82 pF of C_T + C_F adds
+e_n 2 pi C sqrt((f2^3 - f1^3)/3) = 25.1 nA, so the hand figure is 36.5 nA.
+noise_mid reads 34.5 nA at tt and 39.5 nA at ff_hot, against 60 nA. Here the
+amplifier's share is close to the resistor's, because the large photodiode
+multiplies e_n by its capacitance.
+
+The mid range's linear input ends, like the low range's, when `out` climbs
+into M2's headroom at about 0.59 V at tt. Over a rest of 0.22 V and 4.08 kOhm
+that is 91 uA by hand. dc_mid finds 88.5 uA at tt and 74 uA at ff_hot, against
+60 uA. The tightest case is the crossing of ff MOS with wcs passives at 85 C,
+where R is highest and the pair fastest, so `out` reaches the edge at the
+least current. dc_mid reads 61.5 uA there on the schematic (`signoff sim
+benches/crossings.toml dc_mid --corner ff_wcs_hot --schematic`), and 62 uA at
+the same crossing at 1.08 V. `doc/crossings.md` gives the extracted figure.
+The fallback of the plan, 4.5 units, would lift the linear input by some 10%
+but leave only 0.3 dB of transimpedance margin at the fast corners, so we kept
+five.
+
+S_M is 8u for a branch 1.6 times below R_H, so its share is the same 2% as
+S_H's by hand. dc_mid reads 2.5% at tt and 3.6% at ss_cold.
+
+## Range decoder
+
+| `rng1` | `rng0` | range | switch on |
+|---|---|---|---|
+| 1 | either | high | S_H |
+| 0 | 1 | mid | S_M |
+| 0 | 0 | low | S_L |
+
+The decoder is three inverters and two NOR gates, all at minimum length.
+`selh` is `rng1` through two inverters, `selm = nor(rng1, rng0b)` and
+`sell = nor(rng1, rng0)`. For every code exactly one of the three is high, 11
+included, so the loop is never open and never closed through two branches in
+the steady state. Each switch gate is driven from the core's own rails, and all
+three go through two gate delays, so the break between two branches during a
+change is short. The NORs' series PMOS are 4u, twice the inverters' 2u, for
+about equal pull-up. The pins are static, so speed only matters for the
+settling after a change. The gates are under a nanosecond, and `range_change`
+finds `out` within 5 mV of its new level 1.2-1.4 ns after each change, with
+2 uA of light (the row allows 20 ns). The high segment of that bench holds
+code 11.
+
+## Power-down
+
+`pd` at `vdd` powers the IP down. `tia_bias` makes `pdb` with its own
+minimum inverter and then
+
+| device | size | does | why this size |
+|---|---|---|---|
+| pull-up | PMOS 1u/0.13u on `pdb` | pulls `vbp` to `vdd`, so the tail is off | about 2 kOhm, 5.7 pF of `vbp` reaches `vdd` in some 50 ns; off, it leaks a few nA through the filter, 0.1 mV on `vbp` |
+| cut | NMOS 4u/0.13u on `pdb` | cuts the diode from `iref` | the diode's gate stays on its own drain ahead of the cut, so the switch's drop moves `iref` only. 4u drops 85 mV at ss_cold, where the gate has 0.71 V of drive |
+| clamp | NMOS 2u/0.13u on `pd` | holds `iref` at `vss` | 0.26-0.45 kOhm, `iref` 13-23 mV below ground with the 50 uA sink still connected, so the sink is fed from `vss` and nothing from `vdd` |
+
+The switches add a few fF of drain to the 5.7 pF on `vbp`, and the filter's
+corner moved by less than 0.01% (1.2085 MHz against 1.2086 MHz at tt, scratch
+AC run). In the core a 0.5u/0.13u NMOS on `pd` holds `out` at `vss`, since with
+the tail off nothing else defines it. It adds about 1 fF to `out`.
+
+The reference divider stays on (0.15 uA at tt). The powerdown bench reads
+0.16 uA at tt and 0.47 uA at ff_hot, where leakage doubles it, against 10 uA,
+with `out` within a millivolt of ground.
+
+### Wake-up
+
+Two things settle after `pd` falls. The `vbp` filter (20 kOhm on the 3 pF
+cap and the tail's 2.7 pF of gate) brings the tail current up in about 1 us.
+As the tail turns on, `cs` rises by about 0.8 V and `d1` by 0.4 V, and M1's
+gate charge lands on `ref`. Through the divider's 1.08 MOhm on 5.4 pF that
+kick takes 5.5 to 12.3 us to fall under 2 mV at `out` (wakeup bench with the
+window disabled in a scratch copy), against the 2 us of `wake_us`.
+
+So `tia_ref` holds `ref` at low impedance for a window after `pd` falls. A
+second divider of the same 20:4 count, 24 rppd units of 1u x 19.2u (about
+10 kOhm each, 240 kOhm in all), is joined to `vdd` by a 10u PMOS and to `ref`
+by a 0.5u NMOS for the window. Its source resistance is (20 x 4/24) x 10 kOhm
+= 33 kOhm, so `ref` settles with 35 kOhm x 5.4 pF = 0.19 us. It draws 5.5 uA
+at tt while on, under 0.4% of the supply, so closing it stays inside the 1%
+band of `wake_us`. The top switch's 0.14-0.29 kOhm moves the tap by at most
+0.22 mV.
+
+The window is timed by 8 rhigh units of the divider's own kind (2.59 MOhm) on
+a 2.25 pF cap_cmim, read by weak 0.15u/2u gates. It ends when the timing node
+crosses the first gate's threshold, about 0.45 V at tt, after
+RC ln(vdd/(vdd - 0.45)) = 0.47 RC = 2.7 us (simulated 2.83 us). rhigh and the
+cap put it between 1.5 us (ff_hot) and 5.1 us (ss_cold), and it is shortest
+where the `vbp` filter is fastest. A long window costs nothing but its 5 uA.
+An NMOS on `pd` empties the timing cap at once, so a short `pd` pulse still
+gets a full window, and the gates close the top switch before the tap switch
+and open it after, so `ref` never hangs on the lower leg alone. Nothing draws
+current in power-down or after the window.
+
+With the window, the tail's turn-on sets the wake time: `wake_us` is 0.70 us
+(ff_hot) to 0.96 us (ss_cold) and `out` is inside its 2 mV band after
+0.24-0.39 us. What is left once the window closes is the two dividers' ratio
+mismatch, 0.26-0.43 mV on `ref` at the five corners. In a scratch run of 40
+mismatch samples of the two dividers alone (the kit's resistor mismatch
+library), its spread was 0.70 mV sigma, most of it the rhigh divider's own
+0.62 mV. Three sigma on `ref` is about 2 mV, the whole band on `out`, so a few
+parts in a thousand could wake later than 2 us. No row holds `wake_us` under
+mismatch, and the datasheet says so.
+
 ## Reference and bias
 
 `tia_ref` divides vdd by 6 with 24 equal rhigh units (0.5u x 100u, 324 kOhm
@@ -129,7 +260,8 @@ are lowest. The divider draws 0.15 uA.
 cap_cmim to vdd filter the tail's gate line (about 1.4 MHz with the tail's
 2.7 pF of gate). Since no current flows in the resistor, `vbp` equals the diode
 voltage. The resistor is drawn over an n-well on vdd, so its substrate
-terminal is vdd. The block has no ground pin.
+terminal is vdd. The power-down switches, and the ground pin they need, are
+in the section on power-down above.
 
 ## Power
 
@@ -160,7 +292,7 @@ gain is the return ratio of G,
 so T(0) = gm/g_o = A0.
 
 The parameters come from the `model` bench at each corner, never from device
-read-outs. It runs three decks in the sign-off run folder, each with the
+read-outs. For the high range it runs three decks in the sign-off run folder, each with the
 corner's header and the extracted core added after its title, the schematic
 bias and reference leaves, and the bench fixtures (photodiode, 100 fF load). `model_ports.sp` opens the loop at `ing`.
 A 1 kH inductor keeps `in` and `ing` joined at DC, so the operating point is
@@ -180,6 +312,22 @@ through 1 mF. Three AC runs give the 3 x 3 admittance matrix (ports 1 `in`,
 e_n, with the pair, the mirror, the tail and the reference divider in it
 (review case S1). The core's own bench, `core_ac_hi.sp`, closes the high
 range on transistors for the comparison.
+
+Every range is modelled with the same equations, each from its own
+opened-core admittances with its switch on and its photodiode on `in`, so
+Y_F,eff gives that branch's R_F and C_F,eff and Y_x gives C_T with the
+photodiode in it. The mid range is fitted with the large photodiode
+(`model_ports_mid.sp`) and closed on transistors with it
+(`model_closed_mid.sp`), and the bench prints `mid_bw_error_pct` for the row
+model_mid_bw. The low range has its two decks too, for the datasheet only. The
+photodiode is a pure capacitance from `in` to ground, so `tia.on_photodiode`
+moves a range to the other photodiode by shifting C_T by their 0.4 pF
+difference. Fitted on both photodiodes, the mid range's C_T differed by
+0.4000 pF with every other parameter unchanged. The amplifier's e_n is read
+once, in the high range. With `in` and `ing` AC-grounded the branch only loads
+`out`, and the mid range's own e_n gave a noise figure within 0.2% of it at tt.
+The shared port drives and AC runs of the port decks are in
+`benches/include/ports.sp`.
 
 At tt the extracted core gives C_T = 320 fF (250 fF of it the photodiode),
 C_F,eff = 49.7 fF, R_F = 7.61 kOhm, gm = 9.01 mS, g_o = 1.26 mS, C_out = 346 fF

@@ -100,3 +100,71 @@ copies at once. One build failed with `FileNotFoundError:
 under a fixed name in the temporary folder as it loads and removes it after,
 so two loads at once remove each other's file. `make layout` now gives the
 script a TMPDIR inside the copy's own `build/`.
+
+## Window's end pushed the supply out of its band
+The first fast-settle divider had 5 kOhm units (12 uA), a 20u top switch and
+1u-long timing gates. When the window closed at ff_cold, the divider's
+current, the slow gates' crowbar current and the top switch's gate charge
+together lifted the supply 16.9 uA above its final value, against a 1% band of
+20.6 uA, so `wake_us` read 2.25 us, the window's own length. With 10 kOhm
+units, a 10u top switch and 2u-long gates the peak is 13.6 uA, and `wake_us`
+is 0.72 us at ff_cold.
+
+## Fast divider matched the slow one too loosely
+In 0.5u-wide units the fast divider's ratio matched the rhigh divider's to
+only 0.92 mV sigma on `ref` (scratch run of 40 resistor mismatch samples), and
+that difference is what `ref` is left with when the window closes. 1u-wide
+units give 0.70 mV, most of it the rhigh divider's own 0.62 mV.
+
+## Cut switch starved the reference pin
+A 2u cut switch between the bias diode and `iref` dropped 146 mV at ss_cold,
+where its source sits high and its gate has only 0.71 V of drive, leaving
+`iref` at 0.31 V. No row failed, because the diode's gate sits ahead of the
+switch, but it took headroom from the external sink. The switch is 4u, with
+an 85 mV drop.
+
+## Comparisons in a bench read as redirections
+A wake-up bench line `let ok = (x < 0) & (y > z)` printed "0): No such file or
+directory" and left the result undefined, so no figure came out. ngspice's
+control language takes `<` and `>` there as file redirection. The benches use
+`lt` and `gt`. In the same bench `meas ... when v(pd)=0.5*vdd` failed, because
+a `.param` is not a vector inside `.control`. The level now comes from
+`v(supply)[0]`.
+
+## A settled segment printed as minus zero
+The range-change bench first computed each settling time as
+(last instant out of band - change) x (last > 0). A segment that never left
+its band gave -0, which a lone maximum reads as negative. It is now the
+positive part, (d + |d|)/2, which is 0 for such a segment.
+
+## The model bench lost the high range's admittances
+With three port decks that all write `ports.txt`, the model bench keeps each
+result under its deck's key. The high range's deck was keyed `ports`, so its
+kept file was `ports.txt`, and the next deck deleted it while clearing its own
+output before the run. The bench stopped with "ports.txt: cannot read". The
+keys are now `ports_hi` and `closed_hi`, and two tests hold that no kept name
+is another deck's output.
+
+## Decoder drawn under the resistor array
+The first decoder columns, at a 2.0 um pitch, ran under the array's dummy and
+first unit, which a render of the layout showed before any check ran. A
+1.6 um pitch with the gate contacts in the gap keeps the decoder left of the
+array.
+
+## Decoder n-well left floating
+LVS found the seven decoder PMOS bodies on a net of their own. A 4 um-long
+ntap1 PCell stops its Metal1 0.17 um short of its ends, unlike the 2 um one,
+and the strap to the `vdd` rail began 0.07 um above that Metal1. A 2 um ntap1,
+whose Metal1 reaches the strap, joins the well to `vdd`.
+
+## Metal1 spacing at the bottom tie
+The first DRC of the redrawn core found one M1.b error. The `selm` drop's via
+pad sat 0.18 um from the bottom substrate tie's Metal1. The three decoder
+output lines moved up to a 0.65 um pitch.
+
+## Output wiring close to its budget again
+The first cut of the redrawn core read 38.6 fF on `out`, against 40 fF. The out
+line was longer, and three top-plate leads now hang on it. Raising the
+capacitors to just under the out line and pulling them in against the array
+gave 38.4 fF. Of the 0.9 fF more than before, 0.64 fF is coupling to `sw_m`
+through C_M's own lead.
