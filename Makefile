@@ -40,7 +40,8 @@ model: setup layout
 
 # the datasheet's curves at every corner, and the layout
 plots: setup layout
-	signoff sim $(CONFIG) ac_hi ac_lo noise_hi noise_mid pulse_hi pulse_lo loop_hi loop_lo model \
+	signoff sim $(CONFIG) ac_hi ac_lo ac_mid noise_hi noise_mid pulse_hi pulse_lo \
+		loop_hi loop_lo loop_mid psrr wakeup range_change overload_hi model \
 		--samples 0 -j 4 --out build/plots
 	python3 model/plots.py build/plots/spec doc/plots
 	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/plot_layout.py

@@ -27,8 +27,10 @@ CORNERS = {
     "ff_cold": ("ff 1.32 V -40 C", "#3fa7d6"),
     "ff_hot": ("ff 1.32 V 85 C", "#f39c12"),
 }
-RANGES = {"hi": ("high range", "-", 74.0), "lo": ("low range", "--", 62.0)}
-RANGE_COLOURS = {"hi": "#2b59c3", "lo": "#c0392b"}
+RANGES = {"hi": ("high range, 0.25 pF photodiode", "-", 74.0),
+          "mid": ("mid range, 0.65 pF photodiode", "-.", 70.0),
+          "lo": ("low range, 0.25 pF photodiode", "--", 62.0)}
+RANGE_COLOURS = {"hi": "#2b59c3", "mid": "#2e8b57", "lo": "#c0392b"}
 NOISE_RANGES = {"hi": "high range, standard photodiode", "mid": "mid range, large photodiode"}
 
 AC_HZ = (1e5, 1e10)
@@ -36,12 +38,30 @@ LOOP_HZ = (1e4, 1e11)
 NOISE_VIEW_HZ = (1e6, 1e9)
 PULSE_A = {"hi": 10e-6, "lo": 120e-6}
 # the limits run the weak pulse at typical only, its acceptance corner
-PULSE_CORNERS = {"hi": ("tt",), "lo": tuple(CORNERS)}
+PULSE_CORNERS = {"hi": ("tt",), "mid": (), "lo": tuple(CORNERS)}
 PULSE_ON_NS = (5.0, 25.1)
 PULSE_END_S = 60e-9
 EYE_SWING_A = 10e-6
+PSRR_HZ = (1e2, 1e10)
 
-WIDTH, HEIGHT, TALL, DPI = 6.4, 3.6, 5.0, 100
+# the mode benches' run lengths and what each holds
+WAKE_END_S = 32e-6
+WAKE_VIEW_US = (0.0, 4.0)
+RANGE_END_S = 400e-9
+# (start ns, end ns, code, name) as range_change.sp drives them
+RANGE_SEGMENTS = ((0, 100, "00", "low"), (100, 200, "01", "mid"), (200, 300, "11", "high"),
+                  (300, 400, "00", "low"))
+# a code pin above this reads 1; the supply is 1.08 V at its least
+CODE_HIGH_V = 0.54
+RANGE_SHADES = {"low": None, "mid": "0.95", "high": "0.89"}
+RANGE_VIEW_MV = (-10.0, 20.0)
+OVERLOAD_END_S = 130e-9
+OVERLOAD_ON_NS = (10.0, 30.2)
+OVERLOAD_A = 200e-6
+PRINTED_SPREADS = (("wakeup", "wake_us"), ("range_change", "settle_ns"),
+                   ("overload_hi", "recover_ns"))
+
+WIDTH, HEIGHT, TALL, TALLEST, DPI = 6.4, 3.6, 5.0, 8.4, 100
 
 
 class PlotError(Exception):
@@ -92,18 +112,70 @@ def read_parameters(path, key):
         raise PlotError(f"{path}: parameters do not fit the model ({error})") from None
 
 
-def read_pulse(path):
-    table = read(path, ["time", "v(out)"])
-    if table["time"][-1] < 0.99 * PULSE_END_S:
-        raise PlotError(f"{path}: ends at {table['time'][-1] * 1e9:g} ns,"
-                        f" {PULSE_END_S * 1e9:g} ns needed")
+def duration(seconds):
+    return f"{seconds * 1e6:g} us" if seconds >= 1e-6 else f"{seconds * 1e9:g} ns"
+
+
+def read_transient(path, names, end_s):
+    table = read(path, ["time", *names])
+    if table["time"][-1] < 0.99 * end_s:
+        raise PlotError(f"{path}: ends at {duration(table['time'][-1])},"
+                        f" {duration(end_s)} needed")
     return table
+
+
+def read_wakeup(path):
+    table = read_transient(path, ["v(pd)", "supply_ma", "v(out)"], WAKE_END_S)
+    low = table["v(pd)"] < 0.5 * table["v(pd)"][0]
+    if not low.any():
+        raise PlotError(f"{path}: v(pd) never falls below half its start")
+    table["pd_fall"] = table["time"][np.argmax(low)]
+    return table
+
+
+def read_range_change(path):
+    table = read_transient(path, ["v(out)", "v(rng1)", "v(rng0)"], RANGE_END_S)
+    time_ns = table["time"] * 1e9
+    for start, end, code, name in RANGE_SEGMENTS:
+        middle = np.argmin(np.abs(time_ns - (start + end) / 2))
+        found = "".join("1" if table[pin][middle] > CODE_HIGH_V else "0"
+                        for pin in ("v(rng1)", "v(rng0)"))
+        if found != code:
+            raise PlotError(f"{path}: code {found} at {time_ns[middle]:.0f} ns,"
+                            f" where the {name} range ({code}) was expected")
+    return table
+
+
+def bench_figures(path, names):
+    """Figures as a bench printed them in its log ("name = value")."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlotError(f"{path}: cannot read: {error.strerror}") from None
+    values = {}
+    for name in names:
+        match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise PlotError(f"{path}: no figure {name}")
+        try:
+            values[name] = float(match.group(1))
+        except ValueError:
+            raise PlotError(f"{path}: figure {name} is not a number: '{match.group(1)}'") from None
+    return values
+
+
+def printed_spread(run, bench_name, name):
+    """Least and largest of a figure the bench printed, over the corners."""
+    values = [bench_figures(run / bench_name / corner / "run.log", [name])[name]
+              for corner in CORNERS]
+    return min(values), max(values)
 
 
 def read_run(run):
     if not run.is_dir():
         raise PlotError(f"{run}: no such run folder")
-    data = {"ac": {}, "noise": {}, "pulse": {}, "loop": {}, "model": {}}
+    data = {"ac": {}, "noise": {}, "pulse": {}, "loop": {}, "model": {}, "psrr": {},
+            "wakeup": {}, "range": {}, "overload": {}, "printed": {}}
     for corner in CORNERS:
         for key in RANGES:
             data["ac"][key, corner] = read_response(run / f"ac_{key}" / corner / "ac.txt", *AC_HZ)
@@ -111,8 +183,15 @@ def read_run(run):
                 run / f"loop_{key}" / corner / "loop.txt", *LOOP_HZ,
                 names=("frequency", "gain", "phase"))
             if corner in PULSE_CORNERS[key]:
-                data["pulse"][key, corner] = read_pulse(
-                    run / f"pulse_{key}" / corner / "pulse.txt")
+                data["pulse"][key, corner] = read_transient(
+                    run / f"pulse_{key}" / corner / "pulse.txt", ["v(out)"], PULSE_END_S)
+
+        data["psrr"][corner] = read_response(run / "psrr" / corner / "psrr.txt", *PSRR_HZ,
+                                             names=("frequency", "gain"))
+        data["wakeup"][corner] = read_wakeup(run / "wakeup" / corner / "wakeup.txt")
+        data["range"][corner] = read_range_change(run / "range_change" / corner / "range.txt")
+        data["overload"][corner] = read_transient(run / "overload_hi" / corner / "overload.txt",
+                                                  ["v(out)", "v(in)"], OVERLOAD_END_S)
 
         folder = run / "model" / corner
         try:
@@ -129,14 +208,21 @@ def read_run(run):
                                      names=("frequency", "onoise_spectrum"))
             response = read_response(bench_folder / "ac.txt", *NOISE_VIEW_HZ)
             data["noise"][key, corner] = (spectrum, response)
+
+    # the figures as the benches printed them, so that the plots show the rows' figures
+    for key in RANGES:
+        data["printed"][f"loop_{key}"] = bench_figures(
+            run / f"loop_{key}" / "tt" / "run.log", ["crossover_mhz", "pm_deg"])
+    for bench_name, name in PRINTED_SPREADS:
+        data["printed"][bench_name] = printed_spread(run, bench_name, name)
     return data
 
 
 # helpers
 
-def figure(tall=False, panels=1):
-    fig, axes = plt.subplots(panels, 1, figsize=(WIDTH, TALL if tall else HEIGHT), dpi=DPI,
-                             sharex=panels > 1)
+def figure(tall=False, panels=1, height=None, sharex=True):
+    fig, axes = plt.subplots(panels, 1, figsize=(WIDTH, height or (TALL if tall else HEIGHT)),
+                             dpi=DPI, sharex=sharex and panels > 1)
     for axis in np.atleast_1d(axes):
         axis.grid(True, which="major", color="0.85", linewidth=0.6)
         axis.grid(True, which="minor", axis="x", color="0.93", linewidth=0.4)
@@ -148,30 +234,19 @@ def corner_handles():
     return [Line2D([], [], color=colour, label=label) for label, colour in CORNERS.values()]
 
 
+def corner_line(corner):
+    """tt drawn bold and on top, the other corners faint."""
+    if corner == "tt":
+        return {"color": CORNERS[corner][1], "linewidth": 1.4, "zorder": 3}
+    return {"color": CORNERS[corner][1], "linewidth": 0.8, "alpha": 0.6}
+
+
 def within(freq, low, high):
     return (freq >= low * (1 - 1e-6)) & (freq <= high * (1 + 1e-6))
 
 
 def log_interp(freq, values, at):
     return np.interp(np.log10(at), np.log10(freq), values)
-
-
-def bench_figures(path, names):
-    """Figures as the loop bench printed them in its log ("name = value")."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PlotError(f"{path}: cannot read: {error.strerror}") from None
-    values = {}
-    for name in names:
-        match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if not match:
-            raise PlotError(f"{path}: no figure {name}")
-        try:
-            values[name] = float(match.group(1))
-        except ValueError:
-            raise PlotError(f"{path}: figure {name} is not a number: '{match.group(1)}'") from None
-    return values
 
 
 def unwrap_degrees(phase):
@@ -205,7 +280,7 @@ def plot_zt(data, out):
     axis.set_ylim(30, 85)
     axis.set_xlabel("frequency (Hz)", fontsize=9)
     axis.set_ylabel("|Z$_T$| (dBΩ)", fontsize=9)
-    axis.set_title("Transimpedance, both ranges, extracted core", fontsize=10)
+    axis.set_title("Transimpedance, three ranges, extracted core", fontsize=10)
     ranges = [Line2D([], [], color="0.3", linestyle=style, label=label)
               for label, style, _ in RANGES.values()]
     axis.legend(handles=corner_handles() + ranges, fontsize=7, loc="lower left", ncol=2,
@@ -282,7 +357,7 @@ def plot_pulse(data, out):
     return save(fig, out, "pulse.png")
 
 
-def plot_loop(data, out, run):
+def plot_loop(data, out):
     fig, (magnitude, phase) = figure(tall=True, panels=2)
     for key, (label, style, _) in RANGES.items():
         colour = RANGE_COLOURS[key]
@@ -295,9 +370,8 @@ def plot_loop(data, out, run):
             phase.semilogx(table["frequency"], unwrap_degrees(table["phase"]), style,
                            color=colour, linewidth=0.6, alpha=0.3)
 
-        # the crossing and margin that the loop bench printed, so the plot shows the row's figure
         table = data["loop"][key, "tt"]
-        printed = bench_figures(run / f"loop_{key}" / "tt" / "run.log", ["crossover_mhz", "pm_deg"])
+        printed = data["printed"][f"loop_{key}"]
         crossing, margin = printed["crossover_mhz"] * 1e6, printed["pm_deg"]
         phase_at = float(log_interp(table["frequency"], unwrap_degrees(table["phase"]), crossing))
         magnitude.semilogx(table["frequency"], 20 * np.log10(table["gain"]), style,
@@ -309,7 +383,7 @@ def plot_loop(data, out, run):
         magnitude.plot(crossing, 0, "o", color=colour, markersize=4)
         phase.plot(crossing, phase_at, "o", color=colour, markersize=4)
         phase.vlines(crossing, -180, phase_at, color=colour, linewidth=0.8, linestyle=":")
-        phase.text(0.02, 0.2 if key == "hi" else 0.1,
+        phase.text(0.02, 0.2 - 0.075 * list(RANGES).index(key),
                    f"{label}, tt: |T| = 1 at {frequency_label(crossing)}, PM {margin:.0f}°",
                    transform=phase.transAxes, fontsize=7, color=colour)
 
@@ -327,6 +401,127 @@ def plot_loop(data, out, run):
     fig.suptitle("Loop gain by Tian's probe, extracted core", fontsize=10)
     fig.tight_layout()
     return save(fig, out, "loop.png")
+
+
+def plot_wakeup(axis, data):
+    current = axis
+    level = axis.twinx()
+    level.tick_params(labelsize=8)
+    for corner in CORNERS:
+        table = data["wakeup"][corner]
+        time_us = table["time"] * 1e6
+        view = within(time_us, *WAKE_VIEW_US)
+        current.plot(time_us[view], table["supply_ma"][view], **corner_line(corner))
+        level.plot(time_us[view], table["v(out)"][view], "--", **corner_line(corner))
+
+    pd_fall_us = data["wakeup"]["tt"]["pd_fall"] * 1e6
+    current.axvline(pd_fall_us, color="0.5", linewidth=0.7, linestyle=":")
+    current.text(pd_fall_us - 0.05, 0.2, "pd falls", fontsize=7, color="0.4", ha="right")
+    low, high = data["printed"]["wakeup"]
+    current.text(0.98, 0.45, f"settled {low:.2f} to {high:.2f} µs after pd falls\n"
+                 "(supply within 1 %, out within 2 mV)", transform=current.transAxes,
+                 fontsize=7, ha="right", va="top",
+                 bbox={"facecolor": "white", "edgecolor": "0.8", "alpha": 0.9})
+
+    current.set_xlim(*WAKE_VIEW_US)
+    current.set_ylim(bottom=0)
+    level.set_ylim(bottom=0)
+    current.set_xlabel("time (µs)", fontsize=9)
+    current.set_ylabel("supply current (mA)", fontsize=9)
+    level.set_ylabel("v(out) (V)", fontsize=9)
+    current.set_title("wake-up from power-down, high range", fontsize=9)
+    kinds = [Line2D([], [], color="0.3", label="supply current, left"),
+             Line2D([], [], color="0.3", linestyle="--", label="v(out), right")]
+    current.legend(handles=kinds, fontsize=7, loc="lower right", framealpha=0.9)
+
+
+def plot_range_change(axis, data):
+    for start, end, code, name in RANGE_SEGMENTS:
+        if RANGE_SHADES[name]:
+            axis.axvspan(start, end, color=RANGE_SHADES[name], zorder=0)
+        axis.text((start + end) / 2, 0.94, f"{name}, {code}", transform=axis.get_xaxis_transform(),
+                  fontsize=7, color="0.4", ha="center", va="top")
+
+    changes = {}
+    for corner in CORNERS:
+        table = data["range"][corner]
+        time_ns = table["time"] * 1e9
+        first = RANGE_SEGMENTS[0]
+        settled = (time_ns >= first[1] - 10) & (time_ns <= first[1])
+        change = (table["v(out)"] - table["v(out)"][settled].mean()) * 1e3
+        axis.plot(time_ns, change, **corner_line(corner))
+        changes[corner] = (time_ns, change)
+
+    # the switching kicks run far past the levels; their peaks are written at the edge
+    bottom, top = RANGE_VIEW_MV
+    for start, _, _, _ in RANGE_SEGMENTS[1:]:
+        peaks = [change[(time_ns >= start) & (time_ns <= start + 5)]
+                 for time_ns, change in changes.values()]
+        highest, lowest = max(peak.max() for peak in peaks), min(peak.min() for peak in peaks)
+        if highest > top:
+            axis.text(start + 2, top - 4.5, f"to {highest:+.0f} mV", fontsize=7, va="top")
+        if lowest < bottom:
+            axis.text(start + 2, bottom + 1.5, f"to {lowest:+.0f} mV", fontsize=7)
+
+    low, high = data["printed"]["range_change"]
+    axis.text(0.02, 0.08, f"within 5 mV of the new level {low:.1f} to {high:.1f} ns"
+              " after each change", transform=axis.transAxes, fontsize=7,
+              bbox={"facecolor": "white", "edgecolor": "0.8", "alpha": 0.9})
+    axis.set_xlim(RANGE_SEGMENTS[0][0], RANGE_SEGMENTS[-1][1])
+    axis.set_ylim(bottom, top)
+    axis.set_xlabel("time (ns)", fontsize=9)
+    axis.set_ylabel("v(out) change (mV)", fontsize=9)
+    axis.set_title("range change with 2 µA of light; v(out) from its low-range level",
+                   fontsize=9)
+
+
+def plot_overload(axis, data):
+    axis.axvspan(*OVERLOAD_ON_NS, color="0.94", zorder=0)
+    for corner in CORNERS:
+        table = data["overload"][corner]
+        time_ns = table["time"] * 1e9
+        axis.plot(time_ns, table["v(out)"], **corner_line(corner))
+        axis.plot(time_ns, table["v(in)"], "--", **corner_line(corner))
+
+    axis.axhline(0, color="0.5", linewidth=0.7)
+    low, high = data["printed"]["overload_hi"]
+    axis.text(0.98, 0.95, f"v(out) within 10 mV of rest\n{low:.1f} to {high:.1f} ns"
+              " after the pulse", transform=axis.transAxes, fontsize=7, ha="right", va="top",
+              bbox={"facecolor": "white", "edgecolor": "0.8", "alpha": 0.9})
+    kinds = [Line2D([], [], color="0.3", label="v(out)"),
+             Line2D([], [], color="0.3", linestyle="--", label="v(in)")]
+    axis.legend(handles=kinds, fontsize=7, loc="lower right", framealpha=0.9)
+    axis.set_xlim(0, 2 * OVERLOAD_ON_NS[1])
+    axis.set_xlabel("time (ns)", fontsize=9)
+    axis.set_ylabel("voltage (V)", fontsize=9)
+    axis.set_title(f"overload, high range, {OVERLOAD_A * 1e6:.0f} µA photocurrent for 20 ns",
+                   fontsize=9)
+
+
+def plot_modes(data, out):
+    fig, axes = figure(panels=3, height=TALLEST, sharex=False)
+    plot_wakeup(axes[0], data)
+    plot_range_change(axes[1], data)
+    plot_overload(axes[2], data)
+    fig.legend(handles=corner_handles(), fontsize=7, loc="upper center", ncol=5,
+               bbox_to_anchor=(0.5, 0.965), frameon=False)
+    fig.suptitle("Wake-up, range change and overload, extracted core", fontsize=10)
+    fig.tight_layout(rect=(0, 0, 1, 0.955))
+    return save(fig, out, "modes.png")
+
+
+def plot_psrr(data, out):
+    fig, axis = figure()
+    for corner in CORNERS:
+        table = data["psrr"][corner]
+        axis.semilogx(table["frequency"], 20 * np.log10(table["gain"]), **corner_line(corner))
+    axis.set_xlim(*PSRR_HZ)
+    axis.set_xlabel("frequency (Hz)", fontsize=9)
+    axis.set_ylabel("|v(out) / v(supply)| (dB)", fontsize=9)
+    axis.set_title("Supply to output, high range, extracted core", fontsize=10)
+    axis.legend(handles=corner_handles(), fontsize=7, loc="lower right", framealpha=0.9)
+    fig.tight_layout()
+    return save(fig, out, "psrr.png")
 
 
 def plot_eye(data, out):
@@ -387,7 +582,8 @@ def main(argv):
         data = read_run(run)
         out.mkdir(parents=True, exist_ok=True)
         written = [plot_zt(data, out), plot_noise(data, out), plot_pulse(data, out),
-                   plot_loop(data, out, run), plot_eye(data, out)]
+                   plot_loop(data, out), plot_modes(data, out),
+                   plot_psrr(data, out), plot_eye(data, out)]
     except (PlotError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,31 +1,35 @@
 # hogback-tia
 
-hogback-tia is a two-range photodiode transimpedance front end for the receive
-lane of an optical-link chip, in IHP SG13G2 with sg13_lv MOS, for a 1.08 to
-1.32 V supply and -40 to 85 C. A PMOS-pair shunt-feedback stage with an NMOS
-mirror load drives the output directly. Its feedback is one of two rppd
-resistors, each with a cap_cmim across it, selected by NMOS switches from the
-`rng` pin: 74 dBohm and 150 MHz in the high (low-noise) range, 62 dBohm and
-300 MHz in the low (wide-input) range. A mirror bias from a 50 uA reference and
-a filtered vdd/6 divider complete it. The circuit is hand-written ngspice
-SPICE, and the core is drawn by a klayout.db script from the kit's PCells. A
-Python model, with its parameters from simulations of the extracted core at
-each corner, gives the transimpedance, bandwidth, noise and a link budget.
+hogback-tia is a three-range photodiode transimpedance front end for the
+receive lane of an optical-link chip, in IHP SG13G2 with sg13_lv MOS, for a
+1.08 to 1.32 V supply and -40 to 85 C. A PMOS-pair shunt-feedback stage with
+an NMOS mirror load drives the output directly. Its feedback is one of three
+rppd resistors, each with a cap_cmim across it, selected by NMOS switches
+through a static decoder from the `rng1` and `rng0` pins: 74 dBohm and
+150 MHz in the high (low-noise) range, 70 dBohm and 150 MHz in the mid range
+with a photodiode 2.6 times larger, and 62 dBohm and 300 MHz in the low
+(wide-input) range. A mirror bias from a 50 uA reference and a filtered vdd/6
+divider complete it, and `pd` powers it down to under a microampere. The
+circuit is hand-written ngspice SPICE, and the core is drawn by a klayout.db
+script from the kit's PCells. A Python model, with its parameters from
+simulations of the extracted core at each corner, gives the transimpedance,
+bandwidth, noise and a link budget in every range.
 
 ```
                  vdd ------------+----------------+-----------------+
                                  |                |                 |
- iref (50 uA drawn out) --> [ tia_bias ]     [ tia_ref ]            |
+ iref (50 uA drawn out) --> [ tia_bias ] <- pd [ tia_ref ] <- pd    |
                                  | vbp            | ref (vdd/6)     |
                                  v                v                 |
               +-----------------------------------------------------+--+
               | tia_core      M5 tail (vbp)                            |
               |        ref -> M1 --+-- M2 <- ing                       |
               |                  M3 diode  M4 ---------------------+---+--> out
-              |                  (NMOS mirror)                     |   |
+              |                  (NMOS mirror)       pd -> pull-down   |
               |   in --+-- S_H --[ R_H || C_H ]--------------------+   |
+              |        +-- S_M --[ R_M || C_M ]--------------------+   |
               |        +-- S_L --[ R_L || C_L ]--------------------+   |
-              |   rng -> INV -> S_L gate; rng -> S_H gate              |
+              |   rng1, rng0 -> decoder -> S_H, S_M, S_L gates         |
               +--------------------------------------------------------+
    photodiode: cathode on in, anode on vss; the top level joins ing to in
 ```
@@ -34,73 +38,116 @@ each corner, gives the transimpedance, bandwidth, noise and a link budget.
 |---|---|
 | `vdd`, `vss` | supply, 1.08 to 1.32 V |
 | `in` | photodiode cathode; rests about 20 mV above vdd/6, photocurrent is drawn out of it |
-| `out` | output and feedback point; rises from rest by the photocurrent times Z_T |
-| `rng` | `vdd` selects the high range, 0 the low range |
-| `iref` | 50 uA reference current, drawn out of the pin |
+| `out` | output and feedback point; rises from rest by the photocurrent times Z_T; held at `vss` in power-down |
+| `rng1`, `rng0` | range code, static (table below) |
+| `pd` | `vdd` powers the IP down, 0 runs it |
+| `iref` | 50 uA reference current, drawn out of the pin; clamped to `vss` in power-down |
+
+The subcircuit `hogback_tia` in `cells/hogback_tia.sp` has the ports in the
+order `vdd vss in out rng1 rng0 pd iref`.
+
+| `rng1` | `rng0` | range | feedback (typical) | photodiode it is characterised with |
+|---|---|---|---|---|
+| 1 | either | high | R_H, 7.4 kOhm | 0.1 pF junction and 0.15 pF pad |
+| 0 | 1 | mid | R_M, 4.6 kOhm | 0.5 pF junction and 0.15 pF pad |
+| 0 | 0 | low | R_L, 1.85 kOhm | 0.1 pF junction and 0.15 pF pad |
 
 ## Results
 
 Each row says whether its figure is extracted, schematic or model. An
 extracted figure simulates the core (`tia_core`) from its drawn and extracted
 layout, with capacitance extraction, and the bias and reference leaves as
-schematics. The reference filter's corner belongs to `tia_ref` alone, which is
-not drawn, so it is a schematic figure. The figures come from one run,
-`signoff run signoff/hogback_tia.toml` (the sign-off step of `make test`), on
-2026-12-22 at commit 0c4c397, which ended SIGNOFF PASS. The model rows compare
-the Python model, with its parameters from that corner's simulations of the
-extracted core, against the transistors. Mismatch rows take 16 fixed-seed
-samples at tt and give the worst sample. The stretch row for noise (45 nA) is
-met at every corner. The [datasheet](doc/datasheet.md) gives the operating
-conditions, the high range's linear input, the link budget and the curves.
+schematics (signoff's own status words say "met on the schematic" for every
+row while any leaf is a schematic). The reference filter's corner belongs to
+`tia_ref` alone, which is not drawn, so it is a schematic figure. The figures
+come from one run, `signoff run signoff/hogback_tia.toml` on 2026-12-22 at
+commit 71a0ccc, which ended SIGNOFF PASS. The model rows compare the Python
+model, with its parameters from that corner's simulations of the extracted
+core, against the transistors. Mismatch rows take 16 fixed-seed samples at tt
+and give the worst sample. The stretch row for noise (45 nA) is met at every
+corner. The [datasheet](doc/datasheet.md) gives the operating conditions, the
+modes, the linear input of each range, supply rejection, the link budget and
+the curves.
+
+The specification's rows, with the standard photodiode:
 
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | hi_zt, transimpedance (dBohm) | extracted | >= 74 | 76.37 | 77.29 | 77.21 | 75.45 | 75.46 |
-| hi_bw, bandwidth (MHz) | extracted | >= 150 | 271.0 | 248.1 | 229.5 | 308.3 | 294.5 |
-| hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 22.88 | 18.98 | 23.43 | 21.29 | 26.41 |
-| hi_pulse, 10 uA pulse (kOhm) | extracted | >= 5.012 | 6.607 |  |  |  |  |
+| hi_bw, bandwidth (MHz) | extracted | >= 150 | 261.6 | 239.4 | 221.6 | 297.4 | 284.2 |
+| hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 22.87 | 18.96 | 23.41 | 21.28 | 26.41 |
+| hi_pulse, 10 uA pulse (kOhm) | extracted | >= 5.012 | 6.608 |  |  |  |  |
 | lo_zt, transimpedance (dBohm) | extracted | >= 62 | 63.92 | 64.88 | 64.74 | 63.01 | 62.96 |
-| lo_bw, bandwidth (MHz) | extracted | >= 300 | 806.0 | 748.0 | 680.9 | 933.5 | 859.0 |
-| lo_linear, linear input (uA) | extracted | >= 120 | 221.0 | 248.0 | 214.0 | 236.0 | 186.0 |
+| lo_bw, bandwidth (MHz) | extracted | >= 300 | 787.8 | 731.9 | 666.3 | 912.0 | 838.9 |
+| lo_linear, linear input (uA) | extracted | >= 120 | 221.0 | 248.0 | 216.0 | 236.0 | 186.0 |
 | lo_pulse, 120 uA pulse (kOhm) | extracted | >= 1.259 | 1.576 | 1.753 | 1.753 | 1.415 | 1.412 |
-| hi_switch, switch share (%) | extracted | <= 10 | 2.624 | 3.776 | 3.725 | 2.127 | 2.483 |
+| hi_switch, switch share (%) | extracted | <= 10 | 2.630 | 3.791 | 3.736 | 2.130 | 2.485 |
 | lo_switch, switch share (%) | extracted | <= 10 | 2.498 | 3.515 | 3.524 | 2.037 | 2.400 |
-| ref_corner, reference filter (kHz) | schematic | <= 100 | 26.53 | 16.63 | 22.13 | 33.68 | 44.83 |
-| hi_pm, phase margin (deg) | extracted | >= 55 | 90.08 | 91.36 | 92.00 | 89.38 | 88.99 |
-| lo_pm, phase margin (deg) | extracted | >= 55 | 78.38 | 80.63 | 81.03 | 77.30 | 76.53 |
-| hi_pm_mismatch (deg) | extracted | >= 55 | 89.96 (worst of 16, sample 6) |  |  |  |  |
-| lo_pm_mismatch (deg) | extracted | >= 55 | 78.18 (worst of 16, sample 6) |  |  |  |  |
+| ref_corner, reference filter (kHz) | schematic | <= 100 | 26.53 | 16.62 | 22.13 | 33.67 | 44.85 |
+| hi_pm, phase margin (deg) | extracted | >= 55 | 90.54 | 91.85 | 92.45 | 89.86 | 89.42 |
+| lo_pm, phase margin (deg) | extracted | >= 55 | 77.98 | 80.19 | 80.64 | 76.91 | 76.18 |
+| hi_pm_mismatch (deg) | extracted | >= 55 | 90.43 (worst of 16, sample 9) |  |  |  |  |
+| lo_pm_mismatch (deg) | extracted | >= 55 | 77.82 (worst of 16, sample 9) |  |  |  |  |
 | hi_overshoot, step (%) | extracted | <= 15 | 0.003034 | 0.002730 | 0.003435 | 0.003377 | 0.004209 |
-| lo_overshoot, step (%) | extracted | <= 15 | 2.673 | 1.485 | 2.237 | 2.854 | 3.991 |
-| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.0038 (worst of 16, sample 4) |  |  |  |  |
-| lo_overshoot_mismatch (%) | extracted | <= 15 | 2.739 (worst of 16, sample 6) |  |  |  |  |
+| lo_overshoot, step (%) | extracted | <= 15 | 2.875 | 1.675 | 2.423 | 3.060 | 4.193 |
+| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.0030 (worst of 16, sample 12) |  |  |  |  |
+| lo_overshoot_mismatch (%) | extracted | <= 15 | 2.919 (worst of 16, sample 9) |  |  |  |  |
 | power, at rest (mW) | extracted | <= 4.5 | 2.406 |  |  |  |  |
-| model_hi_bw, model against transistors (%) | model | <= 10 | 1.534 | 1.212 | 1.476 | 1.434 | 1.948 |
-| model_bw, the model's own bandwidth (MHz) | model | >= 150 | 275.2 | 251.1 | 232.9 | 312.7 | 300.2 |
+| model_hi_bw, model against transistors (%) | model | <= 10 | 1.894 | 1.607 | 1.872 | 1.789 | 2.273 |
 
-At 200 Mb/s NRZ over a PRBS-15 record, the model's eye needs 0.27 to 0.37 uA
-peak-to-peak of photocurrent for Q = 7 (BER 1.3e-12), the most at ff_hot.
+The project's own rows, held as firmly as the specification's. The mid range's
+figures are with the large photodiode unless the row says otherwise.
+
+| row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| mid_zt, transimpedance (dBohm) | extracted | >= 70 | 72.20 | 73.12 | 73.03 | 71.28 | 71.28 |
+| mid_bw, bandwidth (MHz) | extracted | >= 150 | 269.8 | 252.3 | 223.2 | 310.5 | 286.5 |
+| mid_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 34.51 | 28.84 | 35.68 | 31.59 | 39.52 |
+| mid_linear, linear input (uA) | extracted | >= 60 | 88.50 | 99.00 | 85.50 | 94.50 | 74.00 |
+| mid_switch, switch share (%) | extracted | <= 10 | 2.532 | 3.584 | 3.574 | 2.063 | 2.422 |
+| mid_pm, phase margin (deg) | extracted | >= 55 | 85.70 | 86.52 | 88.13 | 84.91 | 85.18 |
+| mid_pm_small, standard photodiode (deg) | extracted | >= 55 | 84.38 | 85.86 | 86.53 | 83.78 | 83.22 |
+| mid_pm_mismatch (deg) | extracted | >= 55 | 85.55 (worst of 16, sample 13) |  |  |  |  |
+| mid_pm_small_mismatch (deg) | extracted | >= 55 | 84.22 (worst of 16, sample 13) |  |  |  |  |
+| mid_overshoot, step (%) | extracted | <= 15 | 0.01103 | 0.002758 | 0.004997 | 0.01227 | 0.05581 |
+| mid_overshoot_mismatch (%) | extracted | <= 15 | 0.014 (worst of 16, sample 13) |  |  |  |  |
+| pd_current, powered down (uA) | extracted | <= 10 | 0.158 | 0.096 | 0.140 | 0.200 | 0.471 |
+| pd_out, powered down (mV) | extracted | <= 100 | 0.003 | 0.0001 | 0.023 | 0.002 | 0.139 |
+| wake_us, wake-up (us) | extracted | <= 2 | 0.805 | 0.939 | 0.921 | 0.699 | 0.682 |
+| range_settle_ns, range change (ns) | extracted | <= 20 | 1.321 | 1.325 | 1.415 | 1.241 | 1.315 |
+| hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 4.397 | 4.872 | 4.838 | 4.008 | 4.013 |
+| model_mid_bw, model against transistors (%) | model | <= 10 | 2.569 | 2.196 | 2.343 | 2.533 | 2.869 |
+| model_bw, the model's own high-range bandwidth (MHz) | model | >= 150 | 266.5 | 243.3 | 225.7 | 302.7 | 290.7 |
+
+pd_out is a limit of 0.1 V in the configuration, printed here in mV. At
+200 Mb/s NRZ over a PRBS-15 record, the model's eye needs 0.27 to 0.37 uA
+peak-to-peak of photocurrent for Q = 7 (BER 1.3e-12) in the high range, and
+0.41 to 0.56 uA in the mid range with the large photodiode, the most at ff_hot
+in both.
 
 The drawn core is judged on its own by `signoff run signoff/tia_core.toml`,
-which ended SIGNOFF PASS in the same session at the same commit. DRC is clean
-and LVS matches (28 devices, 8 ports). It is 76.5 um x 59.2 um (4525 um2),
-with 273 fF of extracted wiring in all, 3.6 fF of it on `in` and 37.5 fF on
-`out` (budget 40 fF each). Its `core_hi_bw` row, the high range closed as in
-the product around the extracted core alone, reads 229.5 MHz at ss_hot, the
-least of the five corners. `doc/design.md` describes the floorplan and what
-the layout costs, and `doc/crossings.md` runs every bench at the crossings
-of the specification's ranges.
+which ended SIGNOFF PASS at the same commit. DRC is clean and LVS matches
+(48 devices, 10 ports). It is 76.5 um x 59.2 um (4525 um2), with 311 fF of
+extracted wiring in all, 6.3 fF of it on `in` and 38.4 fF on `out` (budget
+40 fF each). Its `core_hi_bw` row, the high range closed as in the product
+around the extracted core alone, reads 221.6 MHz at ss_hot, the least of the
+five corners. `doc/design.md` describes the floorplan and what the layout
+costs, and `doc/crossings.md` runs every bench at the crossings of the
+specification's ranges.
 
 ![tia_core layout](doc/plots/tia_core_layout.png)
 
 The planted faults are caught. With the pair's gates swapped in the schematic
 and the layout (`tests/faults/swapped_pair.patch`), the high-range pulse reads
--5.5 kOhm, against at least 5.0 kOhm. With C_H typed and drawn 30u wide
+negative, against at least 5.0 kOhm. With C_H typed and drawn 30u wide
 instead of 3u (`tests/faults/wide_feedback_cap.patch`), the model's own
-bandwidth falls to 88 MHz at ss_hot, against at least 150 MHz. With the Via2
-on the mirror's output drains left out of the layout
-(`tests/faults/missing_drain_via.patch`), LVS finds M4's drains open. Open
-items are in `signoff/pending`, which CI prints.
+bandwidth falls under 150 MHz. With the decoder's `rng0` and `rng0b` exchanged
+at its two NOR gates (`tests/faults/decoder_swap.patch`), code 01 selects the
+low range and mid_zt falls under 70 dBohm. With the Via2 on the mirror's
+output drains left out of the layout (`tests/faults/missing_drain_via.patch`),
+LVS finds M4's drains open. The bias and reference leaves and the whole macro
+are not drawn yet. They are the open items in `signoff/pending`, which CI
+prints.
 
 ## Use
 
@@ -125,9 +172,9 @@ means that everything that failed is on the pending list.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `tia_core`, `tia_bias`, `tia_ref`, and the top `hogback_tia` |
-| `benches/` | plain ngspice decks, one a bench, with shared fixtures in `benches/include/` |
+| `benches/` | plain ngspice decks, one a bench, with shared fixtures in `benches/include/` (supply, reference sink and load; the static pins; both photodiodes) |
 | `layout/` | `tia_core.py`, the klayout.db script that draws the core, and `plot_layout.py`, which renders it |
 | `model/` | the small-signal model (`tia.py`), the link budget (`link.py`), the `model` bench (`bench.py`), the plots (`plots.py`) and the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring) |
-| `signoff/` | the sign-off configurations (`hogback_tia` for the whole circuit, `tia_core` for the drawn core), the locked limits copies and the pending list |
+| `signoff/` | the sign-off configurations (`hogback_tia` for the whole circuit, `tia_core` for the drawn core), the locked limits copies (those of `tia_bias`, `tia_ref` and `macro` wait for their layouts, and no configuration includes them yet) and the pending list |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | `datasheet.md`, `design.md` (hand calculations, model and layout), `design_review.rst` (design-review table), `failures.md`, `crossings.md`, `plots/` |

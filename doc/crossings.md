@@ -14,11 +14,11 @@ table below says.
 
 | item | value |
 |---|---|
-| date | 2026-12-22 15:34 UTC |
-| commit | 71e48db with uncommitted changes |
+| date | 2026-12-22 20:22 UTC |
+| commit | 38abeb6 |
 | netlists, as signoff printed | Schematic of tia_bias, tia_ref |
 | tia_core | extracted from its layout |
-| wall time | 177 s |
+| wall time | 1386 s |
 
 ## Crossings
 
@@ -39,23 +39,36 @@ at the crossings as well: hi_pulse (tt), power (tt).
 
 | row | unit | limit | ss_cold_high_vdd | ff_hot_low_vdd | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| hi_zt | dBohm | at least 74 | 77.1665 (met on the schematic) | 75.3602 (met on the schematic) | 75.6672 (met on the schematic) | 75.566 (met on the schematic) | 77.1086 (met on the schematic) | 77.1298 (met on the schematic) |
-| hi_bw | MHz | at least 150 | 252.767 (met on the schematic) | 271.754 (met on the schematic) | 316.118 (met on the schematic) | 291.28 (met on the schematic) | 241.278 (met on the schematic) | 230.809 (met on the schematic) |
-| hi_noise | nA rms | at most 60 | 19.1139 (met on the schematic) | 26.0805 (met on the schematic) | 21.3486 (met on the schematic) | 26.47 (met on the schematic) | 18.8567 (met on the schematic) | 23.338 (met on the schematic) |
-| hi_noise_stretch | nA rms | at most 45 | 19.1139 (met on the schematic) | 26.0805 (met on the schematic) | 21.3486 (met on the schematic) | 26.47 (met on the schematic) | 18.8567 (met on the schematic) | 23.338 (met on the schematic) |
-| hi_pulse | kohm | at least 5.012 | 7.22424 (met on the schematic) | 5.94777 (met on the schematic) | 6.07586 (met on the schematic) | 6.06762 (met on the schematic) | 7.1743 (met on the schematic) | 7.2284 (met on the schematic) |
-| lo_zt | dBohm | at least 62 | 64.7821 (met on the schematic) | 62.8406 (met on the schematic) | 63.1728 (met on the schematic) | 63.0094 (met on the schematic) | 64.743 (met on the schematic) | 64.7125 (met on the schematic) |
-| lo_bw | MHz | at least 300 | 764.923 (met on the schematic) | 806.42 (met on the schematic) | 917.671 (met on the schematic) | 821.248 (met on the schematic) | 749.511 (met on the schematic) | 703.742 (met on the schematic) |
+| hi_zt | dBohm | at least 74 | 77.1669 (met on the schematic) | 75.3594 (met on the schematic) | 75.6688 (met on the schematic) | 75.5672 (met on the schematic) | 77.1088 (met on the schematic) | 77.1289 (met on the schematic) |
+| hi_bw | MHz | at least 150 | 243.799 (met on the schematic) | 262.522 (met on the schematic) | 304.56 (met on the schematic) | 280.949 (met on the schematic) | 233.036 (met on the schematic) | 222.921 (met on the schematic) |
+| hi_noise | nA rms | at most 60 | 19.0957 (met on the schematic) | 26.067 (met on the schematic) | 21.354 (met on the schematic) | 26.4745 (met on the schematic) | 18.8308 (met on the schematic) | 23.3062 (met on the schematic) |
+| hi_noise_stretch | nA rms | at most 45 | 19.0957 (met on the schematic) | 26.067 (met on the schematic) | 21.354 (met on the schematic) | 26.4745 (met on the schematic) | 18.8308 (met on the schematic) | 23.3062 (met on the schematic) |
+| hi_pulse | kohm | at least 5.012 | 7.22458 (met on the schematic) | 5.94763 (met on the schematic) | 6.07694 (met on the schematic) | 6.06845 (met on the schematic) | 7.1745 (met on the schematic) | 7.22803 (met on the schematic) |
+| lo_zt | dBohm | at least 62 | 64.7821 (met on the schematic) | 62.839 (met on the schematic) | 63.1728 (met on the schematic) | 63.0093 (met on the schematic) | 64.743 (met on the schematic) | 64.7112 (met on the schematic) |
+| lo_bw | MHz | at least 300 | 748.612 (met on the schematic) | 788.116 (met on the schematic) | 894.361 (met on the schematic) | 801.49 (met on the schematic) | 734.66 (met on the schematic) | 689.391 (met on the schematic) |
 | lo_linear | uA | at least 120 | 255 (met on the schematic) | 188 (met on the schematic) | 297 (met on the schematic) | 257 (met on the schematic) | 196 (met on the schematic) | 154 (met on the schematic) |
-| lo_pulse | kohm | at least 1.259 | 1.737319 (met on the schematic) | 1.411301 (met on the schematic) | 1.440547 (met on the schematic) | 1.436094 (met on the schematic) | 1.725025 (met on the schematic) | 1.72025 (met on the schematic) |
-| hi_switch | % | at most 10 | 2.05418 (met on the schematic) | 3.41531 (met on the schematic) | 4.61471 (met on the schematic) | 4.54979 (met on the schematic) | 1.74912 (met on the schematic) | 2.04085 (met on the schematic) |
-| lo_switch | % | at most 10 | 1.9426 (met on the schematic) | 3.27927 (met on the schematic) | 4.27018 (met on the schematic) | 4.28433 (met on the schematic) | 1.6795 (met on the schematic) | 1.97676 (met on the schematic) |
-| ref_corner | kHz | at most 100 | 16.6348 (met on the schematic) | 44.8137 (met on the schematic) | 33.6581 (met on the schematic) | 44.8062 (met on the schematic) | 16.6338 (met on the schematic) | 22.1432 (met on the schematic) |
-| hi_pm | deg | at least 55 | 91.68488 (met on the schematic) | 91.11329 (met on the schematic) | 87.64712 (met on the schematic) | 88.47154 (met on the schematic) | 92.98321 (met on the schematic) | 92.5679 (met on the schematic) |
-| lo_pm | deg | at least 55 | 80.86368 (met on the schematic) | 79.24881 (met on the schematic) | 75.73144 (met on the schematic) | 76.57611 (met on the schematic) | 82.49435 (met on the schematic) | 81.3454 (met on the schematic) |
-| hi_overshoot | % | at most 15 | 0.00207785 (met on the schematic) | 0.005944041 (met on the schematic) | 0.004115667 (met on the schematic) | 0.005811637 (met on the schematic) | 0.002091788 (met on the schematic) | 0.002083058 (met on the schematic) |
-| lo_overshoot | % | at most 15 | 1.298252 (met on the schematic) | 3.53205 (met on the schematic) | 3.744234 (met on the schematic) | 4.529638 (met on the schematic) | 0.7910201 (met on the schematic) | 1.625486 (met on the schematic) |
-| power | mW | at most 4.5 | 2.619259 (met on the schematic) | 2.188131 (met on the schematic) | 2.013747 (met on the schematic) | 2.09167 (met on the schematic) | 2.715459 (met on the schematic) | 2.746454 (met on the schematic) |
+| lo_pulse | kohm | at least 1.259 | 1.737313 (met on the schematic) | 1.411195 (met on the schematic) | 1.440539 (met on the schematic) | 1.436087 (met on the schematic) | 1.725018 (met on the schematic) | 1.720132 (met on the schematic) |
+| hi_switch | % | at most 10 | 2.05874 (met on the schematic) | 3.42104 (met on the schematic) | 4.63272 (met on the schematic) | 4.56373 (met on the schematic) | 1.75187 (met on the schematic) | 2.0425 (met on the schematic) |
+| lo_switch | % | at most 10 | 1.94259 (met on the schematic) | 3.2779 (met on the schematic) | 4.27015 (met on the schematic) | 4.28426 (met on the schematic) | 1.6795 (met on the schematic) | 1.9759 (met on the schematic) |
+| ref_corner | kHz | at most 100 | 16.6335 (met on the schematic) | 44.8267 (met on the schematic) | 33.6548 (met on the schematic) | 44.8018 (met on the schematic) | 16.6326 (met on the schematic) | 22.1551 (met on the schematic) |
+| hi_pm | deg | at least 55 | 92.19318 (met on the schematic) | 91.55653 (met on the schematic) | 88.07902 (met on the schematic) | 88.86183 (met on the schematic) | 93.52388 (met on the schematic) | 93.05813 (met on the schematic) |
+| lo_pm | deg | at least 55 | 80.41278 (met on the schematic) | 78.94256 (met on the schematic) | 75.36958 (met on the schematic) | 76.24206 (met on the schematic) | 82.0443 (met on the schematic) | 80.93601 (met on the schematic) |
+| hi_overshoot | % | at most 15 | 0.002077749 (met on the schematic) | 0.005095238 (met on the schematic) | 0.004114888 (met on the schematic) | 0.005810816 (met on the schematic) | 0.002091729 (met on the schematic) | 0.002777662 (met on the schematic) |
+| lo_overshoot | % | at most 15 | 1.484139 (met on the schematic) | 3.710284 (met on the schematic) | 3.952377 (met on the schematic) | 4.720796 (met on the schematic) | 0.9509611 (met on the schematic) | 1.808426 (met on the schematic) |
+| power | mW | at most 4.5 | 2.61875 (met on the schematic) | 2.187165 (met on the schematic) | 2.013424 (met on the schematic) | 2.091346 (met on the schematic) | 2.714925 (met on the schematic) | 2.745012 (met on the schematic) |
+| mid_zt | dBohm | at least 70 | 73.0103 (met on the schematic) | 71.1748 (met on the schematic) | 71.4771 (met on the schematic) | 71.3678 (met on the schematic) | 72.9584 (met on the schematic) | 72.9686 (met on the schematic) |
+| mid_bw | MHz | at least 150 | 259.334 (met on the schematic) | 257.482 (met on the schematic) | 311.977 (met on the schematic) | 275.315 (met on the schematic) | 249.217 (met on the schematic) | 230.769 (met on the schematic) |
+| mid_noise | nA rms | at most 60 | 28.9589 (met on the schematic) | 38.8122 (met on the schematic) | 32.0245 (met on the schematic) | 39.8821 (met on the schematic) | 28.3549 (met on the schematic) | 35.3317 (met on the schematic) |
+| mid_linear | uA | at least 60 | 102 (met on the schematic) | 75 (met on the schematic) | 119 (met on the schematic) | 102.5 (met on the schematic) | 78.5 (met on the schematic) | 61.5 (met on the schematic) |
+| mid_switch | % | at most 10 | 1.97297 (met on the schematic) | 3.31359 (met on the schematic) | 4.3662 (met on the schematic) | 4.35516 (met on the schematic) | 1.69868 (met on the schematic) | 1.99266 (met on the schematic) |
+| mid_pm | deg | at least 55 | 86.53722 (met on the schematic) | 88.11178 (met on the schematic) | 83.43925 (met on the schematic) | 85.25964 (met on the schematic) | 87.98621 (met on the schematic) | 88.16745 (met on the schematic) |
+| mid_pm_small | deg | at least 55 | 86.09935 (met on the schematic) | 85.78913 (met on the schematic) | 81.86925 (met on the schematic) | 82.74183 (met on the schematic) | 87.76702 (met on the schematic) | 87.13214 (met on the schematic) |
+| mid_overshoot | % | at most 15 | 0.002793858 (met on the schematic) | 0.01098773 (met on the schematic) | 0.1279991 (met on the schematic) | 0.1681531 (met on the schematic) | 0.00224853 (met on the schematic) | 0.002801434 (met on the schematic) |
+| pd_current | uA | at most 10 | 0.117086 (met on the schematic) | 0.4008461 (met on the schematic) | 0.1591921 (met on the schematic) | 0.2247399 (met on the schematic) | 0.1222863 (met on the schematic) | 0.3670277 (met on the schematic) |
+| pd_out | V | at most 0.1 | 1.584391e-07 (met on the schematic) | 0.0001624081 (met on the schematic) | 1.0879e-07 (met on the schematic) | 2.306937e-05 (met on the schematic) | 2.240273e-06 (met on the schematic) | 0.000138966 (met on the schematic) |
+| wake_us | us | at most 2 | 0.931677 (met on the schematic) | 0.68896 (met on the schematic) | 0.704201 (met on the schematic) | 0.692273 (met on the schematic) | 0.931427 (met on the schematic) | 0.907474 (met on the schematic) |
+| range_settle_ns | ns | at most 20 | 1.389362 (met on the schematic) | 1.294789 (met on the schematic) | 1.175 (met on the schematic) | 1.255 (met on the schematic) | 1.45921 (met on the schematic) | 1.535994 (met on the schematic) |
+| hi_overload_ns | ns | at most 20 | 4.9175 (met on the schematic) | 3.9675 (met on the schematic) | 3.7925 (met on the schematic) | 3.7625 (met on the schematic) | 5.0775 (met on the schematic) | 5.0725 (met on the schematic) |
 
 ## Misses
 

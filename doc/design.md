@@ -375,7 +375,8 @@ bit rate, the PRBS order and Q are arguments of `link.budget`.
 
 The core is drawn by `layout/tia_core.py` from the kit's PCells, with its
 wires from a short list of paths and vias. It is 76.5 um x 59.2 um
-(4525 um2, the LVS figure). `make plots` renders it to
+(4525 um2, the LVS figure), the same outline as before the mid range, the
+decoder and the pull-down were added. `make plots` renders it to
 `doc/plots/tia_core_layout.png`.
 
 ![tia_core layout](plots/tia_core_layout.png)
@@ -389,33 +390,49 @@ sources, so `cs` never leaves the row. The mirror is the second row, in the
 same ABBA order under the pair (dummy, M3a, M4a, M4b, M3b, dummy, eight 10u
 fingers a unit) with its gates towards the pair. Its `d1` and `out` straps
 meet the pair's on two short Metal3 drops. The third row is one array of
-twelve equal rppd units (2u x 6.9u, same direction, 2.9 um pitch). From the
-left it holds a dummy, R_L's two units, R_H's eight and a dummy, and the chains
-zigzag on Metal1 pads. C_L stands at the left of the array and C_H at the
-right, each with its top plate brought out on TopMetal1. S_L and S_H sit right
-under the first unit of their branch, so `sw_l` and `sw_h` are a pad's length
-long and `in` is a 6.7 um Metal2 strap between the two switches. The range
-inverter is at the bottom left, with `vdd` brought down to it on Metal3.
+seventeen equal rppd units (2u x 6.9u, same direction, 2.9 um pitch). From
+the left it holds a dummy, R_L's two units, R_H's eight, R_M's five and a
+dummy, and the chains zigzag on Metal1 pads. R_H runs from its far end back
+towards R_L, so R_L and R_H reach `out` at one Metal1 jumper, and a short
+Metal2 riser in the gap beside R_L takes that jumper up to the Metal3 out line
+above the array. No out strap crosses the array. R_M has an odd count, so its
+`out` end is at the top of its last unit, straight under the out line. S_L
+sits under R_L's first unit, and S_H and S_M side by side under the start of
+their branches, with `in` as one Metal2 strap along the three. C_L stands at
+the left of the array, and C_M and C_H at the right, all just under the out
+line so that their TopMetal1 leads stay short. The bottom plates are reached
+on Metal4 from the branch starts. The output pull-down stands right of the
+mirror on its substrate tie, and its drain drops about 2 um on Metal2 onto
+R_M's out end. The range decoder is at the bottom left, below C_L, as seven
+columns of a PMOS over an NMOS on one poly line. `rng1`, `rng0` and `rng0b`
+cross the columns on Metal2, `vdd` comes down on Metal3 to a rail over the
+PMOS, and `selh`, `selm` and `sell` run on Metal3 under the switches to their
+gates.
 
 Every dummy has its gate, drain and source on one net (`cs` in the pair, `vss`
 in the mirror and the array), so LVS drops them. The schematic's finger widths
 are the drawn ones. The model's current depends on the finger width as well as
 on the total, as the failure log records.
 
-Extracted wiring, from `signoff run signoff/tia_core.toml` (the `core_ac_hi`
-bench's `wiring` figures, which count each coupling capacitor on both of its
-nets):
+Extracted wiring, from `signoff run signoff/tia_core.toml` at commit 71a0ccc
+(the `core_ac_hi` bench's `wiring` figures, which count each coupling
+capacitor on both of its nets, and `model/measure.py wiring` on the same
+extracted netlist for the switch nodes; the total is the run's pex figure):
 
 | net | wiring (fF) | budget |
 |---|---|---|
-| `in` | 3.6 | at most 40 |
+| `in` | 6.3 | at most 40 |
 | `ing` | 6.7 | |
-| `out` | 37.5 | at most 40 |
+| `out` | 38.4 | at most 40 |
 | `cs` | 97.7 | |
 | `d1` | 56.3 | |
-| all nets | 273.3 | |
+| `sw_h`, `sw_m`, `sw_l` | 5.5, 5.4, 5.8 | |
+| all nets | 310.9 | |
 
-The in-to-out wiring capacitance is 1.2 fF, beside M2's Cgd of about 35 fF, and
+Before the mid range `out` had 37.5 fF. Of the 0.9 fF more, 0.64 fF is
+coupling to `sw_m` through C_M's own lead. The wiring between `out` and the
+input (`ing` 1.10 fF, `in` 0.02 fF, read from the extracted netlist) is
+about 1.1 fF, beside M2's Cgd of about 35 fF, and
 `d1`'s 56 fF adds some 6% to the mirror node's 0.9 pF.
 
 What the layout costs was measured against the same circuit as a schematic with
@@ -429,6 +446,12 @@ margin is what the layout takes. hi_pm at ff_hot falls from 90.2 to 89.0 deg,
 lo_pm from 78.8 to 76.5 deg, and lo_overshoot at ff_hot rises from 2.5% to
 4.0%. The first cut's estimated loads (20 fF on `in`, `out` and `cs`) had cost
 more, with hi_bw at 216.1 MHz at ss_hot.
+
+The third branch costs the high range some bandwidth. S_M's drain and source
+add to `in`, and the mid branch's resistor and C_M hang on `out` from `sw_m`
+while S_M is off. hi_bw at ss_hot went from 229.5 MHz, extracted, before the
+mid range (commit 0c4c397) to 221.6 MHz after it (commit 71a0ccc), and lo_bw
+from 680.9 to 666.3 MHz. Both keep a wide margin.
 
 The crossings of the specification's ranges were run twice with `make
 crossings`. The first run was on the schematic, with estimated loads and the 5u
