@@ -208,7 +208,23 @@ the pulse ends (hi_overload_ns, limit 20 ns).
 
 ## Supply rejection
 
-PSRR_TABLE
+The reference divider makes `ref` a sixth of `vdd` on purpose, so that the
+tail keeps its headroom at 1.08 V. Below its filter's corner the input, and
+with it `out`, follows a sixth of any supply change, which sets the
+low-frequency figure. Between the reference filter's corner and the loop's
+bandwidth the stage rejects the supply well, and at high frequency the supply
+reaches `out` through the tail and the mirror. Gain from the supply to `out`
+in the high range, from the `psrr` bench (`make plots` at commit af76fc5),
+extracted:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1 kHz (dB) | -16.7 | -16.5 | -16.7 | -16.7 | -16.8 |
+| 1 MHz (dB) | -51.6 | -42.4 | -43.2 | -66.0 | -57.6 |
+| 100 MHz (dB) | -31.8 | -31.5 | -33.4 | -31.6 | -32.9 |
+
+No row holds the supply rejection, and `signoff run` does not run this
+bench.
 
 ## Range switching
 
@@ -283,19 +299,21 @@ it for the two characterised ones). The amplifier's e_n at 100 MHz is 3.00,
 
 ## Typical curves
 
-Every curve is from `make plots` at commit 0c4c397. It runs the benches at the
-five corners with `signoff sim` and draws them with `model/plots.py`.
+Every curve is from `make plots` at commit af76fc5. It runs the benches at the
+five corners with `signoff sim`, on the extracted core, and draws them with
+`model/plots.py`.
 
 ![Z_T against frequency](plots/zt.png)
 
-Transimpedance against frequency in both ranges at the five corners,
-extracted.
+Transimpedance against frequency at the five corners, extracted: the high and
+low ranges with the 0.25 pF photodiode and the mid range with the 0.65 pF one,
+each with its limit.
 
 ![input noise density](plots/noise.png)
 
-High-range input-referred noise density at the five corners. The solid curves
-are the `noise_hi` bench's output noise over |Z_T| (extracted), the dashed ones
-the model's.
+Input-referred noise density at the five corners, in the high range and in
+the mid range with the large photodiode. The solid curves are the noise
+benches' output noise over |Z_T| (extracted), the dashed ones the model's.
 
 ![pulse responses](plots/pulse.png)
 
@@ -304,8 +322,21 @@ pulse, 120 uA in the low range at the five corners, extracted.
 
 ![loop gain](plots/loop.png)
 
-Loop gain by Tian's probe at `in`/`ing` in both ranges, with the unity
-crossing and phase margin at tt marked and the other corners faint, extracted.
+Loop gain of all three ranges by Tian's probe at `in`/`ing`, with the unity
+crossing and phase margin at tt marked and the other corners faint,
+extracted.
+
+![modes](plots/modes.png)
+
+Wake-up from power-down (supply current and `out` after `pd` falls at 1 us),
+a range change low, mid, high, low with 2 uA of light (`out` less its level
+in the low range), and a 200 uA, 20 ns overload of the high range, at the five
+corners, extracted.
+
+![supply rejection](plots/psrr.png)
+
+Gain from the supply to `out` in the high range, at the five corners,
+extracted.
 
 ![eye diagram](plots/eye.png)
 
