@@ -160,7 +160,8 @@ that is 91 uA by hand. dc_mid finds 88.5 uA at tt and 74 uA at ff_hot, against
 where R is highest and the pair fastest, so `out` reaches the edge at the
 least current. dc_mid reads 61.5 uA there on the schematic (`signoff sim
 benches/crossings.toml dc_mid --corner ff_wcs_hot --schematic`), and 62 uA at
-the same crossing at 1.08 V. `doc/crossings.md` gives the extracted figure.
+the same crossing at 1.08 V. Extracted, `doc/crossings.md` gives the same
+61.5 uA.
 The fallback of the plan, 4.5 units, would lift the linear input by some 10%
 but leave only 0.3 dB of transimpedance margin at the fast corners, so we kept
 five.
@@ -219,7 +220,7 @@ kick takes 5.5 to 12.3 us to fall under 2 mV at `out` (wakeup bench with the
 window disabled in a scratch copy), against the 2 us of `wake_us`.
 
 So `tia_ref` holds `ref` at low impedance for a window after `pd` falls. A
-second divider of the same 20:4 count, 24 rppd units of 1u x 19.2u (about
+second divider of the same 20:4 count, 24 rppd units of 1u x 38.8u (about
 10 kOhm each, 240 kOhm in all), is joined to `vdd` by a 10u PMOS and to `ref`
 by a 0.5u NMOS for the window. Its source resistance is (20 x 4/24) x 10 kOhm
 = 33 kOhm, so `ref` settles with 35 kOhm x 5.4 pF = 0.19 us. It draws 5.5 uA
@@ -453,9 +454,15 @@ while S_M is off. hi_bw at ss_hot went from 229.5 MHz, extracted, before the
 mid range (commit 0c4c397) to 221.6 MHz after it (commit 71a0ccc), and lo_bw
 from 680.9 to 666.3 MHz. Both keep a wide margin.
 
-The crossings of the specification's ranges were run twice with `make
+The crossings of the specification's ranges were run three times with `make
 crossings`. The first run was on the schematic, with estimated loads and the 5u
 fingers, at commit 8985ca5 with the crossing benches still uncommitted. The
-second run was on the extracted core. Neither found a miss. `doc/crossings.md`
-holds the last run. The least low-range transimpedance is at ff MOS, 1.08 V and
-85 C (62.84 dBohm extracted), a little under the ff_hot corner's 62.96 dBohm.
+second run was on the extracted core before the mid range. The third, with the
+mid range, power-down and the mode benches, was on the redrawn core at commit
+38abeb6, and `doc/crossings.md` holds it. None found a miss. The least
+low-range transimpedance is at ff MOS, 1.08 V and 85 C (62.84 dBohm
+extracted), a little under the ff_hot corner's 62.96 dBohm. The least mid-range
+linear input is 61.5 uA at ff MOS with wcs passives at 85 C, as design review
+finding M3 expected, against 60 uA. It is the row with the least margin in
+the design. That crossing is not a sign-off corner, so CI does not hold it
+there; at the sign-off corners the least is 74 uA (ff_hot).
