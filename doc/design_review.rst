@@ -180,7 +180,7 @@ built yet, and stay open.
        The bench starts powered down, with no ``uic``, and runs 32 us.
      - wakeup at every corner (wake_us)
      - Met. 0.94 us at ss_cold against 2 us. Without the window (scratch
-       copy) it is 5.5-12.3 us. Not held under mismatch: the two dividers'
+       copy, schematic core) it is 5.5-12.3 us. Not held under mismatch: the two dividers'
        ratio mismatch is 0.7 mV sigma on ``ref`` (scratch run), which the
        design note discusses.
    * - M3

@@ -188,7 +188,8 @@ final value and `out` within 2 mV of its rest (wakeup bench, same run):
 | fast-settle window (us) | 2.83 | 5.12 | 3.48 | 2.19 | 1.54 |
 | `ref` left after the window (mV) | 0.33 | 0.26 | 0.29 | 0.39 | 0.21 |
 
-Without the window (a scratch copy with its switches held off) `out` took 5.5
+Without the window (a scratch copy with its switches held off, schematic
+core) `out` took 5.5
 to 12.3 us. What `ref` keeps after the window is the ratio mismatch of its two
 dividers. Its spread is about 0.7 mV sigma in a scratch run of 40 resistor
 mismatch samples, so a part at three sigma sits near the 2 mV band on `out`

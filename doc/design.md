@@ -217,7 +217,7 @@ cap and the tail's 2.7 pF of gate) brings the tail current up in about 1 us.
 As the tail turns on, `cs` rises by about 0.8 V and `d1` by 0.4 V, and M1's
 gate charge lands on `ref`. Through the divider's 1.08 MOhm on 5.4 pF that
 kick takes 5.5 to 12.3 us to fall under 2 mV at `out` (wakeup bench with the
-window disabled in a scratch copy), against the 2 us of `wake_us`.
+window disabled in a scratch copy, on the schematic core), against the 2 us of `wake_us`.
 
 So `tia_ref` holds `ref` at low impedance for a window after `pd` falls. A
 second divider of the same 20:4 count, 24 rppd units of 1u x 38.8u (about
