@@ -66,8 +66,9 @@ xcl out sw_l cap_cmim w=5u l=5u
 
 * range decoder: rng1 high selects the high range whatever rng0 is,
 * then rng0 picks mid (1) or low (0), so exactly one switch is on.
-* The pins are static, so minimum gates; S_H is driven through a buffer
-* so that all three switches turn over with the same two gate delays.
+* The pins are static, so minimum gates. S_H is driven through two
+* inverters, so its gate swings from the core's rails like the others and
+* not from the pin through 1 kohm.
 * Series PMOS of the NORs at 4u, twice the inverters', for equal pull-up
 xip1 rng1b rng1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xin1 rng1b rng1 vss vss sg13_lv_nmos w=1u l=0.13u

@@ -63,6 +63,7 @@ xrfastlower4 fastlower3 vss vss rppd w=1u l=38.8u b=0
 xmfasttap ref window fasttap vss sg13_lv_nmos w=0.5u l=0.13u
 
 * window timing
+* smallest inverter: it drives only the 2.6M delay chain and two weak gates
 xpdinvp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpdinvn pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 * 8 units of the reference array, 2.6M, on 2.25p: RC 5.8 us. The window ends

@@ -181,9 +181,11 @@ The decoder is three inverters and two NOR gates, all at minimum length.
 `selh` is `rng1` through two inverters, `selm = nor(rng1, rng0b)` and
 `sell = nor(rng1, rng0)`. For every code exactly one of the three is high, 11
 included, so the loop is never open and never closed through two branches in
-the steady state. Each switch gate is driven from the core's own rails, and all
-three go through two gate delays, so the break between two branches during a
-change is short. The NORs' series PMOS are 4u, twice the inverters' 2u, for
+the steady state. Each switch gate is driven from the core's own rails, S_H's
+through two inverters. A change of `rng1` reaches the NOR outputs one gate
+delay before `selh`, so going to the high range breaks the old branch before
+S_H closes, and leaving it closes the new branch a gate delay before S_H
+opens. Either gap is a fraction of a nanosecond. The NORs' series PMOS are 4u, twice the inverters' 2u, for
 about equal pull-up. The pins are static, so speed only matters for the
 settling after a change. The gates are under a nanosecond, and `range_change`
 finds `out` within 5 mV of its new level 1.2-1.4 ns after each change, with
