@@ -12,7 +12,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # benches' post-scripts call python3: take the project's own
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical model test pytest signoff crossings layout plots setup clean
+.PHONY: all typical model test pytest budgets signoff crossings layout plots setup clean
 
 all: typical
 
@@ -25,10 +25,13 @@ $(VENV)/ready: requirements.txt
 
 # always redrawn: it takes a second, and a patched copy must never keep an old GDS.
 # The kit's PCell library writes a fixed file name under TMPDIR as it loads, so
-# each copy of the project gets its own TMPDIR or parallel builds collide
+# each copy of the project gets its own TMPDIR or parallel builds collide.
+# The leaves come first, because the macro reads their GDS
 layout:
 	mkdir -p build/tmp
-	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/tia_core.py
+	for script in tia_core tia_bias tia_ref hogback_tia; do \
+		TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/$$script.py || exit 1; \
+	done
 
 typical: setup layout
 	signoff sim $(CONFIG) $(BENCHES) model --corner tt --samples 0
@@ -44,9 +47,25 @@ plots: setup layout
 		loop_hi loop_lo loop_mid psrr wakeup range_change overload_hi model \
 		--samples 0 -j 4 --out build/plots
 	python3 model/plots.py build/plots/spec doc/plots
-	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/plot_layout.py
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/plot_layout.py tia_core hogback_tia
 
-test: layout pytest signoff
+test: layout pytest budgets signoff
+
+# wiring that the macro adds to its leaves' nets, each held to its budget
+EXTRACTED := build/extracted
+budgets: setup layout
+	signoff extract signoff/tia_core.toml tia_core
+	signoff extract signoff/tia_bias.toml tia_bias
+	signoff extract signoff/tia_ref.toml tia_ref
+	signoff extract signoff/macro.toml hogback_tia
+	python3 model/measure.py added $(EXTRACTED)/hogback_tia.spice --cell hogback_tia --net in --name in --max-ff 10 \
+		--leaves $(EXTRACTED)/tia_core.spice:tia_core:in $(EXTRACTED)/tia_core.spice:tia_core:ing
+	python3 model/measure.py added $(EXTRACTED)/hogback_tia.spice --cell hogback_tia --net out --name out --max-ff 10 \
+		--leaves $(EXTRACTED)/tia_core.spice:tia_core:out
+	python3 model/measure.py added $(EXTRACTED)/hogback_tia.spice --cell hogback_tia --net xopen_vbp --name vbp --max-ff 30 \
+		--leaves $(EXTRACTED)/tia_core.spice:tia_core:vbp $(EXTRACTED)/tia_bias.spice:tia_bias:vbp
+	python3 model/measure.py added $(EXTRACTED)/hogback_tia.spice --cell hogback_tia --net xopen_ref --name ref --max-ff 30 \
+		--leaves $(EXTRACTED)/tia_core.spice:tia_core:ref $(EXTRACTED)/tia_ref.spice:tia_ref:ref
 
 pytest: setup
 	python3 -m pytest -q tests

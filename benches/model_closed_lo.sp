@@ -1,7 +1,5 @@
 * model_closed_lo: the low range closed as in the product
-* the model bench adds the corner's header and core after the title; bias and reference stay schematic
-.include ../cells/tia_bias.sp
-.include ../cells/tia_ref.sp
+* the model bench adds the corner's header and the three extracted leaves after the title
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
 .include include/pins.sp

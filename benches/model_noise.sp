@@ -1,9 +1,7 @@
 * model_noise: the amplifier's input voltage noise, core opened at ing
 * in and ing are AC-grounded and out is free, so the spectrum referred to
 * vport_ing is the pair's, the mirror's and the bias's noise at the gate
-* the model bench adds the corner's header and extracted core after the title
-.include ../cells/tia_bias.sp
-.include ../cells/tia_ref.sp
+* the model bench adds the corner's header and the three extracted leaves after the title
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
 .include include/pins.sp

@@ -1,7 +1,5 @@
 * model_ports_lo: admittances of the low range's core opened at ing
-* the model bench adds the corner's header and extracted core after the title
-.include ../cells/tia_bias.sp
-.include ../cells/tia_ref.sp
+* the model bench adds the corner's header and the three extracted leaves after the title
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
 .include include/pins.sp

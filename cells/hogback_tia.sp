@@ -5,15 +5,6 @@
 xbias vdd vss iref vbp pd tia_bias
 xref vdd vss ref pd tia_ref
 xcore vdd vss in ing out ref vbp rng1 rng0 pd tia_core
-
-* inter-block wire loads
-* vbp and ref run about 60 um from their leaves to the core
-xw_vbp vbp vss cparasitic c=12f
-xw_ref ref vss cparasitic c=12f
-xw_rng1 rng1 vss cparasitic c=8f
-xw_rng0 rng0 vss cparasitic c=8f
-xw_pd pd vss cparasitic c=8f
-xw_iref iref vss cparasitic c=8f
 .ends hogback_tia_open
 
 * the product: ing joined to in, nothing else

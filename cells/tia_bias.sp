@@ -9,7 +9,8 @@ xmdiode diode diode vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1
 * terminal is vdd and its parasitic goes to the tail's own source rail
 xrfilter diode vbp vdd rppd w=0.5u l=38u b=0
 * 3 pF to vdd: vbp follows vdd steps, so the tail's Vsg holds
-xcbypass vbp vdd cap_cmim w=45u l=45u
+* 37u x 54u, the 45u square's 3.0 pF reshaped to the core's height
+xcbypass vbp vdd cap_cmim w=37u l=54u
 
 * power-down inverter, minimum gate
 xpdinvp pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u

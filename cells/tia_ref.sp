@@ -28,7 +28,8 @@ xrupper18 upper17 upper18 vss rhigh w=0.5u l=100u b=0
 xrupper19 upper18 upper19 vss rhigh w=0.5u l=100u b=0
 xrupper20 upper19 ref vss rhigh w=0.5u l=100u b=0
 * 5.4p on 1.08M source: 45k at ff_hot
-xcref ref vss cap_cmim w=60u l=60u
+* drawn over the rhigh array as 105.45u x 34.14u, the area of 60u x 60u
+xcref ref vss cap_cmim w=105.45u l=34.14u
 
 * fast-settle divider: the same 20:4 count in rppd, 24 x 10 kohm
 * 5-7 uA while on, a third of the supply's 1% band; 33k Thevenin on 5.4p is 0.19 us
@@ -77,7 +78,9 @@ xrdelay5 delay4 delay5 vss rhigh w=0.5u l=100u b=0
 xrdelay6 delay5 delay6 vss rhigh w=0.5u l=100u b=0
 xrdelay7 delay6 delay7 vss rhigh w=0.5u l=100u b=0
 xrdelay8 delay7 delay vss rhigh w=0.5u l=100u b=0
-xcdelay delay vss cap_cmim w=38.7u l=38.7u
+* drawn over the fast divider and the logic as 103.85u x 14.42u,
+* the area of 38.7u x 38.7u within 0.02%
+xcdelay delay vss cap_cmim w=103.85u l=14.42u
 * reset at once on power-down, so a short pd pulse still gives a whole window
 xmreset delay pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 

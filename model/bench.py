@@ -15,10 +15,10 @@ from model import link, tia
 from model.measure import MeasureError, bandwidth, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
-# deck and the file it writes; the high range closes the loop with the core's own bench
+# deck and the file it writes
 DECKS = {"ports_hi": ("model_ports.sp", "ports.txt"),
          "noise": ("model_noise.sp", "noise.txt"),
-         "closed_hi": ("core_ac_hi.sp", "ac.txt"),
+         "closed_hi": ("model_closed_hi.sp", "ac.txt"),
          "ports_mid": ("model_ports_mid.sp", "ports.txt"),
          "closed_mid": ("model_closed_mid.sp", "ac.txt"),
          "ports_lo": ("model_ports_lo.sp", "ports.txt"),

@@ -280,6 +280,21 @@ def wiring(path, cell, nets):
     return totals
 
 
+def added_wiring(macro_path, cell, net, leaves):
+    """Wiring that an assembly adds to one net: its total less its leaves' own, in farads.
+
+    Each leaf is (netlist, cell, net), the same wire as extracted in that leaf
+    alone; a net that joins two leaf nets lists both. A macro that holds less
+    than its leaves is not the same design, and is an error.
+    """
+    total = wiring(macro_path, cell, [net])[net]
+    own = sum(wiring(path, leaf, [leaf_net])[leaf_net] for path, leaf, leaf_net in leaves)
+    if total < own * (1 - 1e-9):
+        raise MeasureError(f"{macro_path}: {net} holds {total * 1e15:.3g} fF in '{cell}', less than"
+                           f" its leaves' {own * 1e15:.3g} fF")
+    return total - own
+
+
 def _figures(pairs):
     """Format (name, value) pairs as figure lines."""
     return [f"{name} = {value:.6g}" for name, value in pairs]
@@ -337,6 +352,22 @@ def run_wiring(args):
     return _figures([(f"{net}_wiring_ff", totals[net] * 1e15) for net in args.nets])
 
 
+def run_added(args):
+    """Wiring that the macro adds to one net, held to its budget."""
+    leaves = []
+    for item in args.leaves:
+        parts = item.rsplit(":", 2)
+        if len(parts) != 3 or not all(parts):
+            raise MeasureError(f"leaf '{item}' is not NETLIST:CELL:NET")
+        leaves.append(tuple(parts))
+    added = added_wiring(args.file, args.cell, args.net, leaves)
+    lines = _figures([(f"{args.name}_added_ff", added * 1e15)])
+    if args.max_ff is not None and added * 1e15 > args.max_ff:
+        raise MeasureError(f"{args.name}: the macro adds {added * 1e15:.3g} fF, over its"
+                           f" {args.max_ff:g} fF budget")
+    return lines
+
+
 def parser():
     """Command line of the measure tool."""
     top = argparse.ArgumentParser(prog="measure", description=__doc__)
@@ -373,6 +404,14 @@ def parser():
     wires.add_argument("--cell", required=True)
     wires.add_argument("--nets", nargs="+", required=True)
     wires.set_defaults(run=run_wiring)
+    added = commands.add_parser("added", help="wiring that an assembly adds to a net of its leaves")
+    added.add_argument("file", help="the assembly's extracted netlist")
+    added.add_argument("--cell", required=True)
+    added.add_argument("--net", required=True, help="the net in the assembly")
+    added.add_argument("--leaves", nargs="+", required=True, help="NETLIST:CELL:NET of each leaf net it joins")
+    added.add_argument("--name", required=True, help="of the figure")
+    added.add_argument("--max-ff", dest="max_ff", type=float, help="budget; more fails")
+    added.set_defaults(run=run_added)
     return top
 
 

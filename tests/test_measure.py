@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from model.measure import (  # noqa: E402
-    MeasureError, bandwidth, integrate_noise, linear_range, read_table, spice_value,
+    MeasureError, added_wiring, bandwidth, integrate_noise, linear_range, read_table, spice_value,
     switch_ratio, wiring, worst)
 from wrdata import write_wrdata  # noqa: E402
 
@@ -439,3 +439,34 @@ def test_cli_wiring_garbled_value():
                               "--nets", "in")
     assert result.returncode == 2 and figures == {}
     assert "wiring_garbled.spice:4" in result.stderr
+
+
+# wiring that an assembly adds to its leaves' nets
+
+def test_added_known_answer():
+    leaf = [(CASES / "wiring.spice", "core", "in")]
+    assert added_wiring(CASES / "wiring_macro.spice", "top", "in", leaf) == pytest.approx(1e-15, rel=1e-9)
+    leaf = [(CASES / "wiring.spice", "core", "out")]
+    assert added_wiring(CASES / "wiring_macro.spice", "top", "out", leaf) == pytest.approx(0.5e-15, rel=1e-9)
+
+
+def test_added_joined_leaves_less_than_own_fails():
+    leaves = [(CASES / "wiring.spice", "core", "in"), (CASES / "wiring.spice", "other", "in")]
+    with pytest.raises(MeasureError, match="less than its leaves"):
+        added_wiring(CASES / "wiring_macro.spice", "top", "in", leaves)
+
+
+def test_cli_added_within_and_over_budget():
+    leaf = f"{CASES / 'wiring.spice'}:core:in"
+    result, figures = run_cli("added", CASES / "wiring_macro.spice", "--cell", "top", "--net", "in",
+                              "--leaves", leaf, "--name", "in", "--max-ff", "10")
+    assert result.returncode == 0 and figures == pytest.approx({"in_added_ff": 1.0})
+    result, figures = run_cli("added", CASES / "wiring_macro.spice", "--cell", "top", "--net", "in",
+                              "--leaves", leaf, "--name", "in", "--max-ff", "0.5")
+    assert result.returncode == 2 and "over its 0.5 fF budget" in result.stderr
+
+
+def test_cli_added_missing_leaf_fails():
+    result, figures = run_cli("added", CASES / "wiring_macro.spice", "--cell", "top", "--net", "in",
+                              "--leaves", f"{CASES / 'missing.spice'}:core:in", "--name", "in")
+    assert result.returncode == 2 and figures == {} and "cannot read" in result.stderr

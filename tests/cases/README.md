@@ -10,6 +10,7 @@ Files the project wrote for the tests of `model/`.
 | `garbled_ac.txt` | a short response in wrdata form, written by hand, with a letter O in place of a zero |
 | `empty.txt` | an empty file |
 | `wiring.spice` | a small netlist in the form Magic extracts, written by hand, with known capacitance on `in` (3.5 fF) and `out` (5.5 fF) |
+| `wiring_macro.spice` | the same form, written by hand: `wiring.spice`'s `core` as an assembly, with 1 fF more on `in` and 0.5 fF more on `out` |
 | `wiring_garbled.spice` | the same form, written by hand, with a letter O in one capacitor's value |
 | `garbled_ports.txt` | three rows of the model bench's admittance file, written by hand, with a letter O in one field |
 | `truncated_input_noise.txt` | a short amplifier noise spectrum in wrdata form, written by hand, whose last row is cut off |
