@@ -14,6 +14,7 @@ FIGURE = re.compile(r"\w+=[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 ROW_LINE = re.compile(r"row (?P<row>\w[\w.+-]*), (?P<status>[^:]+): (?P<rest>.*)")
 ROW_VALUE = re.compile(r"(?P<value>\S+)(?: (?P<unit>.*?))? \((?P<limit>[^()]*)\) at (?P<corner>\S+)")
 NETLISTS = re.compile(r"Not a sign-off\. (?P<netlists>.*); runs in (?P<folder>\S+)")
+LEAVES = ("tia_core", "tia_bias", "tia_ref")
 STATUSES = tuple(word + netlist for word in ("met", "missed", "measured") for netlist in ("", " on the schematic"))
 
 
@@ -96,8 +97,7 @@ def page(corners, results, netlists, started, seconds, commit, specified):
         "and slow transistors against fast passives and the reverse. Mismatch rows are left",
         "out (samples 0). Each figure and its verdict are as `signoff sim` printed them for",
         "that crossing alone. signoff says 'on the schematic' while any block is still a",
-        "schematic. The bias and reference leaves are, and the core is simulated as the",
-        "table below says.",
+        "schematic. The table below says how each leaf was simulated.",
         "",
         "## Run",
         "",
@@ -106,7 +106,8 @@ def page(corners, results, netlists, started, seconds, commit, specified):
         f"| date | {started:%Y-%m-%d %H:%M} UTC |",
         f"| commit | {commit} |",
         f"| netlists, as signoff printed | {netlists} |",
-        f"| tia_core | {'schematic' if 'tia_core' in netlists else 'extracted from its layout'} |",
+        *(f"| {leaf} | {'schematic' if leaf in netlists else 'extracted from its layout'} |"
+          for leaf in LEAVES),
         f"| wall time | {seconds:.0f} s |",
         "",
         "## Crossings",

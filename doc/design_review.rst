@@ -6,8 +6,9 @@ second reading (S1) and of the review of the first circuit (C1-C5), each with
 the bench, row or test that covers it and its state. States come from
 ``signoff run signoff/hogback_tia.toml`` and ``signoff run signoff/tia_core.toml``
 on 2026-12-22, with the core extracted from its layout and the bias and
-reference leaves as schematics. The commit is named in the README's table of
-results.
+reference leaves as schematics, at commit 71a0ccc and the commits before it.
+They are kept as they were recorded. With every leaf extracted (commit
+f482d1b) the same rows move by under 0.5%, as the README's results show.
 
 .. list-table::
    :header-rows: 1
@@ -144,10 +145,11 @@ Review of the modes and the whole macro
 
 The findings of the review of the mid range, power-down, the mode-change rows
 and the drawn macro (M1-M5). States come from ``signoff run
-signoff/hogback_tia.toml`` with the redrawn core extracted and the bias and
-reference leaves as schematics; the commit is named in the README's table of
-results. M4 and M5 belong to the drawn leaves and the macro, which are not
-built yet, and stay open.
+signoff/hogback_tia.toml`` at commit 71a0ccc for M1-M3, with the redrawn core
+extracted and the bias and reference leaves as schematics. M4 and M5 belong to
+the drawn leaves and the macro, and their states come from ``signoff run`` of
+``signoff/hogback_tia.toml`` and ``signoff/macro.toml`` on the sources of
+commit f482d1b, with all three leaves extracted.
 
 .. list-table::
    :header-rows: 1
@@ -197,16 +199,22 @@ built yet, and stay open.
      - Side by side, the leaves' devices take 13,900 um2 of the macro's
        15,000 before rails and gaps.
      - medium
-     - The 5.4 pF cap_cmim is drawn over the rhigh array.
-     - the macro's LVS area
-     - Open: the bias and reference leaves and the macro are not drawn yet.
-       The fast-settle path adds some 2,500 um2 of rppd, rhigh and cap_cmim
-       to ``tia_ref`` by estimate, so the area needs a new budget.
+     - The 5.4 pF cap_cmim is drawn over the rhigh array. The 2.25 pF window
+       cap is drawn over the fast divider's rppd array and the logic, and the
+       bias leaf's 3 pF cap over its own devices.
+     - the macro's LVS area (``hogback_tia.area_um2``), held by a goal of
+       ``signoff/macro.toml``
+     - Closed. The macro is 117.66 um x 120.97 um, 14,233 um2 against
+       15,000 um2, and its leaves take 12,669 um2 of it. The fast-settle path
+       fits under the reference leaf's capacitors, so the budget stands.
    * - M5
      - The ``model`` bench lists only ``tia_core``, so once the leaves are
        drawn its transistor runs would use the schematic bias and reference.
      - low
      - The bench lists all three leaves in its ``cell``.
-     - the model bench's note in the run
-     - Open until the leaves are drawn; today they have no layout, and the
-       model bench uses their schematics as every other bench does.
+     - the model bench's netlist in the run
+     - Closed. The bench's ``cell`` lists ``tia_core``, ``tia_bias`` and
+       ``tia_ref``, its decks include no schematic leaf, and the netlist it is
+       given holds the three extracted leaves. Every row of the run reads
+       "met", none "met on the schematic". model_hi_bw is at most 2.27%
+       (ff_hot).

@@ -32,23 +32,30 @@ def left_pad(x_start, head):
 BODY_X = 2.0
 TIE_LEFT = 0.03
 
+
+class Rows:
+    """Equal resistor rows along x from BODY_X, joined by Metal1 jumpers at their heads."""
+
+    def __init__(self, kind, w, l, pitch, y, count, head):
+        self.w = w
+        self.y = [y + pitch * k for k in range(count)]
+        for row in self.y:
+            resistor(kind, w, l, BODY_X, row)
+        self.right = right_pad(BODY_X + l, head)
+        self.left = left_pad(BODY_X, head)
+        self.mid = (self.right[0] + self.right[1]) / 2
+
+    def jumper(self, k, side):
+        x1, x2 = self.right if side == "right" else self.left
+        rect("Metal1", x1, self.y[k] + 0.02, x2, self.y[k + 1] + self.w - 0.02)
+
+
 # fast-settle divider: 24 rppd units and a dummy at each end, rows along x.
 # Both arrays sit at the poly space of 0.18 um, their implants, EXTBlock
 # and SalBlock merged between rows
-RPPD_W, RPPD_L, RPPD_PITCH = 1.0, 38.8, 1.18
 RPPD_Y = 0.2
-q_y = [RPPD_Y + RPPD_PITCH * q for q in range(26)]
-for y in q_y:
-    resistor("rppd", RPPD_W, RPPD_L, BODY_X, y)
-RPPD_END = BODY_X + RPPD_L
-q_right = right_pad(RPPD_END, RPPD_HEAD)
-q_left = left_pad(BODY_X, RPPD_HEAD)
-
-
-def q_jumper(k, side):
-    x1, x2 = q_right if side == "right" else q_left
-    rect("Metal1", x1, q_y[k] + 0.02, x2, q_y[k + 1] + 0.98)
-
+fast = Rows("rppd", 1.0, 38.8, 1.18, RPPD_Y, 26, RPPD_HEAD)
+q_y, q_right, q_left, q_mid, q_jumper = fast.y, fast.right, fast.left, fast.mid, fast.jumper
 
 # fasttop at q1's right end, fasttap between q20 and q21, vss at q24 with
 # the top dummy's right end
@@ -57,27 +64,14 @@ for k in range(1, 24, 2):
 for k in range(2, 23, 2):
     q_jumper(k, "right")
 q_jumper(24, "right")
-q_mid = (q_right[0] + q_right[1]) / 2
 
 # reference and delay array: 34 rhigh rows, dummy, delay (8), divider (24), dummy.
 # The delay chain shares the array: it only moves at power-down edges, when the
-# window is about to drive ref anyway, and sharing saves two dummies
-RHIGH_W, RHIGH_L, RHIGH_PITCH = 0.5, 100.0, 0.68
-# the two arrays' SalBlock must stay 0.42 um apart (Sal.b), which sets this gap
+# window is about to drive ref anyway, and sharing saves two dummies. The
+# two arrays' SalBlock must stay 0.42 um apart (Sal.b), which sets RHIGH_Y
 RHIGH_Y = 31.55
-r_y = [RHIGH_Y + RHIGH_PITCH * r for r in range(34)]
-for y in r_y:
-    resistor("rhigh", RHIGH_W, RHIGH_L, BODY_X, y)
-RHIGH_END = BODY_X + RHIGH_L
-r_right = right_pad(RHIGH_END, RHIGH_HEAD)
-r_left = left_pad(BODY_X, RHIGH_HEAD)
-r_mid = (r_right[0] + r_right[1]) / 2
-
-
-def r_jumper(k, side):
-    x1, x2 = r_right if side == "right" else r_left
-    rect("Metal1", x1, r_y[k] + 0.02, x2, r_y[k + 1] + 0.48)
-
+divider = Rows("rhigh", 0.5, 100.0, 0.68, RHIGH_Y, 34, RHIGH_HEAD)
+r_y, r_right, r_left, r_mid, r_jumper = divider.y, divider.right, divider.left, divider.mid, divider.jumper
 
 # delay: pdb at r1's right end, delay at r8's
 for k in (1, 3, 5, 7):

@@ -280,7 +280,7 @@ def plot_zt(data, out):
     axis.set_ylim(30, 85)
     axis.set_xlabel("frequency (Hz)", fontsize=9)
     axis.set_ylabel("|Z$_T$| (dBΩ)", fontsize=9)
-    axis.set_title("Transimpedance, three ranges, extracted core", fontsize=10)
+    axis.set_title("Transimpedance, three ranges, extracted", fontsize=10)
     ranges = [Line2D([], [], color="0.3", linestyle=style, label=label)
               for label, style, _ in RANGES.values()]
     axis.legend(handles=corner_handles() + ranges, fontsize=7, loc="lower left", ncol=2,
@@ -331,7 +331,7 @@ def plot_noise(data, out):
     axes[0].legend(handles=corner_handles() + kinds, fontsize=7, loc="upper left", ncol=2,
                    bbox_to_anchor=(0.0, 0.85), framealpha=0.9)
     axes[-1].set_xlabel("frequency (Hz)", fontsize=9)
-    fig.suptitle("Input-referred noise, extracted core and model", fontsize=10)
+    fig.suptitle("Input-referred noise, extracted and model", fontsize=10)
     fig.tight_layout()
     return save(fig, out, "noise.png")
 
@@ -352,7 +352,7 @@ def plot_pulse(data, out):
         axis.legend(fontsize=7, loc="upper right", framealpha=0.9)
     axes[1].set_xlabel("time (ns)", fontsize=9)
     axes[1].set_xlim(0, PULSE_END_S * 1e9)
-    fig.suptitle("Photocurrent pulse response, extracted core", fontsize=10)
+    fig.suptitle("Photocurrent pulse response, extracted", fontsize=10)
     fig.tight_layout()
     return save(fig, out, "pulse.png")
 
@@ -398,7 +398,7 @@ def plot_loop(data, out):
     handles = magnitude.get_legend_handles_labels()[0] + [
         Line2D([], [], color="0.5", linewidth=0.6, alpha=0.5, label="other corners")]
     magnitude.legend(handles=handles, fontsize=7, loc="lower left", framealpha=0.9)
-    fig.suptitle("Loop gain by Tian's probe, extracted core", fontsize=10)
+    fig.suptitle("Loop gain by Tian's probe, extracted", fontsize=10)
     fig.tight_layout()
     return save(fig, out, "loop.png")
 
@@ -505,7 +505,7 @@ def plot_modes(data, out):
     plot_overload(axes[2], data)
     fig.legend(handles=corner_handles(), fontsize=7, loc="upper center", ncol=5,
                bbox_to_anchor=(0.5, 0.965), frameon=False)
-    fig.suptitle("Wake-up, range change and overload, extracted core", fontsize=10)
+    fig.suptitle("Wake-up, range change and overload, extracted", fontsize=10)
     fig.tight_layout(rect=(0, 0, 1, 0.955))
     return save(fig, out, "modes.png")
 
@@ -518,7 +518,7 @@ def plot_psrr(data, out):
     axis.set_xlim(*PSRR_HZ)
     axis.set_xlabel("frequency (Hz)", fontsize=9)
     axis.set_ylabel("|v(out) / v(supply)| (dB)", fontsize=9)
-    axis.set_title("Supply to output, high range, extracted core", fontsize=10)
+    axis.set_title("Supply to output, high range, extracted", fontsize=10)
     axis.legend(handles=corner_handles(), fontsize=7, loc="lower right", framealpha=0.9)
     fig.tight_layout()
     return save(fig, out, "psrr.png")

@@ -10,10 +10,12 @@ through a static decoder from the `rng1` and `rng0` pins: 74 dBohm and
 with a photodiode 2.6 times larger, and 62 dBohm and 300 MHz in the low
 (wide-input) range. A mirror bias from a 50 uA reference and a filtered vdd/6
 divider complete it, and `pd` powers it down to under a microampere. The
-circuit is hand-written ngspice SPICE, and the core is drawn by a klayout.db
-script from the kit's PCells. A Python model, with its parameters from
-simulations of the extracted core at each corner, gives the transimpedance,
-bandwidth, noise and a link budget in every range.
+circuit is hand-written ngspice SPICE. Each of the three leaves is drawn by its
+own klayout.db script from the kit's PCells, and one more script places them
+as a single 117.7 um x 121.0 um macro with its pins at the edges and writes its
+LEF abstract. A Python model, with its parameters from simulations of the
+extracted leaves at each corner, gives the transimpedance, bandwidth, noise
+and a link budget in every range.
 
 ```
                  vdd ------------+----------------+-----------------+
@@ -54,18 +56,16 @@ order `vdd vss in out rng1 rng0 pd iref`.
 
 ## Results
 
-Each row says whether its figure is extracted, schematic or model. An
-extracted figure simulates the core (`tia_core`) from its drawn and extracted
-layout, with capacitance extraction, and the bias and reference leaves as
-schematics (signoff's own status words say "met on the schematic" for every
-row while any leaf is a schematic). The reference filter's corner belongs to
-`tia_ref` alone, which is not drawn, so it is a schematic figure. The figures
-come from one run, `signoff run signoff/hogback_tia.toml` on 2026-12-22 at
-commit 71a0ccc, which ended SIGNOFF PASS. The model rows compare the Python
+Each row says whether its figure is extracted or model. An extracted figure
+simulates all three leaves (`tia_core`, `tia_bias` and `tia_ref`) from their
+drawn layouts, extracted with capacitance. The wiring between the leaves is
+judged on the whole macro in its own row below. The figures come from one
+run, `signoff run signoff/hogback_tia.toml` on 2026-12-22 on the sources of
+commit f482d1b, which ended SIGNOFF PASS. The model rows compare the Python
 model, with its parameters from that corner's simulations of the extracted
-core, against the transistors. Mismatch rows take 16 fixed-seed samples at tt
-and give the worst sample. The stretch row for noise (45 nA) is met at every
-corner. The [datasheet](doc/datasheet.md) gives the operating conditions, the
+leaves, against the transistors. Mismatch rows take 16 fixed-seed samples at
+tt and give the worst sample. The stretch row for noise (45 nA) is met at
+every corner. The [datasheet](doc/datasheet.md) gives the operating conditions, the
 modes, the linear input of each range, supply rejection, the link budget and
 the curves.
 
@@ -75,25 +75,25 @@ The specification's rows, with the standard photodiode:
 |---|---|---|---|---|---|---|---|
 | hi_zt, transimpedance (dBohm) | extracted | >= 74 | 76.37 | 77.29 | 77.21 | 75.45 | 75.46 |
 | hi_bw, bandwidth (MHz) | extracted | >= 150 | 261.6 | 239.4 | 221.6 | 297.4 | 284.2 |
-| hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 22.87 | 18.96 | 23.41 | 21.28 | 26.41 |
+| hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 22.87 | 18.96 | 23.40 | 21.28 | 26.41 |
 | hi_pulse, 10 uA pulse (kOhm) | extracted | >= 5.012 | 6.608 |  |  |  |  |
 | lo_zt, transimpedance (dBohm) | extracted | >= 62 | 63.92 | 64.88 | 64.74 | 63.01 | 62.96 |
 | lo_bw, bandwidth (MHz) | extracted | >= 300 | 787.8 | 731.9 | 666.3 | 912.0 | 838.9 |
-| lo_linear, linear input (uA) | extracted | >= 120 | 221.0 | 248.0 | 216.0 | 236.0 | 186.0 |
+| lo_linear, linear input (uA) | extracted | >= 120 | 221.0 | 248.0 | 214.0 | 236.0 | 186.0 |
 | lo_pulse, 120 uA pulse (kOhm) | extracted | >= 1.259 | 1.576 | 1.753 | 1.753 | 1.415 | 1.412 |
 | hi_switch, switch share (%) | extracted | <= 10 | 2.630 | 3.791 | 3.736 | 2.130 | 2.485 |
 | lo_switch, switch share (%) | extracted | <= 10 | 2.498 | 3.515 | 3.524 | 2.037 | 2.400 |
-| ref_corner, reference filter (kHz) | schematic | <= 100 | 26.53 | 16.62 | 22.13 | 33.67 | 44.85 |
+| ref_corner, reference filter (kHz) | extracted | <= 100 | 26.51 | 16.62 | 22.12 | 33.64 | 44.80 |
 | hi_pm, phase margin (deg) | extracted | >= 55 | 90.54 | 91.85 | 92.45 | 89.86 | 89.42 |
 | lo_pm, phase margin (deg) | extracted | >= 55 | 77.98 | 80.19 | 80.64 | 76.91 | 76.18 |
-| hi_pm_mismatch (deg) | extracted | >= 55 | 90.43 (worst of 16, sample 9) |  |  |  |  |
-| lo_pm_mismatch (deg) | extracted | >= 55 | 77.82 (worst of 16, sample 9) |  |  |  |  |
-| hi_overshoot, step (%) | extracted | <= 15 | 0.003034 | 0.002730 | 0.003435 | 0.003377 | 0.004209 |
-| lo_overshoot, step (%) | extracted | <= 15 | 2.875 | 1.675 | 2.423 | 3.060 | 4.193 |
-| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.0030 (worst of 16, sample 12) |  |  |  |  |
-| lo_overshoot_mismatch (%) | extracted | <= 15 | 2.919 (worst of 16, sample 9) |  |  |  |  |
+| hi_pm_mismatch (deg) | extracted | >= 55 | 90.41 (worst of 16, sample 10) |  |  |  |  |
+| lo_pm_mismatch (deg) | extracted | >= 55 | 77.89 (worst of 16, sample 15) |  |  |  |  |
+| hi_overshoot, step (%) | extracted | <= 15 | 0.003034 | 0.002730 | 0.003435 | 0.002533 | 0.004209 |
+| lo_overshoot, step (%) | extracted | <= 15 | 2.873 | 1.674 | 2.421 | 3.058 | 4.192 |
+| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.003791 (worst of 16, sample 6) |  |  |  |  |
+| lo_overshoot_mismatch (%) | extracted | <= 15 | 2.915 (worst of 16, sample 13) |  |  |  |  |
 | power, at rest (mW) | extracted | <= 4.5 | 2.406 |  |  |  |  |
-| model_hi_bw, model against transistors (%) | model | <= 10 | 1.894 | 1.607 | 1.872 | 1.789 | 2.273 |
+| model_hi_bw, model against transistors (%) | model | <= 10 | 1.893 | 1.606 | 1.871 | 1.788 | 2.272 |
 
 The project's own rows, held as firmly as the specification's. The mid range's
 figures are with the large photodiode unless the row says otherwise.
@@ -101,23 +101,23 @@ figures are with the large photodiode unless the row says otherwise.
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | mid_zt, transimpedance (dBohm) | extracted | >= 70 | 72.20 | 73.12 | 73.03 | 71.28 | 71.28 |
-| mid_bw, bandwidth (MHz) | extracted | >= 150 | 269.8 | 252.3 | 223.2 | 310.5 | 286.5 |
+| mid_bw, bandwidth (MHz) | extracted | >= 150 | 269.8 | 252.3 | 223.3 | 310.5 | 286.5 |
 | mid_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 34.51 | 28.84 | 35.68 | 31.59 | 39.52 |
 | mid_linear, linear input (uA) | extracted | >= 60 | 88.50 | 99.00 | 85.50 | 94.50 | 74.00 |
 | mid_switch, switch share (%) | extracted | <= 10 | 2.532 | 3.584 | 3.574 | 2.063 | 2.422 |
-| mid_pm, phase margin (deg) | extracted | >= 55 | 85.70 | 86.52 | 88.13 | 84.91 | 85.18 |
+| mid_pm, phase margin (deg) | extracted | >= 55 | 85.70 | 86.52 | 88.14 | 84.91 | 85.18 |
 | mid_pm_small, standard photodiode (deg) | extracted | >= 55 | 84.38 | 85.86 | 86.53 | 83.78 | 83.22 |
-| mid_pm_mismatch (deg) | extracted | >= 55 | 85.55 (worst of 16, sample 13) |  |  |  |  |
-| mid_pm_small_mismatch (deg) | extracted | >= 55 | 84.22 (worst of 16, sample 13) |  |  |  |  |
-| mid_overshoot, step (%) | extracted | <= 15 | 0.01103 | 0.002758 | 0.004997 | 0.01227 | 0.05581 |
-| mid_overshoot_mismatch (%) | extracted | <= 15 | 0.014 (worst of 16, sample 13) |  |  |  |  |
-| pd_current, powered down (uA) | extracted | <= 10 | 0.158 | 0.096 | 0.140 | 0.200 | 0.471 |
-| pd_out, powered down (mV) | extracted | <= 100 | 0.003 | 0.0001 | 0.023 | 0.002 | 0.139 |
-| wake_us, wake-up (us) | extracted | <= 2 | 0.805 | 0.939 | 0.921 | 0.699 | 0.682 |
-| range_settle_ns, range change (ns) | extracted | <= 20 | 1.321 | 1.325 | 1.415 | 1.241 | 1.315 |
+| mid_pm_mismatch (deg) | extracted | >= 55 | 85.54 (worst of 16, sample 10) |  |  |  |  |
+| mid_pm_small_mismatch (deg) | extracted | >= 55 | 84.22 (worst of 16, sample 10) |  |  |  |  |
+| mid_overshoot, step (%) | extracted | <= 15 | 0.01103 | 0.003310 | 0.004442 | 0.01227 | 0.05512 |
+| mid_overshoot_mismatch (%) | extracted | <= 15 | 0.01403 (worst of 16, sample 10) |  |  |  |  |
+| pd_current, powered down (uA) | extracted | <= 10 | 0.1582 | 0.09562 | 0.1401 | 0.2000 | 0.4705 |
+| pd_out, powered down (mV) | extracted | <= 100 | 0.002658 | 0.0001088 | 0.02307 | 0.002240 | 0.1390 |
+| wake_us, wake-up (us) | extracted | <= 2 | 0.7998 | 0.9319 | 0.9142 | 0.6954 | 0.6778 |
+| range_settle_ns, range change (ns) | extracted | <= 20 | 1.310 | 1.315 | 1.405 | 1.233 | 1.308 |
 | hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 4.397 | 4.872 | 4.838 | 4.008 | 4.013 |
-| model_mid_bw, model against transistors (%) | model | <= 10 | 2.569 | 2.196 | 2.343 | 2.533 | 2.869 |
-| model_bw, the model's own high-range bandwidth (MHz) | model | >= 150 | 266.5 | 243.3 | 225.7 | 302.7 | 290.7 |
+| model_mid_bw, model against transistors (%) | model | <= 10 | 2.568 | 2.195 | 2.341 | 2.532 | 2.868 |
+| model_bw, the model's own high-range bandwidth (MHz) | model | >= 150 | 266.5 | 243.2 | 225.7 | 302.7 | 290.7 |
 
 pd_out is a limit of 0.1 V in the configuration, printed here in mV. At
 200 Mb/s NRZ over a PRBS-15 record, the model's eye needs 0.27 to 0.37 uA
@@ -125,17 +125,50 @@ peak-to-peak of photocurrent for Q = 7 (BER 1.3e-12) in the high range, and
 0.41 to 0.56 uA in the mid range with the large photodiode, the most at ff_hot
 in both.
 
-The drawn core is judged on its own by `signoff run signoff/tia_core.toml`,
-which ended SIGNOFF PASS at the same commit. DRC is clean and LVS matches
-(48 devices, 10 ports). It is 76.5 um x 59.2 um (4525 um2), with 311 fF of
-extracted wiring in all, 6.3 fF of it on `in` and 38.4 fF on `out` (budget
-40 fF each). Its `core_hi_bw` row, the high range closed as in the product
-around the extracted core alone, reads 221.6 MHz at ss_hot, the least of the
-five corners. `doc/design.md` describes the floorplan and what the layout
-costs, and `doc/crossings.md` runs every bench at the crossings of the
-specification's ranges.
+Every drawn block is also judged on its own layout, in a configuration of
+kind analog with one locked row, and each of these runs ended SIGNOFF PASS on
+the same sources. DRC is clean and LVS matches in all four.
 
-![tia_core layout](doc/plots/tia_core_layout.png)
+| configuration | block | LVS | size (um) | area (um2) | extracted wiring (fF) |
+|---|---|---|---|---|---|
+| `signoff/tia_core.toml` | `tia_core` | 48 devices, 10 ports | 76.5 x 59.2 | 4525 | 310.9 |
+| `signoff/tia_bias.toml` | `tia_bias` | 8 devices, 5 ports | 38.2 x 57.4 | 2194 | 61.8 |
+| `signoff/tia_ref.toml` | `tia_ref` | 77 devices, 4 ports | 108.8 x 54.7 | 5950 | 811.8 |
+| `signoff/macro.toml` | `hogback_tia`, with its LEF | 133 devices, 8 ports | 117.7 x 121.0 | 14233 (budget 15000) | 1215.0 |
+
+| row | block | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| core_hi_bw, high range around the drawn core (MHz) | `tia_core` | extracted | >= 150 | 261.6 | 239.4 | 221.6 | 297.4 | 284.2 |
+| in_wiring, on `in` (fF) | `tia_core` | extracted | <= 40 | 6.283 | | | | |
+| out_wiring, on `out` (fF) | `tia_core` | extracted | <= 40 | 38.37 | | | | |
+| bias_hi_bw, high range around the drawn bias (MHz) | `tia_bias` | extracted | >= 150 | 257.7 | 236.7 | 220.1 | 290.1 | 278.5 |
+| bias_tail_ma, tail current it sets (mA) | `tia_bias` | extracted | 1.8 to 2.2 | 1.954 | 1.814 | 1.886 | 2.007 | 2.029 |
+| ref_corner_drawn, the drawn divider alone (kHz) | `tia_ref` | extracted | <= 100 | 26.18 | 16.44 | 21.89 | 33.14 | 44.16 |
+| macro_hi_bw, high range of the whole macro (MHz) | `hogback_tia` | extracted | >= 150 | 258.3 | 236.5 | 218.9 | 293.8 | 280.7 |
+
+The core's two wiring rows hold the same at every corner. In the bias's
+configuration the core and reference stay schematic, and the tail current is
+the same as the schematic bias's to five figures at every corner. The wiring
+that the macro adds between its leaves is measured by `make budgets` (part of
+`make test`) as the macro's extracted capacitance on a net less its leaves'
+own:
+
+| net | added by the macro (fF) | budget (fF) |
+|---|---|---|
+| `in` (with `ing`) | 5.09 | 10 |
+| `out` | 1.20 | 10 |
+| `vbp` | 1.64 | 30 |
+| `ref` | 15.43 | 30 |
+
+![hogback_tia layout](doc/plots/hogback_tia_layout.png)
+
+The macro has the core at the top left, the bias leaf at its right under its
+own 3 pF capacitor, and the reference leaf along the bottom under its 5.4 pF
+and 2.25 pF capacitors. `in`, `out`, `rng1`, `rng0`, `vdd` and `vss` are pins
+on its left edge, `pd` and `iref` on its top edge. The datasheet gives their
+places, the design note (section Layout) describes each floorplan and what
+the layout costs, and the crossings report runs every bench at the crossings
+of the specification's ranges.
 
 The planted faults are caught. With the pair's gates swapped in the schematic
 and the layout (`tests/faults/swapped_pair.patch`), the high-range pulse reads
@@ -145,15 +178,17 @@ bandwidth falls under 150 MHz. With the decoder's `rng0` and `rng0b` exchanged
 at its two NOR gates (`tests/faults/decoder_swap.patch`), code 01 selects the
 low range and mid_zt falls under 70 dBohm. With the Via2 on the mirror's
 output drains left out of the layout (`tests/faults/missing_drain_via.patch`),
-LVS finds M4's drains open. The bias and reference leaves and the whole macro
-are not drawn yet. They are the open items in `signoff/pending`, which CI
-prints.
+LVS finds M4's drains open. With the macro's `vbp` and `ref` wires exchanged
+where they land on the core (`tests/faults/swapped_bias_wires.patch`), the
+macro's LVS finds the two nets wired differently. `signoff/pending`, which CI
+prints, has no open items.
 
 ## Use
 
     make             # the whole circuit at typical: every bench at tt, figures printed
-    make test        # what CI runs: the layout, pytest, then each sign-off configuration whole, then the pending list
-    make layout      # build/gds/tia_core.gds from layout/tia_core.py
+    make test        # what CI runs: the layout, pytest, the wiring budgets, then each sign-off configuration whole, then the pending list
+    make layout      # the three leaves' GDS, the macro's GDS and its LEF, under build/
+    make budgets     # the wiring that the macro adds between its leaves, each net against its budget
     make model       # the Python model at typical from fresh block simulations, with its link budget
     make plots       # the datasheet's curves in doc/plots/, from the benches at every corner, and the layout
     make crossings   # outside CI: every bench at the crossing corners, written to doc/crossings.md
@@ -173,8 +208,8 @@ means that everything that failed is on the pending list.
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `tia_core`, `tia_bias`, `tia_ref`, and the top `hogback_tia` |
 | `benches/` | plain ngspice decks, one a bench, with shared fixtures in `benches/include/` (supply, reference sink and load; the static pins; both photodiodes) |
-| `layout/` | `tia_core.py`, the klayout.db script that draws the core, and `plot_layout.py`, which renders it |
-| `model/` | the small-signal model (`tia.py`), the link budget (`link.py`), the `model` bench (`bench.py`), the plots (`plots.py`) and the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring) |
-| `signoff/` | the sign-off configurations (`hogback_tia` for the whole circuit, `tia_core` for the drawn core), the locked limits copies (those of `tia_bias`, `tia_ref` and `macro` wait for their layouts, and no configuration includes them yet) and the pending list |
+| `layout/` | one klayout.db script a drawn block (`tia_core.py`, `tia_bias.py`, `tia_ref.py`), the macro's assembly and LEF (`hogback_tia.py`), the drawing steps they share (`draw.py`), and `plot_layout.py`, which renders a layout |
+| `model/` | the small-signal model (`tia.py`), the link budget (`link.py`), the `model` bench (`bench.py`), the plots (`plots.py`) and the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring and what the macro adds to it) |
+| `signoff/` | the sign-off configurations (`hogback_tia` for the whole circuit with every leaf extracted, `tia_core`, `tia_bias` and `tia_ref` for each drawn leaf, `macro` for the whole drawn IP and its LEF), each including its locked limits copy, and the pending list |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | `datasheet.md`, `design.md` (hand calculations, model and layout), `design_review.rst` (design-review table), `failures.md`, `crossings.md`, `plots/` |

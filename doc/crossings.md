@@ -7,18 +7,19 @@ sign-off corners leave out: slow and cold at high supply, fast and hot at low su
 and slow transistors against fast passives and the reverse. Mismatch rows are left
 out (samples 0). Each figure and its verdict are as `signoff sim` printed them for
 that crossing alone. signoff says 'on the schematic' while any block is still a
-schematic. The bias and reference leaves are, and the core is simulated as the
-table below says.
+schematic. The table below says how each leaf was simulated.
 
 ## Run
 
 | item | value |
 |---|---|
-| date | 2026-12-22 20:22 UTC |
-| commit | 38abeb6 |
-| netlists, as signoff printed | Schematic of tia_bias, tia_ref |
+| date | 2026-12-22 23:48 UTC |
+| commit | f482d1b |
+| netlists, as signoff printed | Configured netlists |
 | tia_core | extracted from its layout |
-| wall time | 1386 s |
+| tia_bias | extracted from its layout |
+| tia_ref | extracted from its layout |
+| wall time | 1152 s |
 
 ## Crossings
 
@@ -39,36 +40,36 @@ at the crossings as well: hi_pulse (tt), power (tt).
 
 | row | unit | limit | ss_cold_high_vdd | ff_hot_low_vdd | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| hi_zt | dBohm | at least 74 | 77.1669 (met on the schematic) | 75.3594 (met on the schematic) | 75.6688 (met on the schematic) | 75.5672 (met on the schematic) | 77.1088 (met on the schematic) | 77.1289 (met on the schematic) |
-| hi_bw | MHz | at least 150 | 243.799 (met on the schematic) | 262.522 (met on the schematic) | 304.56 (met on the schematic) | 280.949 (met on the schematic) | 233.036 (met on the schematic) | 222.921 (met on the schematic) |
-| hi_noise | nA rms | at most 60 | 19.0957 (met on the schematic) | 26.067 (met on the schematic) | 21.354 (met on the schematic) | 26.4745 (met on the schematic) | 18.8308 (met on the schematic) | 23.3062 (met on the schematic) |
-| hi_noise_stretch | nA rms | at most 45 | 19.0957 (met on the schematic) | 26.067 (met on the schematic) | 21.354 (met on the schematic) | 26.4745 (met on the schematic) | 18.8308 (met on the schematic) | 23.3062 (met on the schematic) |
-| hi_pulse | kohm | at least 5.012 | 7.22458 (met on the schematic) | 5.94763 (met on the schematic) | 6.07694 (met on the schematic) | 6.06845 (met on the schematic) | 7.1745 (met on the schematic) | 7.22803 (met on the schematic) |
-| lo_zt | dBohm | at least 62 | 64.7821 (met on the schematic) | 62.839 (met on the schematic) | 63.1728 (met on the schematic) | 63.0093 (met on the schematic) | 64.743 (met on the schematic) | 64.7112 (met on the schematic) |
-| lo_bw | MHz | at least 300 | 748.612 (met on the schematic) | 788.116 (met on the schematic) | 894.361 (met on the schematic) | 801.49 (met on the schematic) | 734.66 (met on the schematic) | 689.391 (met on the schematic) |
-| lo_linear | uA | at least 120 | 255 (met on the schematic) | 188 (met on the schematic) | 297 (met on the schematic) | 257 (met on the schematic) | 196 (met on the schematic) | 154 (met on the schematic) |
-| lo_pulse | kohm | at least 1.259 | 1.737313 (met on the schematic) | 1.411195 (met on the schematic) | 1.440539 (met on the schematic) | 1.436087 (met on the schematic) | 1.725018 (met on the schematic) | 1.720132 (met on the schematic) |
-| hi_switch | % | at most 10 | 2.05874 (met on the schematic) | 3.42104 (met on the schematic) | 4.63272 (met on the schematic) | 4.56373 (met on the schematic) | 1.75187 (met on the schematic) | 2.0425 (met on the schematic) |
-| lo_switch | % | at most 10 | 1.94259 (met on the schematic) | 3.2779 (met on the schematic) | 4.27015 (met on the schematic) | 4.28426 (met on the schematic) | 1.6795 (met on the schematic) | 1.9759 (met on the schematic) |
-| ref_corner | kHz | at most 100 | 16.6335 (met on the schematic) | 44.8267 (met on the schematic) | 33.6548 (met on the schematic) | 44.8018 (met on the schematic) | 16.6326 (met on the schematic) | 22.1551 (met on the schematic) |
-| hi_pm | deg | at least 55 | 92.19318 (met on the schematic) | 91.55653 (met on the schematic) | 88.07902 (met on the schematic) | 88.86183 (met on the schematic) | 93.52388 (met on the schematic) | 93.05813 (met on the schematic) |
-| lo_pm | deg | at least 55 | 80.41278 (met on the schematic) | 78.94256 (met on the schematic) | 75.36958 (met on the schematic) | 76.24206 (met on the schematic) | 82.0443 (met on the schematic) | 80.93601 (met on the schematic) |
-| hi_overshoot | % | at most 15 | 0.002077749 (met on the schematic) | 0.005095238 (met on the schematic) | 0.004114888 (met on the schematic) | 0.005810816 (met on the schematic) | 0.002091729 (met on the schematic) | 0.002777662 (met on the schematic) |
-| lo_overshoot | % | at most 15 | 1.484139 (met on the schematic) | 3.710284 (met on the schematic) | 3.952377 (met on the schematic) | 4.720796 (met on the schematic) | 0.9509611 (met on the schematic) | 1.808426 (met on the schematic) |
-| power | mW | at most 4.5 | 2.61875 (met on the schematic) | 2.187165 (met on the schematic) | 2.013424 (met on the schematic) | 2.091346 (met on the schematic) | 2.714925 (met on the schematic) | 2.745012 (met on the schematic) |
-| mid_zt | dBohm | at least 70 | 73.0103 (met on the schematic) | 71.1748 (met on the schematic) | 71.4771 (met on the schematic) | 71.3678 (met on the schematic) | 72.9584 (met on the schematic) | 72.9686 (met on the schematic) |
-| mid_bw | MHz | at least 150 | 259.334 (met on the schematic) | 257.482 (met on the schematic) | 311.977 (met on the schematic) | 275.315 (met on the schematic) | 249.217 (met on the schematic) | 230.769 (met on the schematic) |
-| mid_noise | nA rms | at most 60 | 28.9589 (met on the schematic) | 38.8122 (met on the schematic) | 32.0245 (met on the schematic) | 39.8821 (met on the schematic) | 28.3549 (met on the schematic) | 35.3317 (met on the schematic) |
-| mid_linear | uA | at least 60 | 102 (met on the schematic) | 75 (met on the schematic) | 119 (met on the schematic) | 102.5 (met on the schematic) | 78.5 (met on the schematic) | 61.5 (met on the schematic) |
-| mid_switch | % | at most 10 | 1.97297 (met on the schematic) | 3.31359 (met on the schematic) | 4.3662 (met on the schematic) | 4.35516 (met on the schematic) | 1.69868 (met on the schematic) | 1.99266 (met on the schematic) |
-| mid_pm | deg | at least 55 | 86.53722 (met on the schematic) | 88.11178 (met on the schematic) | 83.43925 (met on the schematic) | 85.25964 (met on the schematic) | 87.98621 (met on the schematic) | 88.16745 (met on the schematic) |
-| mid_pm_small | deg | at least 55 | 86.09935 (met on the schematic) | 85.78913 (met on the schematic) | 81.86925 (met on the schematic) | 82.74183 (met on the schematic) | 87.76702 (met on the schematic) | 87.13214 (met on the schematic) |
-| mid_overshoot | % | at most 15 | 0.002793858 (met on the schematic) | 0.01098773 (met on the schematic) | 0.1279991 (met on the schematic) | 0.1681531 (met on the schematic) | 0.00224853 (met on the schematic) | 0.002801434 (met on the schematic) |
-| pd_current | uA | at most 10 | 0.117086 (met on the schematic) | 0.4008461 (met on the schematic) | 0.1591921 (met on the schematic) | 0.2247399 (met on the schematic) | 0.1222863 (met on the schematic) | 0.3670277 (met on the schematic) |
-| pd_out | V | at most 0.1 | 1.584391e-07 (met on the schematic) | 0.0001624081 (met on the schematic) | 1.0879e-07 (met on the schematic) | 2.306937e-05 (met on the schematic) | 2.240273e-06 (met on the schematic) | 0.000138966 (met on the schematic) |
-| wake_us | us | at most 2 | 0.931677 (met on the schematic) | 0.68896 (met on the schematic) | 0.704201 (met on the schematic) | 0.692273 (met on the schematic) | 0.931427 (met on the schematic) | 0.907474 (met on the schematic) |
-| range_settle_ns | ns | at most 20 | 1.389362 (met on the schematic) | 1.294789 (met on the schematic) | 1.175 (met on the schematic) | 1.255 (met on the schematic) | 1.45921 (met on the schematic) | 1.535994 (met on the schematic) |
-| hi_overload_ns | ns | at most 20 | 4.9175 (met on the schematic) | 3.9675 (met on the schematic) | 3.7925 (met on the schematic) | 3.7625 (met on the schematic) | 5.0775 (met on the schematic) | 5.0725 (met on the schematic) |
+| hi_zt | dBohm | at least 74 | 77.167 (met) | 75.3594 (met) | 75.6688 (met) | 75.5673 (met) | 77.1088 (met) | 77.1289 (met) |
+| hi_bw | MHz | at least 150 | 243.798 (met) | 262.523 (met) | 304.559 (met) | 280.95 (met) | 233.035 (met) | 222.921 (met) |
+| hi_noise | nA rms | at most 60 | 19.0956 (met) | 26.0668 (met) | 21.3539 (met) | 26.4743 (met) | 18.8307 (met) | 23.3061 (met) |
+| hi_noise_stretch | nA rms | at most 45 | 19.0956 (met) | 26.0668 (met) | 21.3539 (met) | 26.4743 (met) | 18.8307 (met) | 23.3061 (met) |
+| hi_pulse | kohm | at least 5.012 | 7.22459 (met) | 5.94766 (met) | 6.07696 (met) | 6.06848 (met) | 7.17452 (met) | 7.22805 (met) |
+| lo_zt | dBohm | at least 62 | 64.7821 (met) | 62.839 (met) | 63.1728 (met) | 63.0094 (met) | 64.743 (met) | 64.7112 (met) |
+| lo_bw | MHz | at least 300 | 748.605 (met) | 788.131 (met) | 894.371 (met) | 801.508 (met) | 734.651 (met) | 689.386 (met) |
+| lo_linear | uA | at least 120 | 255 (met) | 188 (met) | 297 (met) | 257 (met) | 196 (met) | 154 (met) |
+| lo_pulse | kohm | at least 1.259 | 1.737319 (met) | 1.411206 (met) | 1.440548 (met) | 1.436097 (met) | 1.725025 (met) | 1.72014 (met) |
+| hi_switch | % | at most 10 | 2.05874 (met) | 3.42104 (met) | 4.63272 (met) | 4.56373 (met) | 1.75188 (met) | 2.0425 (met) |
+| lo_switch | % | at most 10 | 1.94259 (met) | 3.2779 (met) | 4.27015 (met) | 4.28426 (met) | 1.6795 (met) | 1.9759 (met) |
+| ref_corner | kHz | at most 100 | 16.6265 (met) | 44.7778 (met) | 33.62 (met) | 44.7549 (met) | 16.6249 (met) | 22.144 (met) |
+| hi_pm | deg | at least 55 | 92.19379 (met) | 91.5568 (met) | 88.07944 (met) | 88.86218 (met) | 93.52448 (met) | 93.05867 (met) |
+| lo_pm | deg | at least 55 | 80.4144 (met) | 78.94364 (met) | 75.37077 (met) | 76.24311 (met) | 82.04594 (met) | 80.93766 (met) |
+| hi_overshoot | % | at most 15 | 0.002077735 (met) | 0.005095195 (met) | 0.004114854 (met) | 0.005810768 (met) | 0.001394476 (met) | 0.002083232 (met) |
+| lo_overshoot | % | at most 15 | 1.483408 (met) | 3.709353 (met) | 3.95151 (met) | 4.719873 (met) | 0.9509611 (met) | 1.808426 (met) |
+| power | mW | at most 4.5 | 2.61875 (met) | 2.187165 (met) | 2.013424 (met) | 2.091346 (met) | 2.714925 (met) | 2.745012 (met) |
+| mid_zt | dBohm | at least 70 | 73.0103 (met) | 71.1748 (met) | 71.4771 (met) | 71.3679 (met) | 72.9584 (met) | 72.9686 (met) |
+| mid_bw | MHz | at least 150 | 259.335 (met) | 257.486 (met) | 311.979 (met) | 275.318 (met) | 249.217 (met) | 230.77 (met) |
+| mid_noise | nA rms | at most 60 | 28.9587 (met) | 38.8116 (met) | 32.024 (met) | 39.8815 (met) | 28.3547 (met) | 35.3314 (met) |
+| mid_linear | uA | at least 60 | 102 (met) | 75 (met) | 119 (met) | 102.5 (met) | 78.5 (met) | 61.5 (met) |
+| mid_switch | % | at most 10 | 1.97297 (met) | 3.31359 (met) | 4.3662 (met) | 4.35516 (met) | 1.69868 (met) | 1.99266 (met) |
+| mid_pm | deg | at least 55 | 86.53784 (met) | 88.11193 (met) | 83.43962 (met) | 85.25986 (met) | 87.98683 (met) | 88.16797 (met) |
+| mid_pm_small | deg | at least 55 | 86.10018 (met) | 85.78964 (met) | 81.86991 (met) | 82.74242 (met) | 87.76786 (met) | 87.13295 (met) |
+| mid_overshoot | % | at most 15 | 0.002793858 (met) | 0.01098765 (met) | 0.1279991 (met) | 0.168152 (met) | 0.00224853 (met) | 0.002801419 (met) |
+| pd_current | uA | at most 10 | 0.1170843 (met) | 0.4008123 (met) | 0.159191 (met) | 0.2247379 (met) | 0.1222638 (met) | 0.3669541 (met) |
+| pd_out | V | at most 0.1 | 1.584391e-07 (met) | 0.000162408 (met) | 1.087857e-07 (met) | 2.306937e-05 (met) | 2.240273e-06 (met) | 0.0001389659 (met) |
+| wake_us | us | at most 2 | 0.924961 (met) | 0.68504 (met) | 0.700101 (met) | 0.688234 (met) | 0.924942 (met) | 0.901226 (met) |
+| range_settle_ns | ns | at most 20 | 1.379028 (met) | 1.284557 (met) | 1.165 (met) | 1.245 (met) | 1.447377 (met) | 1.529308 (met) |
+| hi_overload_ns | ns | at most 20 | 4.9175 (met) | 3.9675 (met) | 3.7925 (met) | 3.7625 (met) | 5.0775 (met) | 5.0725 (met) |
 
 ## Misses
 

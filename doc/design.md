@@ -257,10 +257,12 @@ mismatch, and the datasheet says so.
 each), 4 below `ref` and 20 above. Its Thevenin resistance is 1.08 MOhm and a
 5.4 pF cap_cmim sets the corner at 1 / (2 pi 1.08 MOhm 5.5 pF) = 26.8 kHz at tt;
 the ref bench reads 26.5 kHz, and 44.8 kHz at ff_hot, where rhigh and the cap
-are lowest. The divider draws 0.15 uA.
+are lowest, with every leaf extracted. The divider draws 0.15 uA. The cap is
+drawn as a 105.45u x 34.14u rectangle over the resistor array, the area of the
+60u square it was first given, so the value is unchanged.
 
 `tia_bias` is one tail finger (20u/0.5u) as a diode. A 20 kOhm rppd and a 3 pF
-cap_cmim to vdd filter the tail's gate line (about 1.4 MHz with the tail's
+cap_cmim (37u x 54u, to fit beside the core) to vdd filter the tail's gate line (about 1.4 MHz with the tail's
 2.7 pF of gate). Since no current flows in the resistor, `vbp` equals the diode
 voltage. The resistor is drawn over an n-well on vdd, so its substrate
 terminal is vdd. The power-down switches, and the ground pin they need, are
@@ -456,15 +458,99 @@ while S_M is off. hi_bw at ss_hot went from 229.5 MHz, extracted, before the
 mid range (commit 0c4c397) to 221.6 MHz after it (commit 71a0ccc), and lo_bw
 from 680.9 to 666.3 MHz. Both keep a wide margin.
 
-The crossings of the specification's ranges were run three times with `make
+The crossings of the specification's ranges were run four times with `make
 crossings`. The first run was on the schematic, with estimated loads and the 5u
 fingers, at commit 8985ca5 with the crossing benches still uncommitted. The
 second run was on the extracted core before the mid range. The third, with the
 mid range, power-down and the mode benches, was on the redrawn core at commit
-38abeb6, and `doc/crossings.md` holds it. None found a miss. The least
-low-range transimpedance is at ff MOS, 1.08 V and 85 C (62.84 dBohm
-extracted), a little under the ff_hot corner's 62.96 dBohm. The least mid-range
+38abeb6. The fourth, at commit f482d1b, simulated all three leaves extracted,
+and the crossings report holds it. None found a miss. From the third to the
+fourth, wake_us and range_settle_ns fell by under 1% and every other figure
+moved by under 0.2%, except hi_overshoot, which stays a few thousandths of a
+percent (at ff_wcs_cold it went from 0.0021% to 0.0014%). The least low-range transimpedance
+is at ff MOS, 1.08 V and 85 C (62.84 dBohm extracted), a little under the
+ff_hot corner's 62.96 dBohm. The least mid-range
 linear input is 61.5 uA at ff MOS with wcs passives at 85 C, as design review
 finding M3 expected, against 60 uA. It is the row with the least margin in
 the design. That crossing is not a sign-off corner, so CI does not hold it
 there; at the sign-off corners the least is 74 uA (ff_hot).
+
+### Bias leaf
+
+`layout/tia_bias.py` draws the bias leaf in 38.2 um x 57.4 um (2194 um2). The
+3 pF cap_cmim sets the outline, and everything else stands under its Metal5
+plate in a 13 um strip along the left edge: the substrate tie and the three
+NMOS (the cut, the `iref` clamp and the inverter's NMOS) at the bottom, then
+one n-well on `vdd` that holds the diode, the inverter's PMOS, the `vbp`
+pull-up and the whole body of the filter rppd. Magic takes an rppd's third
+terminal from the well under its body, so the resistor sits wholly over the
+well and LVS gives that terminal as `vdd`, as the schematic has it. The
+well's ntap1, 1 um wide and 38 um long, doubles as the `vdd` spine, and three
+via stacks from it hold the cap's bottom plate. The diode is one 20u finger
+at 0.5 um, the tail's own finger. `signoff run signoff/tia_bias.toml` at
+commit f482d1b gives a tail current of 1.814 mA (ss_cold) to 2.029 mA
+(ff_hot), equal to five figures to the same circuit with the schematic bias,
+and bias_hi_bw 220.1 MHz at ss_hot. The single-finger devices' stripes pass
+0.045 um from their gate straps, so no stripe can leave on Metal1 past the
+strap. The cut and the PMOS switches are therefore drawn gate-down, and their
+drains leave on the far side.
+
+### Reference leaf
+
+`layout/tia_ref.py` draws the reference leaf in 108.8 um x 54.7 um
+(5950 um2), with both capacitors over the resistors. The rhigh units run
+along x, 34 rows at 0.68 um pitch: a dummy, the window's eight delay units,
+the divider's 24 and a dummy. The delay chain shares the array because it
+only moves at the edges of `pd`, when the window is about to drive `ref`
+anyway, and sharing saves two dummies. The fast divider's 24 rppd units (1u x
+38.8u) and their two dummies are a second array of rows at 1.18 um pitch
+under the first, at the left. The window's logic and its two switches stand
+to the right of it. Both pitches are the least the poly space of 0.18 um
+allows, with the implants, EXTBlock and SalBlock merged between rows, and
+the two arrays' SalBlock 0.42 um apart. One Metal5 plane on `vss` is the
+bottom plate of both capacitors: the 5.4 pF cap (105.45u x 34.14u) over the
+rhigh array, and the 2.25 pF cap (103.85u x 14.42u, the area of the 38.7u
+square) over the rppd array and the logic. The plane shields the divider from
+everything above it, and the leaf's extraction sees the coupling between the
+arrays and the plane. The top plates reach Metal5 islands at the right edge
+on TopMetal1. `ref` couples 3.4 fF to `pd` and 3.2 fF to `delay` where those
+lines run side by side, which kicks `ref` by under 1 mV, and only at the
+edges of `pd`. ref_corner_drawn, the extracted divider alone under the pair's
+gate, reads 26.2 kHz at tt (26.25 kHz as a schematic) and 44.2 kHz at ff_hot.
+
+### The macro
+
+`layout/hogback_tia.py` reads the three leaves' GDS, places them, and draws
+the wires between them from its own short list of paths. Each path starts
+and ends at a leaf's port label, so a leaf can move inside its outline
+without the assembly changing. The core stands at the top left with its left
+edge on the macro's, the bias leaf to its right across a 3 um gap, and the
+reference leaf right-aligned along the bottom, 5.5 um below them. The macro
+is 117.66 um x 120.97 um (14,233 um2), 5% under its 15,000 um2 budget, and the
+leaves take 12,669 um2 of it. Design review finding M4 foresaw this: drawn
+side by side, the reference leaf's resistors and capacitors alone would take
+some 8,700 um2.
+
+| net | path |
+|---|---|
+| `vbp` | from the bias leaf's left edge on Metal4 along the top of the gap to the right end of the tail's gate line |
+| `ref` | from the reference leaf's port on Metal4 along the channel, up the gap on Metal3, and across the tail on Metal4 to the pair's gate line at its right M1 unit |
+| `vdd` | the core's Metal2 rail from the left edge to the gap, across to the bias leaf, and down the gap to a Metal4 line in the channel |
+| `pd` | Metal4 from the bias leaf along the top strip, down the gap on Metal5, with Metal4 branches to the core's pull-down and, along the channel, to the reference leaf |
+| `vss` | a 2 um Metal1 rail in the channel, joined every 6 um to the core's bottom substrate tie, and up to the bias leaf's tie on Metal2 |
+| `in` to `ing` | a Metal4 drop from the pair's `ing` gate line to the switches' `in` line, clear of the feedback capacitors' plates, and on to the left edge |
+
+`pd` takes Metal5 down the gap because `vbp` and `ref` cross it on Metal4. The
+`in` pin is the one point where `ing` meets `in`, so the loop benches and the
+product still differ only there. The macro adds 5.1 fF to `in`, about 1.6%
+of the input node with the standard photodiode. macro_hi_bw, the high range of
+the whole extracted macro, reads 218.9 MHz at ss_hot against 221.6 MHz for
+hi_bw with the leaves extracted alone, which is about what that capacitance
+takes. The longest wire is `ref`, which gains 15.4 fF, harmless on a node that
+carries 5.4 pF.
+
+The LEF abstract comes from the same shapes as the GDS. Each pin is its 1 um
+stub at the edge on its own metal, and each metal up to TopMetal1 is an
+obstruction over the whole outline except 0.3 um around that metal's pins,
+plus every shape of that metal outside the pins. signoff's lef check finds no
+metal under neither a pin nor an obstruction.

@@ -168,3 +168,31 @@ line was longer, and three top-plate leads now hang on it. Raising the
 capacitors to just under the out line and pulling them in against the array
 gave 38.4 fF. Of the 0.9 fF more than before, 0.64 fF is coupling to `sw_m`
 through C_M's own lead.
+
+## Metal1 under its minimum area at the bias cut's gate
+The first DRC of the bias leaf found one M1.d error. The cut's gate contact
+had a 0.26 um Metal1 strap with a 0.29 um Via1 pad, under 0.09 um2 of Metal1.
+The contact now takes the 0.4 um stack pad.
+
+## Salicide blocks of the two reference arrays too close
+The reference leaf's first DRC found Sal.b errors. The rppd and rhigh arrays'
+SalBlock were 0.35 um apart, against 0.42 um. The rhigh array moved up by
+0.1 um.
+
+## A reference dummy left with one end open
+LVS of the first reference leaf found an extra rppd and a stray net. The
+bottom rppd dummy's right end had no tie. A Metal1 stub now ties it to the
+logic's substrate tie, and LVS drops it as a shorted dummy.
+
+## A substrate tie reached its net only through the substrate
+`signoff extract` matched the reference leaf, but the whole run's LVS refused
+it, because the left substrate-tie column reached the rest of `vss` only
+through the substrate. A Metal2 line over the bottom dummy now joins it to the
+metal `vss`. A leaf is checked with a whole `signoff run --only lvs` before it
+counts as matched.
+
+## The shared fixtures in a bench with no output
+The first `ref_alone` bench included the shared fixture file, and signoff
+refused it ("nothing but cload is on the node out"), because `tia_ref` has no
+`out`. The bench now writes the fixture's 0.5 Ohm supply itself and includes
+only the pins.
