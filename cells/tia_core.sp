@@ -30,9 +30,13 @@ xm3b d1 d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=8
 xm4a out d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=8
 xm4b out d1 vss vss sg13_lv_nmos w=80u l=0.5u ng=8
 
-* high range: 8 units of 927 ohm (2u x 6.9u), 7.4 kohm typical
-* so that Z_T = (A0 R - Rout)/(1 + A0) stays above 74 dBohm at ff_cold
-* S_H: about 150 ohm at 1 V of drive, 2% of the branch
+* high range: 13 units of 927 ohm (2u x 6.9u), 12.05 kohm typical, no C_H.
+* R_H's own 4kT/R sets most of the input noise, so it is as large as the
+* bandwidth allows: 12 units miss 79 dBohm at the fast corners and 21 nA at
+* ff_hot, 14 units miss 155 MHz at ss_hot. M2's Cgd and the wiring, about
+* 37 fF, are the whole feedback capacitance
+* S_H: about 150 ohm at 1 V of drive, 1.3% of the branch; kept at 5u because
+* a smaller switch adds its resistance to R_H and costs bandwidth
 xsh sw_h selh in vss sg13_lv_nmos w=5u l=0.13u ng=2
 xrh1 sw_h rh1 vss rppd w=2u l=6.9u b=0
 xrh2 rh1 rh2 vss rppd w=2u l=6.9u b=0
@@ -41,13 +45,16 @@ xrh4 rh3 rh4 vss rppd w=2u l=6.9u b=0
 xrh5 rh4 rh5 vss rppd w=2u l=6.9u b=0
 xrh6 rh5 rh6 vss rppd w=2u l=6.9u b=0
 xrh7 rh6 rh7 vss rppd w=2u l=6.9u b=0
-xrh8 rh7 out vss rppd w=2u l=6.9u b=0
-* C_H 13.5 fF: the smallest MIM worth drawing, M2's Cgd (35 fF) does the rest
-xch out sw_h cap_cmim w=3u l=3u
+xrh8 rh7 rh8 vss rppd w=2u l=6.9u b=0
+xrh9 rh8 rh9 vss rppd w=2u l=6.9u b=0
+xrh10 rh9 rh10 vss rppd w=2u l=6.9u b=0
+xrh11 rh10 rh11 vss rppd w=2u l=6.9u b=0
+xrh12 rh11 rh12 vss rppd w=2u l=6.9u b=0
+xrh13 rh12 out vss rppd w=2u l=6.9u b=0
 
 * mid range: 5 of the same units, 4.6 kohm typical, for the 0.65 pF photodiode
 * four units miss 70 dBohm at the fast corners
-* S_M: 8u for a branch 1.6x below R_H, about 95 ohm, 2%
+* S_M: 8u, about 95 ohm, 2% of the branch
 xsm sw_m selm in vss sg13_lv_nmos w=8u l=0.13u ng=2
 xrm1 sw_m rm1 vss rppd w=2u l=6.9u b=0
 xrm2 rm1 rm2 vss rppd w=2u l=6.9u b=0
@@ -57,7 +64,7 @@ xrm5 rm4 out vss rppd w=2u l=6.9u b=0
 xcm out sw_m cap_cmim w=3u l=3u
 
 * low range: 2 of the same units, 1.85 kohm typical
-* S_L: 4x S_H for a branch 4x lower, about 36 ohm
+* S_L: 20u, about 36 ohm, 2% of the branch
 xsl sw_l sell in vss sg13_lv_nmos w=20u l=0.13u ng=4
 xrl1 sw_l rl1 vss rppd w=2u l=6.9u b=0
 xrl2 rl1 out vss rppd w=2u l=6.9u b=0

@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db  # noqa: E402
-from draw import BUILD, STACK_PAD, Drawing, um  # noqa: E402
+from draw import BUILD, LAYERS, STACK_PAD, Drawing, um  # noqa: E402
 
 sheet = Drawing("hogback_tia")
 rect, hwire, vwire, stack, label = sheet.rect, sheet.hwire, sheet.vwire, sheet.stack, sheet.label
@@ -20,6 +20,15 @@ def size(name):
 
 def shift(point, dx):
     return point[0] + dx, point[1]
+
+
+# x span of the leaf's merged metal under one of its labels, in the macro's coordinates
+def reach(cell, layer, point, x, y):
+    index = sheet.layout.find_layer(*LAYERS[layer])
+    metal = db.Region(cell.begin_shapes_rec(index)).merged()
+    probe = db.Region(db.Box(um(point[0] - x) - 1, um(point[1] - y) - 1, um(point[0] - x) + 1, um(point[1] - y) + 1))
+    box = metal.interacting(probe).bbox()
+    return box.left / 1000 + x, box.right / 1000 + x
 
 
 def at(ports, name, layer=None):
@@ -41,7 +50,7 @@ core_top = core_y + core_box.top
 bias_x, bias_y = core_box.width() + GAP, core_top - bias_box.height()
 height = core_top + TOP_STRIP
 
-_, core = sheet.insert("tia_core", core_x, core_y)
+core_cell, core = sheet.insert("tia_core", core_x, core_y)
 _, bias = sheet.insert("tia_bias", bias_x, bias_y)
 _, ref = sheet.insert("tia_ref", ref_x, 0.0)
 
@@ -142,7 +151,7 @@ hwire("Metal4", 0.0, JOIN_X + WIRE / 2, in_core[1], WIRE)
 pin("in", "Metal4", 0.0, in_core[1] - WIRE / 2, PIN, in_core[1] + WIRE / 2)
 
 out_core = at(core, "out")
-out_end = core_x - 12.98
+out_end = reach(core_cell, "Metal3", out_core, core_x, core_y)[0] + WIRE / 2
 stack(out_end, out_core[1], "Metal3", "Metal4")
 hwire("Metal4", 0.0, out_end, out_core[1], WIRE)
 pin("out", "Metal4", 0.0, out_core[1] - WIRE / 2, PIN, out_core[1] + WIRE / 2)

@@ -91,11 +91,6 @@ hwire("Metal2", inner[0].x, inner[-1].x + inner[-1].width, -7.5, 0.30)    # d1
 hwire("Metal2", inner[1].x, inner[2].x + inner[2].width, -11.5, 0.30)   # out
 label("Metal1", "vss", mirror_left + 1.0, inner[0].bar_y)
 
-# substrate tie under the mirror, wide enough for the array's dummies
-tie_left, tie_right = -11.5, 38.8
-place("ptap1", {"w": f"{tie_right - tie_left:.2f}u", "l": "1u"}, tie_left, -16.9)
-rect("Metal1", mirror_left, -16.0, mirror_right, -15.15)
-
 # d1 and out from the pair's drains down to the mirror's
 D1_X = [ref_x[0], ref_x[1]]
 OUT_X = [ing_x[0]]
@@ -109,11 +104,14 @@ for xo in OUT_X:
     via2(xo, 3.5)
     via2(xo, -11.5)
 
-# row 3: one rppd array, dummy, R_L (2), R_H (8), R_M (5), dummy
+# row 3: one rppd array, dummy, R_L, R_H, R_M, dummy, ending on the tail's
+# right edge. Its left end is the fixed one, so that a longer branch grows
+# to the right, away from the decoder
+R_L_UNITS, R_H_UNITS, R_M_UNITS = 2, 13, 5
 R_PITCH = 2.9
 R_BOTTOM = -25.83
-array_left = pair_centre - (16 * R_PITCH + 2.0) / 2
-r_x = [array_left + k * R_PITCH for k in range(17)]
+ARRAY_LEFT = -11.25
+r_x = [ARRAY_LEFT + k * R_PITCH for k in range(R_L_UNITS + R_H_UNITS + R_M_UNITS + 2)]
 for rx in r_x:
     place("rppd", {"w": "2u", "l": "6.9u", "b": 0}, rx, R_BOTTOM)
 pad_low, pad_high = R_BOTTOM - 0.28, R_BOTTOM + 6.9 + 0.28
@@ -123,34 +121,54 @@ def jumper(k, y):
     rect("Metal1", r_x[k] + 1.9, y - 0.15, r_x[k + 1] + 0.1, y + 0.15)
 
 
-# R_H runs from its far end back to unit 3, so R_L and R_H meet out at one
-# jumper and no out strap crosses the array
-for k in (1, 3, 5, 7, 9, 11, 13):
-    jumper(k, pad_high)
-for k in (2, 4, 6, 8, 12, 14):
-    jumper(k, pad_low)
+# a branch from the bottom of unit start, count units in direction step,
+# zigzagging on the pads; returns its last unit and the pad it ends on
+def chain(start, count, step):
+    y = pad_low
+    for n in range(count):
+        y = pad_high if y == pad_low else pad_low
+        if n < count - 1:
+            jumper(min(start + n * step, start + (n + 1) * step), y)
+    return start + (count - 1) * step, y
 
-# dummies tied to the substrate ties, the left one above only: the decoder
-# sits below it
+
+# R_H runs from its far end back towards R_L, so that both meet out in the
+# gap between them and no out strap crosses the array
+high_start = R_L_UNITS + R_H_UNITS
+mid_start = high_start + 1
+low_end = chain(1, R_L_UNITS, 1)
+high_end = chain(high_start, R_H_UNITS, -1)
+mid_end = chain(mid_start, R_M_UNITS, 1)
+
+# substrate tie under the mirror, wide enough for the dummies and the pull-down
+tie_left, tie_right = r_x[0] - 0.75, r_x[-1]
+place("ptap1", {"w": f"{tie_right - tie_left:.2f}u", "l": "1u"}, tie_left, -16.9)
+rect("Metal1", mirror_left, -16.0, mirror_right, -15.15)
+
+# dummies tied to the substrate ties: the left one above only, as the
+# decoder sits below it, and the right one from the gap on its left
 BOTTOM_TIE = -37.0
-for k, edge, low in ((0, r_x[0] - 0.45, pad_low - 0.15), (16, r_x[16] + 2.45, BOTTOM_TIE)):
+for k, edge, low in ((0, r_x[0] - 0.45, pad_low - 0.15), (-1, r_x[-1] - 0.45, BOTTOM_TIE)):
     vwire("Metal1", edge, low, -16.2, 0.30)
     hwire("Metal1", min(edge, r_x[k] + 0.1), max(edge, r_x[k] + 1.9), pad_low, 0.30)
     hwire("Metal1", min(edge, r_x[k] + 0.1), max(edge, r_x[k] + 1.9), pad_high, 0.30)
 
-# out: the R_L/R_H jumper up the gap beside unit 2, R_M's end straight up
+# out: R_L's and R_H's ends up the gap between them, R_M's end straight up
 CAP_LINE = -17.3
-OUT_GAP = r_x[2] + 2.45
-via1(OUT_GAP, pad_low)
+OUT_GAP = r_x[low_end[0]] + 2.45
+hwire("Metal1", r_x[low_end[0]] + 1.9, OUT_GAP + 0.15, low_end[1], 0.30)
+hwire("Metal1", OUT_GAP - 0.15, r_x[high_end[0]] + 0.1, high_end[1], 0.30)
+for end in (low_end, high_end):
+    via1(OUT_GAP, end[1])
 vwire("Metal2", OUT_GAP, pad_low, CAP_LINE, 0.30)
 via2(OUT_GAP, CAP_LINE)
-R_M_END = r_x[15] + 1.0
-vwire("Metal1", R_M_END, pad_high, CAP_LINE, 0.30)
+R_M_END = r_x[mid_end[0]] + 1.0
+vwire("Metal1", R_M_END, mid_end[1], CAP_LINE, 0.30)
 via12(R_M_END, CAP_LINE)
 vwire("Metal3", OUT_X[0], CAP_LINE - 0.2, -11.5, 0.40)
 label("Metal1", "sw_l", r_x[1] + 0.3, pad_low, 0.08)
-label("Metal1", "sw_h", r_x[10] + 0.3, pad_low, 0.08)
-label("Metal1", "sw_m", r_x[11] + 0.3, pad_low, 0.08)
+label("Metal1", "sw_h", r_x[high_start] + 0.3, pad_low, 0.08)
+label("Metal1", "sw_m", r_x[mid_start] + 0.3, pad_low, 0.08)
 
 # output pull-down right of the mirror, drain down onto R_M's end
 pull_down = Mos("nmos", 0.5, 0.13, 1, R_M_END - 0.66, -15.5)
@@ -165,10 +183,10 @@ label("Metal2", "pd", pd_x, pull_down.gate_y)
 # switches under the start of each branch, drains up to the pads
 SWITCH_TOP = -27.6
 s_l = Mos("nmos", 20, 0.13, 4, r_x[1] + 1.0 - mos_width(0.13, 4) / 2, SWITCH_TOP - 5.0, gate_up=False)
-s_h = Mos("nmos", 5, 0.13, 2, r_x[10] + 1.0 - mos_width(0.13, 2) / 2, SWITCH_TOP - 2.5, gate_up=False)
-s_m = Mos("nmos", 8, 0.13, 2, r_x[11] + 1.0 - mos_width(0.13, 2) / 2, SWITCH_TOP - 4.0, gate_up=False)
+s_h = Mos("nmos", 5, 0.13, 2, r_x[high_start] + 1.0 - mos_width(0.13, 2) / 2, SWITCH_TOP - 2.5, gate_up=False)
+s_m = Mos("nmos", 8, 0.13, 2, r_x[mid_start] + 1.0 - mos_width(0.13, 2) / 2, SWITCH_TOP - 4.0, gate_up=False)
 IN_LINE = SWITCH_TOP - 1.25
-for switch, k in ((s_l, 1), (s_h, 10), (s_m, 11)):
+for switch, k in ((s_l, 1), (s_h, high_start), (s_m, mid_start)):
     switch.gate()
     switch.bar()
     rect("Metal1", r_x[k] + 0.3, switch.bar_y, r_x[k] + 1.7, pad_low)
@@ -176,28 +194,27 @@ for switch, k in ((s_l, 1), (s_h, 10), (s_m, 11)):
 hwire("Metal2", s_l.odd()[0] - 0.2, s_m.odd()[-1] + 0.2, IN_LINE, 0.30)
 label("Metal2", "in", s_h.odd()[-1], IN_LINE)
 
-# feedback capacitors at the array's ends, just under the out line so their
-# top plates reach it with the least TopMetal1
+# feedback capacitors by their branches' starts, on either side of the out
+# line so that their top plates reach it with the least TopMetal1. C_L's top
+# plate stays where the macro lands out
 CAP_TOP = CAP_LINE - 1.7
-C_L_X, C_M_X, C_H_X = r_x[0] - 6.3, r_x[16] + 3.3, r_x[16] + 8.3
-caps = [(5, 5, C_L_X, C_L_X + 3.9), (3, 3, C_M_X, C_M_X + 1.1), (3, 3, C_H_X, C_H_X + 1.1)]
-for w, l, cap_x, top_x in caps:
-    mim(w, l, cap_x, CAP_TOP - l, top_x, CAP_LINE)
+C_L_X, C_M_X = -16.88, r_x[mid_start] + 1.9
+C_M_Y = CAP_LINE + 1.7
+caps = [(5, C_L_X, CAP_TOP - 5, C_L_X + 3.9), (3, C_M_X, C_M_Y, C_M_X + 1.1)]
+for w, cap_x, cap_y, top_x in caps:
+    mim(w, w, cap_x, cap_y, top_x, CAP_LINE)
     stack(top_x, CAP_LINE, "Metal3", "Metal5")
-hwire("Metal3", caps[0][3] - 0.2, caps[2][3] + 0.2, CAP_LINE, 0.40)
+hwire("Metal3", caps[0][3] - 0.2, R_M_END + 0.2, CAP_LINE, 0.40)
 label("Metal3", "out", OUT_X[0], CAP_LINE)
 
-# bottom plates on Metal4 from the branch starts; sw_h runs under the
-# array's pads, clear of sw_m
-SW_H_RUN = SWITCH_TOP + 0.2
-for k, edge, plate_x, stub_y, run in ((1, C_L_X + 5.6, C_L_X + 5.9, CAP_TOP - 4.0, pad_low),
-                                      (11, C_M_X - 0.6, C_M_X - 0.9, CAP_TOP - 2.0, pad_low),
-                                      (10, C_H_X - 0.6, C_H_X - 0.9, CAP_TOP - 2.0, SW_H_RUN)):
+# bottom plates on Metal4 from the branch starts, sw_m's straight up past
+# the out line
+for k, edge, plate_x, stub_y in ((1, C_L_X + 5.6, C_L_X + 5.9, CAP_TOP - 4.0),
+                                 (mid_start, C_M_X - 0.6, C_M_X - 0.9, C_M_Y + 1.5)):
     start = r_x[k] + 1.0
     stack(start, pad_low, "Metal1", "Metal4")
-    vwire("Metal4", start, run - 0.2, pad_low + 0.2, 0.40)
-    hwire("Metal4", min(start, plate_x) - 0.2, max(start, plate_x) + 0.2, run, 0.40)
-    vwire("Metal4", plate_x, run - 0.2, stub_y + 0.2, 0.40)
+    hwire("Metal4", min(start, plate_x) - 0.2, max(start, plate_x) + 0.2, pad_low, 0.40)
+    vwire("Metal4", plate_x, min(pad_low, stub_y) - 0.2, max(pad_low, stub_y) + 0.2, 0.40)
     rect("Metal5", edge - 0.5, stub_y - 0.5, edge + 0.5, stub_y + 0.5)
     via("Metal4", "Metal5", "Via4", plate_x, stub_y, STACK_PAD)
 
@@ -277,6 +294,6 @@ for line, xs, switch, gate_x in ((SELL_LINE, right[6], s_l, s_l.gate_x[0] + 0.3)
     via12(gate_x, switch.gate_y)
 
 # substrate tie along the bottom
-place("ptap1", {"w": f"{r_x[16] + 3.0 - VDD_X + 0.5:.2f}u", "l": "1u"}, VDD_X - 0.5, BOTTOM_TIE - 0.5)
+place("ptap1", {"w": f"{r_x[-1] + 2.0 - VDD_X + 0.5:.2f}u", "l": "1u"}, VDD_X - 0.5, BOTTOM_TIE - 0.5)
 
 sheet.write()

@@ -48,6 +48,10 @@ BIT_RATE = 200e6
 PRBS_ORDER = 15
 Q = 7.0
 
+# the model's output noise is evaluated this densely before the receiver
+# filter, so that the filter's roll-off is not left to interpolation
+RECEIVER_POINTS_PER_DECADE = 400
+
 
 class BenchError(RuntimeError):
     """A simulation that failed or left no usable result."""
@@ -124,9 +128,19 @@ def evaluate(ports, noise, closed, temp_c, bit_rate=BIT_RATE, order=PRBS_ORDER, 
     parameters = tia.from_admittances(freq, y, temp_c)
     model = tia.figures(parameters, noise_freq, e_n)
     _, bw_xtor, _ = bandwidth(response["frequency"], response["zt"], tia.MID_HZ)
-    budget = link.budget(lambda f: tia.transimpedance(parameters, f), model.in_rms_a,
-                         bit_rate, order=order, q=q)
+
+    # eye and noise through the receiver filter
+    grid = receiver_grid()
+    out_density = tia.output_noise(parameters, grid, tia.spectrum_at(noise_freq, e_n, grid))
+    budget = link.receiver_budget(lambda f: tia.transimpedance(parameters, f), grid, out_density,
+                                  bit_rate, order=order, q=q)
     return Result(parameters, model, bw_xtor, budget, (noise_freq, e_n))
+
+
+def receiver_grid():
+    """Frequencies over the receiver's noise band at RECEIVER_POINTS_PER_DECADE."""
+    low, high = link.RECEIVER_NOISE_HZ
+    return np.geomspace(low, high, round(RECEIVER_POINTS_PER_DECADE * math.log10(high / low)) + 1)
 
 
 def evaluate_ranges(files, temp_c):
@@ -158,6 +172,7 @@ def range_figures(result):
         ("mirror_zero_ghz", p.f_zero / 1e9),
         ("eye_kohm", budget.opening_ohm / 1e3),
         ("isi_pct", budget.isi_pct),
+        ("receiver_noise_uv", budget.noise_v * 1e6),
         ("sens_ua_pp", budget.i_pp * 1e6),
     ]
 

@@ -19,6 +19,7 @@ COLUMNS = [
     ("pm_deg", "deg", "min"),
     ("eye_kohm", "kOhm", "min"),
     ("isi_pct", "%", "max"),
+    ("receiver_noise_uv", "uV", "max"),
     ("sens_ua_pp", "uA pp", "max"),
 ]
 
@@ -80,12 +81,13 @@ def budget_lines(corners, prefix="", label="high range, standard photodiode"):
     lines = []
     for corner, figures in corners.items():
         eye, isi = figures[prefix + "eye_kohm"], figures[prefix + "isi_pct"]
-        noise, sensitivity = figures[prefix + "in_rms_na"], figures[prefix + "sens_ua_pp"]
+        noise, sensitivity = figures[prefix + "receiver_noise_uv"], figures[prefix + "sens_ua_pp"]
         lines.append(
             f"{corner}, {label}: {figures['bit_rate_mbps']:.0f} Mb/s NRZ,"
             f" PRBS-{figures['prbs_order']:.0f}, Q = {figures['q']:g}"
-            f" (BER {ber_from_q(figures['q']):.2g}): eye opening {eye:.3g} kOhm x I_pp,"
-            f" ISI {isi:.2g}%, noise {noise:.3g} nA rms, needs {sensitivity:.3g} uA pp"
+            f" (BER {ber_from_q(figures['q']):.2g}), through the receiver filter:"
+            f" eye opening {eye:.3g} kOhm x I_pp, ISI {isi:.2g}%, noise {noise:.3g} uV rms,"
+            f" needs {sensitivity:.3g} uA pp"
             f" ({sensitivity / 2:.3g} uA average)")
     return lines
 

@@ -1,13 +1,33 @@
-"""Link budget of the TIA: NRZ eye from its transfer, Q and sensitivity."""
+"""Link budget of the TIA: NRZ eye from its transfer, receiver filter, Q and sensitivity."""
 
 import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 from scipy.special import erfc, erfcinv
+
+from model.measure import integrate_noise
 
 # ITU-T O.150 feedback taps: x^order + x^tap + 1
 TAPS = {7: 6, 9: 5, 11: 9, 15: 14, 23: 18, 31: 28}
+
+# receiver filter, a fourth-order Bessel-Thomson with its -3 dB point at 0.75 of the bit rate
+RECEIVER_RATIO = 0.75
+RECEIVER_NOISE_HZ = (1e6, 1e9)
+
+# theta_4(s) = s^4 + 10 s^3 + 45 s^2 + 105 s + 105, unit group delay at DC
+BESSEL_4 = np.array([1.0, 10.0, 45.0, 105.0, 105.0])
+
+
+def _bessel_gain(s):
+    """theta_4(0) / theta_4(s), s in units of the inverse group delay."""
+    return BESSEL_4[-1] / np.polyval(BESSEL_4, s)
+
+
+# the unit-delay polynomial's -3 dB frequency, 2.1139 rad/s
+BESSEL_4_CORNER = brentq(lambda w: abs(_bessel_gain(1j * w)) - 1 / math.sqrt(2), 1.0, 4.0,
+                         xtol=1e-14)
 
 
 @dataclass
@@ -29,6 +49,8 @@ class Budget:
     midband_ohm: float
     opening_ohm: float
     isi_pct: float
+    noise_v: float
+    receiver_hz: float
     i_pp: float
     i_avg: float
     offset: int
@@ -128,16 +150,39 @@ def q_from_ber(ber):
     return math.sqrt(2.0) * erfcinv(2.0 * np.asarray(ber))
 
 
-def sensitivity(opening_ohm, noise_rms_a, midband_ohm, q=7.0):
-    """Peak-to-peak photocurrent for Q at the decision point, equal noise on both levels."""
+def sensitivity(opening_ohm, noise_v, q=7.0):
+    """Peak-to-peak photocurrent for Q at the decision point, equal noise on both levels.
+
+    I_pp = 2 Q sigma_out / (eye opening per ampere).
+    """
     if opening_ohm <= 0:
         return math.inf
-    sigma = noise_rms_a * midband_ohm
-    return 2.0 * q * sigma / opening_ohm
+    return 2.0 * q * noise_v / opening_ohm
 
 
-def budget(transfer, noise_rms_a, bit_rate, order=15, q=7.0, samples_per_bit=32):
-    """Eye, pulse and sensitivity at one bit rate; midband is |transfer| at bit_rate/1000."""
+def bessel_thomson(freq, corner_hz):
+    """Fourth-order Bessel-Thomson low-pass, |H| = 1/sqrt(2) at corner_hz.
+
+    H(f) = theta_4(0) / theta_4(j w_c f / corner_hz), w_c the unit-delay
+    polynomial's own -3 dB frequency.
+    """
+    if not corner_hz > 0:
+        raise ValueError(f"bessel_thomson: corner must be positive, not {corner_hz:g} Hz")
+    return _bessel_gain(1j * BESSEL_4_CORNER * np.asarray(freq, dtype=float) / corner_hz)
+
+
+def receiver_noise(freq, density, corner_hz, band=RECEIVER_NOISE_HZ):
+    """RMS of an output noise density (V/rtHz) through the receiver filter over band.
+
+    sigma_out^2 = integral of S_out(f) |H(f)|^2 df. Sample the density densely:
+    the product is interpolated between its points.
+    """
+    filtered = np.asarray(density, dtype=float) * np.abs(bessel_thomson(freq, corner_hz))
+    return integrate_noise(freq, filtered, *band)
+
+
+def _budget(transfer, noise_v, bit_rate, order, q, samples_per_bit, receiver_hz):
+    """Eye and pulse through transfer, and the current for Q against noise_v at the decision."""
     midband_ohm = float(np.abs(transfer(np.array([bit_rate / 1000.0])))[0])
     polarity = 1 if transfer(np.zeros(1))[0].real >= 0 else -1
 
@@ -146,9 +191,32 @@ def budget(transfer, noise_rms_a, bit_rate, order=15, q=7.0, samples_per_bit=32)
     folded = eye(output, bits, samples_per_bit, polarity=polarity)
     pulse_time, pulse_output = pulse_response(transfer, bit_rate, samples_per_bit)
 
-    i_pp = sensitivity(folded.opening, noise_rms_a, midband_ohm, q)
+    i_pp = sensitivity(folded.opening, noise_v, q)
     return Budget(bit_rate=bit_rate, order=order, q=q, ber=float(ber_from_q(q)),
                   midband_ohm=midband_ohm, opening_ohm=folded.opening, isi_pct=folded.isi_pct,
-                  i_pp=i_pp, i_avg=i_pp / 2.0, offset=folded.offset,
-                  samples_per_bit=samples_per_bit, bits=bits, time=time, output=output,
-                  pulse_time=pulse_time, pulse_output=pulse_output)
+                  noise_v=noise_v, receiver_hz=receiver_hz, i_pp=i_pp, i_avg=i_pp / 2.0,
+                  offset=folded.offset, samples_per_bit=samples_per_bit, bits=bits, time=time,
+                  output=output, pulse_time=pulse_time, pulse_output=pulse_output)
+
+
+def budget(transfer, noise_rms_a, bit_rate, order=15, q=7.0, samples_per_bit=32):
+    """Eye on the TIA's output with no receiver filter; noise input-referred at midband.
+
+    Midband is |transfer| at bit_rate/1000, and sigma_out = noise_rms_a x midband.
+    """
+    midband_ohm = float(np.abs(transfer(np.array([bit_rate / 1000.0])))[0])
+    return _budget(transfer, noise_rms_a * midband_ohm, bit_rate, order, q, samples_per_bit,
+                   receiver_hz=math.inf)
+
+
+def receiver_budget(transfer, noise_freq, out_density, bit_rate, order=15, q=7.0,
+                    samples_per_bit=32):
+    """Eye and noise both through the receiver filter at RECEIVER_RATIO x bit_rate.
+
+    The eye is that of transfer(f) H(f); the noise is out_density (V/rtHz on
+    noise_freq) through H, integrated over RECEIVER_NOISE_HZ.
+    """
+    corner_hz = RECEIVER_RATIO * bit_rate
+    noise_v = receiver_noise(noise_freq, out_density, corner_hz)
+    return _budget(lambda freq: transfer(freq) * bessel_thomson(freq, corner_hz), noise_v,
+                   bit_rate, order, q, samples_per_bit, receiver_hz=corner_hz)

@@ -128,25 +128,61 @@ def bandwidth(freq, mag, mid_hz):
     return middle, float(f3db), peaking_db
 
 
+def _covered(freq, f_lo, f_hi, what, data="the data"):
+    """Band edges clipped to the data, which must reach them."""
+    if not f_lo < f_hi:
+        raise MeasureError(f"{what}: band edges out of order ({f_lo:g} to {f_hi:g} Hz)")
+    if f_lo < freq[0] * (1 - EDGE_SLACK) or f_hi > freq[-1] * (1 + EDGE_SLACK):
+        raise MeasureError(
+            f"{what}: band {f_lo:g} to {f_hi:g} Hz not covered by {data}"
+            f" ({freq[0]:g} to {freq[-1]:g} Hz)")
+    return max(f_lo, freq[0]), min(f_hi, freq[-1])
+
+
+def _band_grid(f_lo, f_hi, *axes):
+    """Log-spaced points over the band, with every data point inside it."""
+    count = max(2, math.ceil(POINTS_PER_DECADE * math.log10(f_hi / f_lo)) + 1)
+    grid = np.geomspace(f_lo, f_hi, count)
+    for freq in axes:
+        grid = np.union1d(grid, freq[(freq > f_lo) & (freq < f_hi)])
+    return grid
+
+
+def _area(grid, power):
+    """Trapezoid integral of a power density over its grid."""
+    return np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))
+
+
 def integrate_noise(freq, density, f_lo, f_hi):
     """RMS of a noise density (V/sqrt(Hz)) over [f_lo, f_hi].
 
     density^2 is interpolated linearly in log-frequency and integrated by trapezoid.
     """
     freq, density = _axis(freq, density, "integrate_noise")
-    if not f_lo < f_hi:
-        raise MeasureError(f"integrate_noise: band edges out of order ({f_lo:g} to {f_hi:g} Hz)")
-    if f_lo < freq[0] * (1 - EDGE_SLACK) or f_hi > freq[-1] * (1 + EDGE_SLACK):
-        raise MeasureError(
-            f"integrate_noise: band {f_lo:g} to {f_hi:g} Hz not covered by the data"
-            f" ({freq[0]:g} to {freq[-1]:g} Hz)")
-    f_lo, f_hi = max(f_lo, freq[0]), min(f_hi, freq[-1])
-    count = max(2, math.ceil(POINTS_PER_DECADE * math.log10(f_hi / f_lo)) + 1)
-    inside = freq[(freq > f_lo) & (freq < f_hi)]
-    grid = np.union1d(np.geomspace(f_lo, f_hi, count), inside)
+    f_lo, f_hi = _covered(freq, f_lo, f_hi, "integrate_noise")
+    grid = _band_grid(f_lo, f_hi, freq)
     power = np.interp(np.log10(grid), np.log10(freq), density ** 2)
-    area = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))
-    return float(math.sqrt(area))
+    return float(math.sqrt(_area(grid, power)))
+
+
+def input_density(noise_freq, out_density, zt_freq, zt_mag, f_lo, f_hi):
+    """Average input-referred noise density over [f_lo, f_hi] (A/sqrt(Hz)).
+
+    sqrt( integral of S_out(f) / |Z_T(f)|^2 df / (f_hi - f_lo) ), averaged in
+    power. S_out is interpolated as integrate_noise does it, |Z_T| in log-log;
+    both must cover the band.
+    """
+    noise_freq, out_density = _axis(noise_freq, out_density, "input_density: noise")
+    zt_freq, zt_mag = _axis(zt_freq, zt_mag, "input_density: transimpedance")
+    if np.any(zt_mag <= 0):
+        raise MeasureError("input_density: transimpedance magnitudes must be positive")
+    span = f_hi - f_lo
+    f_lo, f_hi = _covered(noise_freq, f_lo, f_hi, "input_density", "the noise spectrum")
+    _covered(zt_freq, f_lo, f_hi, "input_density", "the AC sweep")
+    grid = _band_grid(f_lo, f_hi, noise_freq, zt_freq)
+    power = np.interp(np.log10(grid), np.log10(noise_freq), out_density ** 2)
+    zt = 10 ** np.interp(np.log10(grid), np.log10(zt_freq), np.log10(zt_mag))
+    return float(math.sqrt(_area(grid, power / zt ** 2) / span))
 
 
 def worst(values, sense):
@@ -316,7 +352,7 @@ def run_corner(args):
 
 
 def run_noise(args):
-    """Output rms noise and its input-referred current."""
+    """Output rms noise, its input-referred current, and the average input density."""
     spectrum = read_table(args.noisefile, ["frequency", "onoise_spectrum"])
     response = read_table(args.acfile, ["frequency", args.column])
     out_rms = integrate_noise(spectrum["frequency"], spectrum["onoise_spectrum"],
@@ -324,7 +360,14 @@ def run_noise(args):
     middle = midband(response["frequency"], response[args.column], args.mid_hz)
     if middle <= 0:
         raise MeasureError(f"{args.acfile}: midband transimpedance is not positive")
-    return _figures([("out_rms_uv", out_rms * 1e6), ("in_rms_na", out_rms / middle * 1e9)])
+    try:
+        density = input_density(spectrum["frequency"], spectrum["onoise_spectrum"],
+                                response["frequency"], response[args.column],
+                                args.f_from, args.f_to)
+    except MeasureError as error:
+        raise MeasureError(f"{args.noisefile}, {args.acfile}: {error}") from None
+    return _figures([("out_rms_uv", out_rms * 1e6), ("in_rms_na", out_rms / middle * 1e9),
+                     ("in_density_pa", density * 1e12)])
 
 
 def run_dc(args):
@@ -382,7 +425,7 @@ def parser():
     corner.add_argument("--column", required=True, help="transfer magnitude")
     corner.add_argument("--mid-hz", dest="mid_hz", type=float, default=10.0)
     corner.set_defaults(run=run_corner)
-    noise = commands.add_parser("noise", help="integrated output and input-referred noise")
+    noise = commands.add_parser("noise", help="output and input-referred noise")
     noise.add_argument("noisefile")
     noise.add_argument("acfile")
     noise.add_argument("--column", required=True, help="transimpedance magnitude in ACFILE, ohm")

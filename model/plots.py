@@ -526,9 +526,9 @@ def plot_psrr(data, out):
 
 def plot_eye(data, out):
     parameters, noise_freq, e_n = data["model"]["hi", "tt"]
-    noise = tia.figures(parameters, noise_freq, e_n).in_rms_a
-    budget = link.budget(lambda freq: tia.transimpedance(parameters, freq), noise,
-                         bench.BIT_RATE, order=bench.PRBS_ORDER, q=bench.Q)
+    out_density = tia.output_noise(parameters, noise_freq, e_n)
+    budget = link.receiver_budget(lambda freq: tia.transimpedance(parameters, freq), noise_freq,
+                                  out_density, bench.BIT_RATE, order=bench.PRBS_ORDER, q=bench.Q)
 
     # one 2-UI trace per bit, the decision instant in the middle
     span = budget.samples_per_bit
@@ -558,13 +558,14 @@ def plot_eye(data, out):
     margin = 0.1 * (patterns.max() - patterns.min())
     axis.set_ylim(patterns.min() - margin, patterns.max() + margin)
     axis.set_xlabel("time (ns), decision instant at the centre", fontsize=9)
-    axis.set_ylabel("v(out) change (mV)", fontsize=9)
+    axis.set_ylabel("v(out) change after the receiver filter (mV)", fontsize=9)
     axis.set_title(f"Eye at tt, {EYE_SWING_A * 1e6:.0f} µA pp photocurrent, model", fontsize=10)
     axis.text(0.21, 0.5,
               f"{budget.bit_rate / 1e6:.0f} Mb/s NRZ, PRBS-{budget.order}\n"
               f"opening {budget.opening_ohm * EYE_SWING_A * 1e3:.1f} mV"
               f" ({budget.opening_ohm / 1e3:.2f} kΩ)\n"
               f"ISI {budget.isi_pct:.1f} %\n"
+              f"4th-order Bessel-Thomson at {budget.receiver_hz / 1e6:.0f} MHz\n"
               f"noiseless; '1' raises v(out)",
               transform=axis.transAxes, fontsize=7, va="center",
               bbox={"facecolor": "white", "edgecolor": "0.8", "alpha": 0.9})

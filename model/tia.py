@@ -112,6 +112,25 @@ def noise_gains(p, freq):
     return from_en, from_ir
 
 
+def spectrum_at(noise_freq, e_n, freq):
+    """The amplifier's e_n at freq, log-log between the noise bench's points.
+
+    freq must lie inside the bench's sweep: nothing is extrapolated.
+    """
+    noise_freq = np.asarray(noise_freq, dtype=float)
+    e_n = np.asarray(e_n, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if noise_freq.ndim != 1 or noise_freq.shape != e_n.shape or noise_freq.size < 2:
+        raise MeasureError("spectrum_at: frequency and e_n must be 1-D of equal length, 2 or more")
+    if np.any(noise_freq <= 0) or np.any(np.diff(noise_freq) <= 0) or np.any(e_n <= 0):
+        raise MeasureError("spectrum_at: frequency must increase and e_n must be positive")
+    if freq.min() < noise_freq[0] * (1 - 1e-6) or freq.max() > noise_freq[-1] * (1 + 1e-6):
+        raise MeasureError(
+            f"spectrum_at: {freq.min():g} to {freq.max():g} Hz asked of a spectrum from"
+            f" {noise_freq[0]:g} to {noise_freq[-1]:g} Hz")
+    return 10 ** np.interp(np.log10(freq), np.log10(noise_freq), np.log10(e_n))
+
+
 def output_noise(p, freq, e_n):
     """Output noise density (V/rtHz) from 4kT/R_F and the amplifier's e_n (V/rtHz)."""
     from_en, from_ir = noise_gains(p, freq)

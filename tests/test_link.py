@@ -6,12 +6,15 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import integrate, signal
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.link import (  # noqa: E402
-    TAPS, ber_from_q, budget, eye, nrz_response, prbs, pulse_response, q_from_ber, sensitivity)
+    RECEIVER_NOISE_HZ, TAPS, ber_from_q, bessel_thomson, budget, eye, nrz_response, prbs,
+    pulse_response, q_from_ber, receiver_budget, receiver_noise, sensitivity)
+from model.measure import MeasureError  # noqa: E402
 
 BIT_RATE = 200e6
 UNIT = 1.0 / BIT_RATE
@@ -186,9 +189,9 @@ def test_single_pole_eye(sign):
 # sensitivity and budget
 
 def test_sensitivity():
-    assert sensitivity(5000.0, 25e-9, 5000.0, 7.0) == pytest.approx(350e-9, rel=1e-12)
-    assert sensitivity(2500.0, 50e-9, 5000.0, 7.0) == pytest.approx(1400e-9, rel=1e-12)
-    assert sensitivity(0.0, 25e-9, 5000.0) == math.inf
+    assert sensitivity(5000.0, 125e-6, 7.0) == pytest.approx(350e-9, rel=1e-12)
+    assert sensitivity(2500.0, 250e-6, 7.0) == pytest.approx(1400e-9, rel=1e-12)
+    assert sensitivity(0.0, 125e-6) == math.inf
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -205,5 +208,110 @@ def test_budget(sign):
     assert 0.9 * OHM < result.opening_ohm < OHM
     assert result.i_pp == pytest.approx(2 * 7.0 * 25e-9 * result.midband_ohm / result.opening_ohm)
     assert result.i_avg == pytest.approx(result.i_pp / 2)
+    assert result.noise_v == pytest.approx(25e-9 * result.midband_ohm)
+    assert result.receiver_hz == math.inf
     assert result.time.size == result.output.size == 127 * 32
     assert result.pulse_time.size == result.pulse_output.size == 64 * 32
+
+
+# receiver filter
+
+CORNER = 0.75 * BIT_RATE
+
+
+def scipy_bessel(corner_hz, order=4):
+    b, a = signal.bessel(order, 2 * np.pi * corner_hz, analog=True, norm="mag")
+    return lambda freq: signal.freqs(b, a, 2 * np.pi * np.atleast_1d(freq))[1]
+
+
+def noise_bandwidth(transfer, low=0.0, high=np.inf):
+    """Integral of |H|^2 df, in pieces a decade wide so that quad sees the corner."""
+    edges = [low] + [edge for edge in CORNER * np.geomspace(0.01, 100, 5) if low < edge < high]
+    edges.append(high)
+    return sum(integrate.quad(lambda f: abs(transfer(f)[0]) ** 2, start, stop, limit=200)[0]
+               for start, stop in zip(edges[:-1], edges[1:]))
+
+
+@pytest.mark.parametrize("corner_hz", [150e6, 1.0])
+def test_bessel_corner_and_dc(corner_hz):
+    assert bessel_thomson(0.0, corner_hz) == 1.0
+    assert abs(bessel_thomson(corner_hz, corner_hz)) == pytest.approx(1 / math.sqrt(2), rel=1e-12)
+    assert abs(bessel_thomson(2 * corner_hz, corner_hz)) < 0.5
+
+
+def test_bessel_matches_scipy():
+    freq = np.geomspace(1e5, 1e10, 201)
+    expected = scipy_bessel(CORNER)(freq)
+    assert np.allclose(bessel_thomson(freq, CORNER), expected, rtol=1e-9, atol=0)
+    for other in (3, 5):
+        wrong = np.abs(scipy_bessel(CORNER, other)(freq))
+        assert not np.allclose(wrong, np.abs(expected), rtol=1e-2)
+
+
+def test_bessel_noise_bandwidth():
+    # 1.0464 of the -3 dB frequency for order 4; order 3 gives 1.074, order 5 1.039
+    ours = noise_bandwidth(lambda f: bessel_thomson(np.atleast_1d(f), CORNER))
+    assert ours == pytest.approx(noise_bandwidth(scipy_bessel(CORNER)), rel=1e-6)
+    assert ours / CORNER == pytest.approx(1.0464, abs=1e-4)
+
+
+def test_bessel_flat_group_delay():
+    # the unit delay scaled by the -3 dB frequency, tau = 2.1139 / (2 pi f_c), flat to f_c / 4
+    freq = np.linspace(0, CORNER, 4001)
+    phase = np.unwrap(np.angle(bessel_thomson(freq, CORNER)))
+    delay = -np.gradient(phase, 2 * np.pi * freq)
+    assert delay[1] == pytest.approx(2.113917674904 / (2 * np.pi * CORNER), rel=1e-5)
+    assert np.all(np.abs(delay[freq <= CORNER / 4] / delay[1] - 1) < 1e-3)
+
+
+def test_receiver_noise_white():
+    # white v_n over 1 MHz to 1 GHz gives v_n^2 (B_n - 1 MHz), as H is within 1e-4 of 1 below 1 MHz
+    density = 9e-9
+    freq = np.geomspace(1e5, 1e10, 2001)
+    sigma = receiver_noise(freq, np.full(freq.size, density), CORNER)
+    band = noise_bandwidth(scipy_bessel(CORNER), *RECEIVER_NOISE_HZ)
+    assert sigma == pytest.approx(density * math.sqrt(band), rel=1e-4)
+    whole = noise_bandwidth(scipy_bessel(CORNER))
+    assert sigma == pytest.approx(density * math.sqrt(whole - 1e6), rel=1e-4)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_receiver_budget_flat(sign):
+    # a flat Z_T and white output noise, so the eye is the filter's alone and sigma
+    # follows from its noise bandwidth
+    density = 9e-9
+    freq = np.geomspace(1e6, 1e9, 1201)
+    result = receiver_budget(flat(sign * OHM), freq, np.full(freq.size, density), BIT_RATE, order=7)
+
+    sigma = density * math.sqrt(noise_bandwidth(scipy_bessel(CORNER)) - 1e6)
+    bits = prbs(7)
+    filtered = lambda f: sign * OHM * scipy_bessel(CORNER)(f)  # noqa: E731
+    _, output = nrz_response(bits, filtered, BIT_RATE)
+    opening = eye(output, bits, 32, polarity=sign).opening
+
+    assert result.receiver_hz == CORNER
+    assert result.noise_v == pytest.approx(sigma, rel=1e-4)
+    assert result.opening_ohm == pytest.approx(opening, rel=1e-9)
+    # the filter's own ISI at 0.75 of the bit rate is nil at the best instant
+    assert result.opening_ohm == pytest.approx(OHM, rel=1e-3)
+    assert result.midband_ohm == pytest.approx(OHM, rel=1e-6)
+    assert result.i_pp == pytest.approx(2 * 7.0 * sigma / OHM, rel=1e-3)
+
+
+def test_receiver_budget_filters_the_eye():
+    # the receiver behind a 200 MHz pole costs opening and adds ISI
+    freq = np.geomspace(1e6, 1e9, 1201)
+    density = np.full(freq.size, 9e-9)
+    alone = budget(single_pole(OHM, 200e6), 25e-9, BIT_RATE, order=7)
+    filtered = receiver_budget(single_pole(OHM, 200e6), freq, density, BIT_RATE, order=7)
+    assert filtered.opening_ohm < alone.opening_ohm
+    assert filtered.isi_pct > alone.isi_pct
+
+
+def test_receiver_noise_short_spectrum():
+    freq = np.geomspace(1e5, 5e8, 301)
+    density = np.full(freq.size, 9e-9)
+    with pytest.raises(MeasureError, match="not covered"):
+        receiver_noise(freq, density, CORNER)
+    with pytest.raises(MeasureError, match="not covered"):
+        receiver_budget(flat(OHM), freq, density, BIT_RATE, order=7)

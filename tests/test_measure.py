@@ -14,8 +14,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from model.measure import (  # noqa: E402
-    MeasureError, added_wiring, bandwidth, integrate_noise, linear_range, read_table, spice_value,
-    switch_ratio, wiring, worst)
+    MeasureError, added_wiring, bandwidth, input_density, integrate_noise, linear_range, read_table,
+    spice_value, switch_ratio, wiring, worst)
 from wrdata import write_wrdata  # noqa: E402
 
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+]?[0-9.]")
@@ -148,6 +148,9 @@ def test_ngspice_rc_noise_cli():
     power = 4 * BOLTZMANN * KELVIN * 1e3 * pole * (math.atan(200e6 / pole) - math.atan(1e6 / pole))
     assert figures["out_rms_uv"] == pytest.approx(math.sqrt(power) * 1e6, rel=0.005)
     assert figures["in_rms_na"] == pytest.approx(math.sqrt(power) / 1e3 * 1e9, rel=0.005)
+    # the resistor's own 4kT/R, white once the pole is divided out
+    density = math.sqrt(4 * BOLTZMANN * KELVIN / 1e3)
+    assert figures["in_density_pa"] == pytest.approx(density * 1e12, rel=0.002)
 
 
 def test_noise_band_edges_swapped():
@@ -164,6 +167,81 @@ def test_noise_band_not_covered():
         integrate_noise(freq, np.full(freq.size, 1e-9), 1e6, 200e6)
     with pytest.raises(MeasureError, match="not covered"):
         integrate_noise(freq, np.full(freq.size, 1e-9), 1e5, 1e7)
+
+
+# known answers: input-referred density
+
+def single_pole_zt(freq, resistance=7.6e3, pole=250e6):
+    return resistance / np.abs(1 + 1j * freq / pole)
+
+
+def test_density_white_through_single_pole():
+    current = 1.8e-12
+    noise_freq = log_sweep(1e5, 1e10, 20)
+    ac_freq = log_sweep(1e5, 1e10, 50)
+    out = current * single_pole_zt(noise_freq)
+    density = input_density(noise_freq, out, ac_freq, single_pole_zt(ac_freq), 1e6, 200e6)
+    assert density == pytest.approx(current, rel=5e-4)
+
+
+def test_density_averages_power():
+    # i_n = i_0 sqrt(1 + (f/f_c)^2) has a closed-form power mean, and its amplitude mean is 8% lower
+    current, corner, f1, f2 = 1.2e-12, 50e6, 1e6, 200e6
+    freq = log_sweep(1e5, 1e10, 100)
+    rising = current * np.sqrt(1 + (freq / corner) ** 2)
+    density = input_density(freq, rising * single_pole_zt(freq), freq, single_pole_zt(freq), f1, f2)
+    expected = current * math.sqrt(1 + (f2 ** 3 - f1 ** 3) / (3 * corner ** 2 * (f2 - f1)))
+    assert density == pytest.approx(expected, rel=1e-3)
+
+    inside = (freq >= f1) & (freq <= f2)
+    amplitude_mean = np.trapezoid(rising[inside], freq[inside]) / (f2 - f1)
+    assert abs(amplitude_mean / expected - 1) > 0.05
+
+
+def test_density_band_edges():
+    freq = log_sweep(1e5, 1e10, 50)
+    zt = single_pole_zt(freq)
+    with pytest.raises(MeasureError, match="out of order"):
+        input_density(freq, 1e-12 * zt, freq, zt, 200e6, 1e6)
+
+    # a density rising as f tells a 1-200 MHz band from 0-200 MHz
+    rising = 1e-12 * freq / 1e6
+    density = input_density(freq, rising * zt, freq, zt, 1e6, 200e6)
+    assert density == pytest.approx(1e-12 * math.sqrt((200 ** 3 - 1) / (3 * 199)), rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
+def test_density_worst_corner_both_orders(order):
+    # the same white output noise over a slower pole reads as more input noise
+    noise, resistance, f1, f2 = 120e-9, 7.6e3, 1e6, 200e6
+    poles = {"ss_hot": 150e6, "ff_cold": 250e6}
+    freq = log_sweep(1e5, 1e10, 50)
+    values = []
+    for corner in order:
+        zt = single_pole_zt(freq, resistance, poles[corner])
+        values.append(input_density(freq, np.full(freq.size, noise), freq, zt, f1, f2))
+    index, value = worst(values, "max")
+    assert order[index] == "ss_hot"
+    stretch = (f2 ** 3 - f1 ** 3) / (3 * poles["ss_hot"] ** 2 * (f2 - f1))
+    assert value == pytest.approx(noise / resistance * math.sqrt(1 + stretch), rel=1e-3)
+
+
+def test_density_misaligned_sweeps():
+    freq = log_sweep(1e5, 1e10, 50)
+    short = log_sweep(1e5, 1e8, 50)
+    with pytest.raises(MeasureError, match="not covered by the AC sweep"):
+        input_density(freq, 1e-8 * np.ones(freq.size), short, single_pole_zt(short), 1e6, 200e6)
+    late = log_sweep(1e7, 1e10, 50)
+    with pytest.raises(MeasureError, match="not covered by the noise spectrum"):
+        input_density(late, 1e-8 * np.ones(late.size), freq, single_pole_zt(freq), 1e6, 200e6)
+
+
+def test_density_needs_positive_transimpedance():
+    freq = log_sweep(1e5, 1e10, 20)
+    zt = single_pole_zt(freq)
+    zt[10] = 0.0
+    with pytest.raises(MeasureError, match="must be positive"):
+        input_density(freq, 1e-8 * np.ones(freq.size), freq, zt, 1e6, 200e6)
 
 
 # known answers: dc transfer
@@ -381,6 +459,34 @@ def test_cli_truncated_spectrum():
     assert figures == {}
     assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
     assert result.stderr.startswith("measure: ") and "truncated_noise.txt:6" in result.stderr
+
+
+def cut_last_row(source, path):
+    """The file with its last row cut off mid-number, as a run killed while writing leaves it."""
+    text = source.read_text()
+    path.write_text(text[:text.rstrip().rfind(" ")])
+    return path
+
+
+@pytest.mark.parametrize("which", ["noise", "ac"])
+def test_cli_density_truncated(tmp_path, which):
+    files = {"noise": CASES / "rc_noise.txt", "ac": CASES / "rc_ac.txt"}
+    files[which] = cut_last_row(files[which], tmp_path / f"cut_{which}.txt")
+    with pytest.raises(MeasureError, match="truncated"):
+        read_table(files[which], ["frequency"])
+    result, figures = run_cli("noise", files["noise"], files["ac"], "--column", "zmag")
+    assert result.returncode == 2 and figures == {} and result.stdout == ""
+    assert f"cut_{which}.txt:82" in result.stderr and "truncated" in result.stderr
+
+
+def test_cli_density_ac_stops_in_band(tmp_path):
+    table = read_table(CASES / "rc_ac.txt", ["frequency", "zmag"])
+    kept = table["frequency"] <= 1e8
+    path = write_wrdata(tmp_path / "short_ac.txt",
+                        {"frequency": table["frequency"][kept], "zmag": table["zmag"][kept]})
+    result, figures = run_cli("noise", CASES / "rc_noise.txt", path, "--column", "zmag")
+    assert result.returncode == 2 and figures == {} and result.stdout == ""
+    assert "short_ac.txt" in result.stderr and "not covered by the AC sweep" in result.stderr
 
 
 def test_cli_band_not_covered():

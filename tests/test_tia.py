@@ -16,8 +16,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from wrdata import write_wrdata  # noqa: E402
-from model import bench, corners, tia  # noqa: E402
-from model.measure import MeasureError, wiring  # noqa: E402
+from model import bench, corners, link, tia  # noqa: E402
+from model.measure import MeasureError, integrate_noise, wiring  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -203,6 +203,21 @@ def test_truncated_spectrum_file():
         tia.read_input_noise(CASES / "truncated_input_noise.txt")
 
 
+def test_spectrum_at_power_law():
+    # 1/f noise, e_n ~ f^-1/2, is a line in log-log and is read back exactly between points
+    noise_freq = np.geomspace(1e5, 1e10, 101)
+    e_n = 3e-9 * np.sqrt(1e6 / noise_freq)
+    freq = np.geomspace(1.3e5, 7e9, 57)
+    expected = 3e-9 * np.sqrt(1e6 / freq)
+    assert tia.spectrum_at(noise_freq, e_n, freq) == pytest.approx(expected, rel=1e-9)
+
+
+def test_spectrum_at_refuses_outside():
+    noise_freq = np.geomspace(1e5, 5e8, 51)
+    with pytest.raises(MeasureError, match="asked of a spectrum from 100000 to 5e\\+08 Hz"):
+        tia.spectrum_at(noise_freq, np.full(noise_freq.size, 3e-9), np.geomspace(1e6, 1e9, 11))
+
+
 # the bench's files
 
 def bench_files(folder, p, stop=1e10):
@@ -220,7 +235,27 @@ def test_evaluate_agrees_with_itself(tmp_path):
     assert model.bw_hz == pytest.approx(bw_xtor, rel=2e-3)
     assert 150e6 < model.bw_hz < 400e6
     assert budget.bit_rate == bench.BIT_RATE and budget.order == 15 and budget.q == 7.0
-    assert budget.i_pp == pytest.approx(2 * 7.0 * model.in_rms_a * budget.midband_ohm / budget.opening_ohm)
+    assert budget.receiver_hz == pytest.approx(0.75 * bench.BIT_RATE)
+
+    # the same filtered noise on a grid five times as fine
+    fine = np.geomspace(1e6, 1e9, 6001)
+    density = tia.output_noise(parameters, fine, np.full(fine.size, 3e-9))
+    assert budget.noise_v == pytest.approx(link.receiver_noise(fine, density, 150e6), rel=1e-5)
+    assert budget.i_pp == pytest.approx(2 * 7.0 * budget.noise_v / budget.opening_ohm, rel=1e-12)
+
+    # less noise than unfiltered over 1 MHz to 1 GHz, and the eye still open
+    unfiltered = integrate_noise(fine, density, 1e6, 1e9)
+    assert budget.noise_v < unfiltered
+    assert 0.9 * budget.midband_ohm < budget.opening_ohm < budget.midband_ohm
+
+
+def test_evaluate_noise_short_of_1ghz(tmp_path):
+    ports, _, closed = bench_files(tmp_path, STAGE)
+    freq = np.geomspace(1e5, 5e8, 81)
+    noise = write_wrdata(tmp_path / "short_noise.txt",
+                         {"frequency": freq, "inoise_spectrum": np.full_like(freq, 3e-9)})
+    with pytest.raises(MeasureError, match=r"short_noise.txt: covers .*\(short file\)"):
+        bench.evaluate(ports, noise, closed, 27.0)
 
 
 def test_evaluate_short_file(tmp_path):
@@ -319,7 +354,7 @@ def test_report_every_range(tmp_path):
     assert figures["mid_small_bw_mhz"] == pytest.approx(small_bw / 1e6, rel=1e-4)
     assert figures["en_nv"] == pytest.approx(3.0)
     for name in ("bw_mhz", "bw_xtor_mhz", "bw_error_pct", "zt_dbohm", "in_rms_na", "pm_deg",
-                 "eye_kohm", "isi_pct", "sens_ua_pp"):
+                 "eye_kohm", "isi_pct", "receiver_noise_uv", "sens_ua_pp"):
         assert name in figures and f"mid_{name}" in figures, name
     for name in ("bit_rate_mbps", "prbs_order", "q"):
         assert name in figures, name
@@ -330,7 +365,7 @@ def test_report_every_range(tmp_path):
 def test_bandwidth_error_is_absolute(model_hz, xtor_hz, error_pct):
     model = tia.Figures(zt_ohm=4e3, bw_hz=model_hz, peaking_db=0.0, a0=7.0, crossover_hz=3e8,
                         pm_deg=90.0, in_rms_a=35e-9)
-    budget = SimpleNamespace(opening_ohm=4e3, isi_pct=0.1, i_pp=0.5e-6)
+    budget = SimpleNamespace(opening_ohm=4e3, isi_pct=0.1, noise_v=120e-6, i_pp=0.5e-6)
     figures = dict(bench.range_figures(bench.Result(MID, model, xtor_hz, budget, None)))
     assert figures["bw_error_pct"] == pytest.approx(error_pct, rel=1e-4)
 
