@@ -8,7 +8,8 @@ the bench, row or test that covers it and its state. States come from
 on 2026-12-22, with the core extracted from its layout and the bias and
 reference leaves as schematics, at commit 71a0ccc and the commits before it.
 They are kept as they were recorded. With every leaf extracted (commit
-f482d1b) the same rows move by under 0.5%, as the README's results show.
+f482d1b) the same rows moved by under 0.5%. The high range's rows have
+moved since with R_H of 13 units; the sensitivity table below has them.
 
 .. list-table::
    :header-rows: 1
@@ -218,3 +219,75 @@ commit f482d1b, with all three leaves extracted.
        given holds the three extracted leaves. Every row of the run reads
        "met", none "met on the schematic". model_hi_bw is at most 2.27%
        (ff_hot).
+
+Review of sensitivity (before the work)
+---------------------------------------
+
+The findings of the review of the high range's trade of bandwidth for
+sensitivity (S-1 to S-5). States come from ``signoff run
+signoff/hogback_tia.toml`` at commit 7a4fa91, with all three leaves
+extracted, unless the state names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - S-1
+     - R_H alone reaches the new rows only in a narrow window. 12 units give
+       78.95 dBohm (under 79), 13 units about 20 nA at ff_hot, and 14 units
+       149 MHz at ss_hot, under the specification's 150.
+     - high
+     - Rows set where about 13 units reach them (79 dBohm, 155 MHz, 21 nA),
+       and the window stated by unit count.
+     - ac_hi and noise_hi at every corner (hi_zt_raised, hi_bw_margin,
+       hi_noise_low)
+     - Met, extracted, with 13 units and no C_H. 79.64 dBohm (ff_cold),
+       169.9 MHz (ss_hot) and 20.31 nA (ff_hot). The design note's section
+       Sensitivity gives the window from scratch runs of 12, 13 and 14 units
+       on the schematic core.
+   * - S-2
+     - A wider pair for more gm adds Cgd across the loop and gate on ``in``,
+       and takes the high range to about 112 MHz at ss_hot.
+     - medium
+     - Wider pair dropped. The tail may rise only by what power_budget
+       leaves.
+     - power at tt (power_budget); ac_hi at ss_hot
+     - Met. The pair and tail are unchanged; power_budget reads 2.406 mW
+       against 2.45 mW, and hi_bw_margin 169.9 MHz against 155 MHz.
+   * - S-3
+     - A cascode on M2 takes at least 0.09 V from a swing of 0.26 V at
+       ff_hot and a tail headroom of 47 mV at ss_cold, so mid_linear and
+       lo_linear fall under their rows at the ff, wcs, 85 C crossing.
+     - high
+     - Cascode ruled out; only R_H and C_H change.
+     - dc_mid and dc_lo at every corner and at the crossings
+     - Met. No cascode. mid_linear 74 uA and lo_linear 186 uA at ff_hot, and
+       the crossings report gives them at the crossings.
+   * - S-4
+     - The power rows overlap: 2.406 mW today plus the later detector's
+       0.2 mW is over a 2.6 mW row before any tail change.
+     - medium
+     - power_budget at most 2.45 mW for the IP without the detector; the
+       detector and controller get 0.15 mW of their own.
+     - power at tt (power_budget); the detector's rows come with it
+     - Met for the IP, 2.406 mW. The detector and controller are not built
+       yet, so their share is not measured.
+   * - S-5
+     - The specification's noise figure improves as the bandwidth falls below
+       200 MHz, and the sensitivity used that figure with an unfiltered eye.
+     - medium
+     - Two more figures: the average input-referred density over 1-200 MHz,
+       and a sensitivity with the eye and the noise (1 MHz to 1 GHz) through
+       a fourth-order Bessel-Thomson filter at 0.75 times the bit rate.
+     - noise_hi (hi_noise_density); model (hi_sensitivity); test_measure.py
+       and test_link.py
+     - Met. 1.638 pA/rtHz and 0.260 uA pp at ff_hot, the worst corner. The
+       first design read 2.012 pA/rtHz and 0.330 uA pp there on the same
+       definitions (``signoff sim`` at commit 878a8ce with the new
+       measurements).

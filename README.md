@@ -4,11 +4,13 @@ hogback-tia is a three-range photodiode transimpedance front end for the
 receive lane of an optical-link chip, in IHP SG13G2 with sg13_lv MOS, for a
 1.08 to 1.32 V supply and -40 to 85 C. A PMOS-pair shunt-feedback stage with
 an NMOS mirror load drives the output directly. Its feedback is one of three
-rppd resistors, each with a cap_cmim across it, selected by NMOS switches
-through a static decoder from the `rng1` and `rng0` pins: 74 dBohm and
-150 MHz in the high (low-noise) range, 70 dBohm and 150 MHz in the mid range
-with a photodiode 2.6 times larger, and 62 dBohm and 300 MHz in the low
-(wide-input) range. A mirror bias from a 50 uA reference and a filtered vdd/6
+rppd resistors, selected by NMOS switches through a static decoder from the
+`rng1` and `rng0` pins. The high (low-noise) range has no capacitor across its
+resistor and gives at least 79 dBohm and 155 MHz, with 1.64 pA/rtHz of input
+noise at worst, beyond the specification's 74 dBohm and 150 MHz. The mid range
+gives 70 dBohm and 150 MHz with a photodiode 2.6 times larger, and the low
+(wide-input) range 62 dBohm and 300 MHz, each with a cap_cmim across its
+resistor. A mirror bias from a 50 uA reference and a filtered vdd/6
 divider complete it, and `pd` powers it down to under a microampere. The
 circuit is hand-written ngspice SPICE. Each of the three leaves is drawn by its
 own klayout.db script from the kit's PCells, and one more script places them
@@ -28,7 +30,7 @@ and a link budget in every range.
               |        ref -> M1 --+-- M2 <- ing                       |
               |                  M3 diode  M4 ---------------------+---+--> out
               |                  (NMOS mirror)       pd -> pull-down   |
-              |   in --+-- S_H --[ R_H || C_H ]--------------------+   |
+              |   in --+-- S_H --[ R_H ]---------------------------+   |
               |        +-- S_M --[ R_M || C_M ]--------------------+   |
               |        +-- S_L --[ R_L || C_L ]--------------------+   |
               |   rng1, rng0 -> decoder -> S_H, S_M, S_L gates         |
@@ -50,7 +52,7 @@ order `vdd vss in out rng1 rng0 pd iref`.
 
 | `rng1` | `rng0` | range | feedback (typical) | photodiode it is characterised with |
 |---|---|---|---|---|
-| 1 | either | high | R_H, 7.4 kOhm | 0.1 pF junction and 0.15 pF pad |
+| 1 | either | high | R_H, 12.05 kOhm | 0.1 pF junction and 0.15 pF pad |
 | 0 | 1 | mid | R_M, 4.6 kOhm | 0.5 pF junction and 0.15 pF pad |
 | 0 | 0 | low | R_L, 1.85 kOhm | 0.1 pF junction and 0.15 pF pad |
 
@@ -61,7 +63,7 @@ simulates all three leaves (`tia_core`, `tia_bias` and `tia_ref`) from their
 drawn layouts, extracted with capacitance. The wiring between the leaves is
 judged on the whole macro in its own row below. The figures come from one
 run, `signoff run signoff/hogback_tia.toml` on 2026-12-22 on the sources of
-commit f482d1b, which ended SIGNOFF PASS. The model rows compare the Python
+commit 7a4fa91, which ended SIGNOFF PASS. The model rows compare the Python
 model, with its parameters from that corner's simulations of the extracted
 leaves, against the transistors. Mismatch rows take 16 fixed-seed samples at
 tt and give the worst sample. The stretch row for noise (45 nA) is met at
@@ -73,57 +75,67 @@ The specification's rows, with the standard photodiode:
 
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| hi_zt, transimpedance (dBohm) | extracted | >= 74 | 76.37 | 77.29 | 77.21 | 75.45 | 75.46 |
-| hi_bw, bandwidth (MHz) | extracted | >= 150 | 261.6 | 239.4 | 221.6 | 297.4 | 284.2 |
-| hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 22.87 | 18.96 | 23.40 | 21.28 | 26.41 |
-| hi_pulse, 10 uA pulse (kOhm) | extracted | >= 5.012 | 6.608 |  |  |  |  |
+| hi_zt, transimpedance (dBohm) | extracted | >= 74 | 80.55 | 81.42 | 81.35 | 79.64 | 79.65 |
+| hi_bw, bandwidth (MHz) | extracted | >= 150 | 199.4 | 187.2 | 169.9 | 223.0 | 211.1 |
+| hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 17.66 | 14.73 | 18.00 | 16.43 | 20.31 |
+| hi_pulse, 10 uA pulse (kOhm) | extracted | >= 5.012 | 10.70 |  |  |  |  |
 | lo_zt, transimpedance (dBohm) | extracted | >= 62 | 63.92 | 64.88 | 64.74 | 63.01 | 62.96 |
-| lo_bw, bandwidth (MHz) | extracted | >= 300 | 787.8 | 731.9 | 666.3 | 912.0 | 838.9 |
+| lo_bw, bandwidth (MHz) | extracted | >= 300 | 774.7 | 719.9 | 655.7 | 896.9 | 825.6 |
 | lo_linear, linear input (uA) | extracted | >= 120 | 221.0 | 248.0 | 214.0 | 236.0 | 186.0 |
 | lo_pulse, 120 uA pulse (kOhm) | extracted | >= 1.259 | 1.576 | 1.753 | 1.753 | 1.415 | 1.412 |
-| hi_switch, switch share (%) | extracted | <= 10 | 2.630 | 3.791 | 3.736 | 2.130 | 2.485 |
+| hi_switch, switch share (%) | extracted | <= 10 | 1.595 | 2.267 | 2.247 | 1.299 | 1.518 |
 | lo_switch, switch share (%) | extracted | <= 10 | 2.498 | 3.515 | 3.524 | 2.037 | 2.400 |
 | ref_corner, reference filter (kHz) | extracted | <= 100 | 26.51 | 16.62 | 22.12 | 33.64 | 44.80 |
-| hi_pm, phase margin (deg) | extracted | >= 55 | 90.54 | 91.85 | 92.45 | 89.86 | 89.42 |
-| lo_pm, phase margin (deg) | extracted | >= 55 | 77.98 | 80.19 | 80.64 | 76.91 | 76.18 |
-| hi_pm_mismatch (deg) | extracted | >= 55 | 90.41 (worst of 16, sample 10) |  |  |  |  |
-| lo_pm_mismatch (deg) | extracted | >= 55 | 77.89 (worst of 16, sample 15) |  |  |  |  |
-| hi_overshoot, step (%) | extracted | <= 15 | 0.003034 | 0.002730 | 0.003435 | 0.002533 | 0.004209 |
-| lo_overshoot, step (%) | extracted | <= 15 | 2.873 | 1.674 | 2.421 | 3.058 | 4.192 |
-| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.003791 (worst of 16, sample 6) |  |  |  |  |
-| lo_overshoot_mismatch (%) | extracted | <= 15 | 2.915 (worst of 16, sample 13) |  |  |  |  |
+| hi_pm, phase margin (deg) | extracted | >= 55 | 86.12 | 86.18 | 87.80 | 85.89 | 86.30 |
+| lo_pm, phase margin (deg) | extracted | >= 55 | 78.33 | 80.55 | 80.95 | 77.26 | 76.51 |
+| hi_pm_mismatch (deg) | extracted | >= 55 | 85.97 (worst of 16, sample 15) |  |  |  |  |
+| lo_pm_mismatch (deg) | extracted | >= 55 | 78.13 (worst of 16, sample 15) |  |  |  |  |
+| hi_overshoot, step (%) | extracted | <= 15 | 0.002811 | 0.002120 | 0.002554 | 0.002605 | 0.003635 |
+| lo_overshoot, step (%) | extracted | <= 15 | 2.755 | 1.617 | 2.337 | 2.924 | 4.029 |
+| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.002807 (worst of 16, sample 2) |  |  |  |  |
+| lo_overshoot_mismatch (%) | extracted | <= 15 | 2.812 (worst of 16, sample 8) |  |  |  |  |
 | power, at rest (mW) | extracted | <= 4.5 | 2.406 |  |  |  |  |
-| model_hi_bw, model against transistors (%) | model | <= 10 | 1.893 | 1.606 | 1.871 | 1.788 | 2.272 |
+| model_hi_bw, model against transistors (%) | model | <= 10 | 0.8999 | 0.6586 | 0.8687 | 0.8328 | 1.172 |
 
 The project's own rows, held as firmly as the specification's. The mid range's
-figures are with the large photodiode unless the row says otherwise.
+figures are with the large photodiode unless the row says otherwise. The last
+six hold the high range's trade of bandwidth margin for sensitivity: R_H is
+13 units with no capacitor across it, and the datasheet's section
+Sensitivity gives the noise density and the filtered link's definitions.
 
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | mid_zt, transimpedance (dBohm) | extracted | >= 70 | 72.20 | 73.12 | 73.03 | 71.28 | 71.28 |
-| mid_bw, bandwidth (MHz) | extracted | >= 150 | 269.8 | 252.3 | 223.3 | 310.5 | 286.5 |
-| mid_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 34.51 | 28.84 | 35.68 | 31.59 | 39.52 |
+| mid_bw, bandwidth (MHz) | extracted | >= 150 | 271.1 | 253.7 | 224.4 | 312.1 | 287.7 |
+| mid_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 34.60 | 28.92 | 35.77 | 31.66 | 39.61 |
 | mid_linear, linear input (uA) | extracted | >= 60 | 88.50 | 99.00 | 85.50 | 94.50 | 74.00 |
 | mid_switch, switch share (%) | extracted | <= 10 | 2.532 | 3.584 | 3.574 | 2.063 | 2.422 |
-| mid_pm, phase margin (deg) | extracted | >= 55 | 85.70 | 86.52 | 88.14 | 84.91 | 85.18 |
-| mid_pm_small, standard photodiode (deg) | extracted | >= 55 | 84.38 | 85.86 | 86.53 | 83.78 | 83.22 |
-| mid_pm_mismatch (deg) | extracted | >= 55 | 85.54 (worst of 16, sample 10) |  |  |  |  |
-| mid_pm_small_mismatch (deg) | extracted | >= 55 | 84.22 (worst of 16, sample 10) |  |  |  |  |
-| mid_overshoot, step (%) | extracted | <= 15 | 0.01103 | 0.003310 | 0.004442 | 0.01227 | 0.05512 |
-| mid_overshoot_mismatch (%) | extracted | <= 15 | 0.01403 (worst of 16, sample 10) |  |  |  |  |
+| mid_pm, phase margin (deg) | extracted | >= 55 | 85.17 | 85.98 | 87.64 | 84.37 | 84.67 |
+| mid_pm_small, standard photodiode (deg) | extracted | >= 55 | 83.82 | 85.27 | 85.98 | 83.20 | 82.67 |
+| mid_pm_mismatch (deg) | extracted | >= 55 | 84.98 (worst of 16, sample 15) |  |  |  |  |
+| mid_pm_small_mismatch (deg) | extracted | >= 55 | 83.64 (worst of 16, sample 15) |  |  |  |  |
+| mid_overshoot, step (%) | extracted | <= 15 | 0.05331 | 0.008826 | 0.01610 | 0.05932 | 0.1463 |
+| mid_overshoot_mismatch (%) | extracted | <= 15 | 0.06220 (worst of 16, sample 15) |  |  |  |  |
 | pd_current, powered down (uA) | extracted | <= 10 | 0.1582 | 0.09562 | 0.1401 | 0.2000 | 0.4705 |
 | pd_out, powered down (mV) | extracted | <= 100 | 0.002658 | 0.0001088 | 0.02307 | 0.002240 | 0.1390 |
 | wake_us, wake-up (us) | extracted | <= 2 | 0.7998 | 0.9319 | 0.9142 | 0.6954 | 0.6778 |
-| range_settle_ns, range change (ns) | extracted | <= 20 | 1.310 | 1.315 | 1.405 | 1.233 | 1.308 |
-| hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 4.397 | 4.872 | 4.838 | 4.008 | 4.013 |
-| model_mid_bw, model against transistors (%) | model | <= 10 | 2.568 | 2.195 | 2.341 | 2.532 | 2.868 |
-| model_bw, the model's own high-range bandwidth (MHz) | model | >= 150 | 266.5 | 243.2 | 225.7 | 302.7 | 290.7 |
+| range_settle_ns, range change (ns) | extracted | <= 20 | 1.311 | 1.315 | 1.405 | 1.231 | 1.303 |
+| hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 6.367 | 6.923 | 6.867 | 5.923 | 5.912 |
+| model_mid_bw, model against transistors (%) | model | <= 10 | 3.332 | 2.936 | 2.945 | 3.348 | 3.624 |
+| model_bw, the model's own high-range bandwidth (MHz) | model | >= 150 | 201.2 | 188.5 | 171.4 | 224.8 | 213.6 |
+| hi_zt_raised, high range with the larger R_H (dBohm) | extracted | >= 79 | 80.55 | 81.42 | 81.35 | 79.64 | 79.65 |
+| hi_bw_margin, high range (MHz) | extracted | >= 155 | 199.4 | 187.2 | 169.9 | 223.0 | 211.1 |
+| hi_noise_low, input noise 1-200 MHz (nA rms) | extracted | <= 21 | 17.66 | 14.73 | 18.00 | 16.43 | 20.31 |
+| hi_noise_density, average over 1-200 MHz (pA/rtHz) | extracted | <= 1.70 | 1.445 | 1.226 | 1.540 | 1.309 | 1.638 |
+| hi_sensitivity, filtered link (uA pp) | model | <= 0.28 | 0.2275 | 0.1916 | 0.2383 | 0.2088 | 0.2596 |
+| power_budget, at rest without the detector (mW) | extracted | <= 2.45 | 2.406 |  |  |  |  |
 
 pd_out is a limit of 0.1 V in the configuration, printed here in mV. At
-200 Mb/s NRZ over a PRBS-15 record, the model's eye needs 0.27 to 0.37 uA
-peak-to-peak of photocurrent for Q = 7 (BER 1.3e-12) in the high range, and
-0.41 to 0.56 uA in the mid range with the large photodiode, the most at ff_hot
-in both.
+200 Mb/s NRZ over a PRBS-15 record, with the eye and the noise (1 MHz to 1 GHz)
+taken through a fourth-order Bessel-Thomson receiver filter at 150 MHz, the
+model needs 0.19 to 0.26 uA peak-to-peak of photocurrent for Q = 7
+(BER 1.3e-12) in the high range, and 0.36 to 0.49 uA in the mid range with the
+large photodiode, the most at ff_hot in both.
 
 Every drawn block is also judged on its own layout, in a configuration of
 kind analog with one locked row, and each of these runs ended SIGNOFF PASS on
@@ -131,20 +143,20 @@ the same sources. DRC is clean and LVS matches in all four.
 
 | configuration | block | LVS | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|---|---|
-| `signoff/tia_core.toml` | `tia_core` | 48 devices, 10 ports | 76.5 x 59.2 | 4525 | 310.9 |
+| `signoff/tia_core.toml` | `tia_core` | 52 devices, 10 ports | 76.5 x 59.2 | 4525 | 324.3 |
 | `signoff/tia_bias.toml` | `tia_bias` | 8 devices, 5 ports | 38.2 x 57.4 | 2194 | 61.8 |
 | `signoff/tia_ref.toml` | `tia_ref` | 77 devices, 4 ports | 108.8 x 54.7 | 5950 | 811.8 |
-| `signoff/macro.toml` | `hogback_tia`, with its LEF | 133 devices, 8 ports | 117.7 x 121.0 | 14233 (budget 15000) | 1215.0 |
+| `signoff/macro.toml` | `hogback_tia`, with its LEF | 137 devices, 8 ports | 117.7 x 121.0 | 14233 (budget 15000) | 1227.7 |
 
 | row | block | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| core_hi_bw, high range around the drawn core (MHz) | `tia_core` | extracted | >= 150 | 261.6 | 239.4 | 221.6 | 297.4 | 284.2 |
-| in_wiring, on `in` (fF) | `tia_core` | extracted | <= 40 | 6.283 | | | | |
-| out_wiring, on `out` (fF) | `tia_core` | extracted | <= 40 | 38.37 | | | | |
-| bias_hi_bw, high range around the drawn bias (MHz) | `tia_bias` | extracted | >= 150 | 257.7 | 236.7 | 220.1 | 290.1 | 278.5 |
+| core_hi_bw, high range around the drawn core (MHz) | `tia_core` | extracted | >= 150 | 199.4 | 187.2 | 169.9 | 223.0 | 211.1 |
+| in_wiring, on `in` (fF) | `tia_core` | extracted | <= 40 | 7.346 | | | | |
+| out_wiring, on `out` (fF) | `tia_core` | extracted | <= 40 | 37.90 | | | | |
+| bias_hi_bw, high range around the drawn bias (MHz) | `tia_bias` | extracted | >= 150 | 188.2 | 177.5 | 162.5 | 207.9 | 198.2 |
 | bias_tail_ma, tail current it sets (mA) | `tia_bias` | extracted | 1.8 to 2.2 | 1.954 | 1.814 | 1.886 | 2.007 | 2.029 |
 | ref_corner_drawn, the drawn divider alone (kHz) | `tia_ref` | extracted | <= 100 | 26.18 | 16.44 | 21.89 | 33.14 | 44.16 |
-| macro_hi_bw, high range of the whole macro (MHz) | `hogback_tia` | extracted | >= 150 | 258.3 | 236.5 | 218.9 | 293.8 | 280.7 |
+| macro_hi_bw, high range of the whole macro (MHz) | `hogback_tia` | extracted | >= 150 | 196.3 | 184.3 | 167.3 | 219.6 | 207.9 |
 
 The core's two wiring rows hold the same at every corner. In the bias's
 configuration the core and reference stay schematic, and the tail current is
@@ -155,8 +167,8 @@ own:
 
 | net | added by the macro (fF) | budget (fF) |
 |---|---|---|
-| `in` (with `ing`) | 5.09 | 10 |
-| `out` | 1.20 | 10 |
+| `in` (with `ing`) | 5.10 | 10 |
+| `out` | 1.16 | 10 |
 | `vbp` | 1.64 | 30 |
 | `ref` | 15.43 | 30 |
 
@@ -168,13 +180,16 @@ and 2.25 pF capacitors. `in`, `out`, `rng1`, `rng0`, `vdd` and `vss` are pins
 on its left edge, `pd` and `iref` on its top edge. The datasheet gives their
 places, the design note (section Layout) describes each floorplan and what
 the layout costs, and the crossings report runs every bench at the crossings
-of the specification's ranges.
+of the specification's ranges. Its last run (outside CI, at commit 7a4fa91)
+lists three misses, all of power_budget at the crossings at 1.32 V
+(2.62-2.75 mW against 2.45 mW). That row is defined at typical, 1.2 V and
+27 C, where it is met, and the design note's section Sensitivity says so.
 
 The planted faults are caught. With the pair's gates swapped in the schematic
 and the layout (`tests/faults/swapped_pair.patch`), the high-range pulse reads
-negative, against at least 5.0 kOhm. With C_H typed and drawn 30u wide
-instead of 3u (`tests/faults/wide_feedback_cap.patch`), the model's own
-bandwidth falls under 150 MHz. With the decoder's `rng0` and `rng0b` exchanged
+negative, against at least 5.0 kOhm. With R_H typed and drawn as 18 units
+instead of 13 (`tests/faults/long_feedback.patch`), the model's own bandwidth
+falls under 150 MHz. With the decoder's `rng0` and `rng0b` exchanged
 at its two NOR gates (`tests/faults/decoder_swap.patch`), code 01 selects the
 low range and mid_zt falls under 70 dBohm. With the Via2 on the mirror's
 output drains left out of the layout (`tests/faults/missing_drain_via.patch`),

@@ -13,13 +13,13 @@ schematic. The table below says how each leaf was simulated.
 
 | item | value |
 |---|---|
-| date | 2026-12-22 23:48 UTC |
-| commit | f482d1b |
+| date | 2026-12-23 01:01 UTC |
+| commit | 7a4fa91 |
 | netlists, as signoff printed | Configured netlists |
 | tia_core | extracted from its layout |
 | tia_bias | extracted from its layout |
 | tia_ref | extracted from its layout |
-| wall time | 1152 s |
+| wall time | 1188 s |
 
 ## Crossings
 
@@ -36,41 +36,50 @@ schematic. The table below says how each leaf was simulated.
 
 Stretch rows are printed and gate nothing: hi_noise_stretch.
 The specification holds some rows at named corners only, and `--corner` runs them here
-at the crossings as well: hi_pulse (tt), power (tt).
+at the crossings as well: hi_pulse (tt), power (tt), power_budget (tt).
 
 | row | unit | limit | ss_cold_high_vdd | ff_hot_low_vdd | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| hi_zt | dBohm | at least 74 | 77.167 (met) | 75.3594 (met) | 75.6688 (met) | 75.5673 (met) | 77.1088 (met) | 77.1289 (met) |
-| hi_bw | MHz | at least 150 | 243.798 (met) | 262.523 (met) | 304.559 (met) | 280.95 (met) | 233.035 (met) | 222.921 (met) |
-| hi_noise | nA rms | at most 60 | 19.0956 (met) | 26.0668 (met) | 21.3539 (met) | 26.4743 (met) | 18.8307 (met) | 23.3061 (met) |
-| hi_noise_stretch | nA rms | at most 45 | 19.0956 (met) | 26.0668 (met) | 21.3539 (met) | 26.4743 (met) | 18.8307 (met) | 23.3061 (met) |
-| hi_pulse | kohm | at least 5.012 | 7.22459 (met) | 5.94766 (met) | 6.07696 (met) | 6.06848 (met) | 7.17452 (met) | 7.22805 (met) |
+| hi_zt | dBohm | at least 74 | 81.3555 (met) | 79.5187 (met) | 79.7812 (met) | 79.6908 (met) | 81.3063 (met) | 81.3232 (met) |
+| hi_bw | MHz | at least 150 | 191.306 (met) | 192.203 (met) | 230.727 (met) | 209.426 (met) | 180.614 (met) | 170.818 (met) |
+| hi_noise | nA rms | at most 60 | 14.8057 (met) | 19.8898 (met) | 16.6375 (met) | 20.4462 (met) | 14.4958 (met) | 17.8601 (met) |
+| hi_noise_stretch | nA rms | at most 45 | 14.8057 (met) | 19.8898 (met) | 16.6375 (met) | 20.4462 (met) | 14.4958 (met) | 17.8601 (met) |
+| hi_pulse | kohm | at least 5.012 | 11.70666 (met) | 9.6331 (met) | 9.7625 (met) | 9.7865 (met) | 11.63178 (met) | 11.71918 (met) |
 | lo_zt | dBohm | at least 62 | 64.7821 (met) | 62.839 (met) | 63.1728 (met) | 63.0094 (met) | 64.743 (met) | 64.7112 (met) |
-| lo_bw | MHz | at least 300 | 748.605 (met) | 788.131 (met) | 894.371 (met) | 801.508 (met) | 734.651 (met) | 689.386 (met) |
+| lo_bw | MHz | at least 300 | 736.224 (met) | 775.91 (met) | 880.071 (met) | 789.101 (met) | 723.068 (met) | 678.016 (met) |
 | lo_linear | uA | at least 120 | 255 (met) | 188 (met) | 297 (met) | 257 (met) | 196 (met) | 154 (met) |
-| lo_pulse | kohm | at least 1.259 | 1.737319 (met) | 1.411206 (met) | 1.440548 (met) | 1.436097 (met) | 1.725025 (met) | 1.72014 (met) |
-| hi_switch | % | at most 10 | 2.05874 (met) | 3.42104 (met) | 4.63272 (met) | 4.56373 (met) | 1.75188 (met) | 2.0425 (met) |
-| lo_switch | % | at most 10 | 1.94259 (met) | 3.2779 (met) | 4.27015 (met) | 4.28426 (met) | 1.6795 (met) | 1.9759 (met) |
+| lo_pulse | kohm | at least 1.259 | 1.737319 (met) | 1.411205 (met) | 1.440548 (met) | 1.436097 (met) | 1.725025 (met) | 1.72014 (met) |
+| hi_switch | % | at most 10 | 1.24751 (met) | 2.07688 (met) | 2.78419 (met) | 2.75494 (met) | 1.0661 (met) | 1.24526 (met) |
+| lo_switch | % | at most 10 | 1.94259 (met) | 3.27791 (met) | 4.27015 (met) | 4.28426 (met) | 1.6795 (met) | 1.9759 (met) |
 | ref_corner | kHz | at most 100 | 16.6265 (met) | 44.7778 (met) | 33.62 (met) | 44.7549 (met) | 16.6249 (met) | 22.144 (met) |
-| hi_pm | deg | at least 55 | 92.19379 (met) | 91.5568 (met) | 88.07944 (met) | 88.86218 (met) | 93.52448 (met) | 93.05867 (met) |
-| lo_pm | deg | at least 55 | 80.4144 (met) | 78.94364 (met) | 75.37077 (met) | 76.24311 (met) | 82.04594 (met) | 80.93766 (met) |
-| hi_overshoot | % | at most 15 | 0.002077735 (met) | 0.005095195 (met) | 0.004114854 (met) | 0.005810768 (met) | 0.001394476 (met) | 0.002083232 (met) |
-| lo_overshoot | % | at most 15 | 1.483408 (met) | 3.709353 (met) | 3.95151 (met) | 4.719873 (met) | 0.9509611 (met) | 1.808426 (met) |
+| hi_pm | deg | at least 55 | 86.09525 (met) | 88.7513 (met) | 84.58203 (met) | 86.19776 (met) | 87.3708 (met) | 87.85378 (met) |
+| lo_pm | deg | at least 55 | 80.78225 (met) | 79.21076 (met) | 75.75489 (met) | 76.57352 (met) | 82.3599 (met) | 81.23911 (met) |
+| hi_overshoot | % | at most 15 | 0.001710096 (met) | 0.004198968 (met) | 0.003074747 (met) | 0.004123754 (met) | 0.00171989 (met) | 0.001712109 (met) |
+| lo_overshoot | % | at most 15 | 1.434417 (met) | 3.58194 (met) | 3.774616 (met) | 4.54105 (met) | 0.9466188 (met) | 1.754768 (met) |
 | power | mW | at most 4.5 | 2.61875 (met) | 2.187165 (met) | 2.013424 (met) | 2.091346 (met) | 2.714925 (met) | 2.745012 (met) |
 | mid_zt | dBohm | at least 70 | 73.0103 (met) | 71.1748 (met) | 71.4771 (met) | 71.3679 (met) | 72.9584 (met) | 72.9686 (met) |
-| mid_bw | MHz | at least 150 | 259.335 (met) | 257.486 (met) | 311.979 (met) | 275.318 (met) | 249.217 (met) | 230.77 (met) |
-| mid_noise | nA rms | at most 60 | 28.9587 (met) | 38.8116 (met) | 32.024 (met) | 39.8815 (met) | 28.3547 (met) | 35.3314 (met) |
+| mid_bw | MHz | at least 150 | 260.893 (met) | 258.764 (met) | 313.007 (met) | 276.216 (met) | 250.962 (met) | 232.151 (met) |
+| mid_noise | nA rms | at most 60 | 29.0349 (met) | 38.896 (met) | 32.0975 (met) | 39.9731 (met) | 28.4276 (met) | 35.4228 (met) |
 | mid_linear | uA | at least 60 | 102 (met) | 75 (met) | 119 (met) | 102.5 (met) | 78.5 (met) | 61.5 (met) |
 | mid_switch | % | at most 10 | 1.97297 (met) | 3.31359 (met) | 4.3662 (met) | 4.35516 (met) | 1.69868 (met) | 1.99266 (met) |
-| mid_pm | deg | at least 55 | 86.53784 (met) | 88.11193 (met) | 83.43962 (met) | 85.25986 (met) | 87.98683 (met) | 88.16797 (met) |
-| mid_pm_small | deg | at least 55 | 86.10018 (met) | 85.78964 (met) | 81.86991 (met) | 82.74242 (met) | 87.76786 (met) | 87.13295 (met) |
-| mid_overshoot | % | at most 15 | 0.002793858 (met) | 0.01098765 (met) | 0.1279991 (met) | 0.168152 (met) | 0.00224853 (met) | 0.002801419 (met) |
-| pd_current | uA | at most 10 | 0.1170843 (met) | 0.4008123 (met) | 0.159191 (met) | 0.2247379 (met) | 0.1222638 (met) | 0.3669541 (met) |
-| pd_out | V | at most 0.1 | 1.584391e-07 (met) | 0.000162408 (met) | 1.087857e-07 (met) | 2.306937e-05 (met) | 2.240273e-06 (met) | 0.0001389659 (met) |
-| wake_us | us | at most 2 | 0.924961 (met) | 0.68504 (met) | 0.700101 (met) | 0.688234 (met) | 0.924942 (met) | 0.901226 (met) |
-| range_settle_ns | ns | at most 20 | 1.379028 (met) | 1.284557 (met) | 1.165 (met) | 1.245 (met) | 1.447377 (met) | 1.529308 (met) |
-| hi_overload_ns | ns | at most 20 | 4.9175 (met) | 3.9675 (met) | 3.7925 (met) | 3.7625 (met) | 5.0775 (met) | 5.0725 (met) |
+| mid_pm | deg | at least 55 | 85.98006 (met) | 87.63928 (met) | 82.91243 (met) | 84.7746 (met) | 87.43053 (met) | 87.64726 (met) |
+| mid_pm_small | deg | at least 55 | 85.50066 (met) | 85.25343 (met) | 81.33018 (met) | 82.2293 (met) | 87.14509 (met) | 86.54797 (met) |
+| mid_overshoot | % | at most 15 | 0.006705259 (met) | 0.03777006 (met) | 0.2673316 (met) | 0.3060367 (met) | 0.002810663 (met) | 0.003361702 (met) |
+| pd_current | uA | at most 10 | 0.1170834 (met) | 0.4008119 (met) | 0.1591909 (met) | 0.2247379 (met) | 0.1222644 (met) | 0.3669547 (met) |
+| pd_out | V | at most 0.1 | 1.584359e-07 (met) | 0.0001624078 (met) | 1.087869e-07 (met) | 2.306937e-05 (met) | 2.240246e-06 (met) | 0.0001389654 (met) |
+| wake_us | us | at most 2 | 0.92498 (met) | 0.685047 (met) | 0.700108 (met) | 0.68824 (met) | 0.924953 (met) | 0.901236 (met) |
+| range_settle_ns | ns | at most 20 | 1.376958 (met) | 1.284093 (met) | 1.165 (met) | 1.245 (met) | 1.446143 (met) | 1.520893 (met) |
+| hi_overload_ns | ns | at most 20 | 7.0125 (met) | 5.8275 (met) | 5.6075 (met) | 5.5525 (met) | 7.2675 (met) | 7.2425 (met) |
+| hi_zt_raised | dBohm | at least 79 | 81.3555 (met) | 79.5187 (met) | 79.7812 (met) | 79.6908 (met) | 81.3063 (met) | 81.3232 (met) |
+| hi_bw_margin | MHz | at least 155 | 191.306 (met) | 192.203 (met) | 230.727 (met) | 209.426 (met) | 180.614 (met) | 170.818 (met) |
+| hi_noise_low | nA rms | at most 21 | 14.8057 (met) | 19.8898 (met) | 16.6375 (met) | 20.4462 (met) | 14.4958 (met) | 17.8601 (met) |
+| hi_noise_density | pA/rtHz | at most 1.7 | 1.22523 (met) | 1.63965 (met) | 1.31619 (met) | 1.65112 (met) | 1.21683 (met) | 1.52451 (met) |
+| power_budget | mW | at most 2.45 | **2.61875 (missed)** | 2.187165 (met) | 2.013424 (met) | 2.091346 (met) | **2.714925 (missed)** | **2.745012 (missed)** |
 
 ## Misses
 
-No row was missed at any crossing.
+| row | crossing | figure | limit | verdict |
+|---|---|---|---|---|
+| power_budget | ss_cold_high_vdd | 2.61875 mW | at most 2.45 | missed |
+| power_budget | ff_wcs_cold | 2.714925 mW | at most 2.45 | missed |
+| power_budget | ff_wcs_hot | 2.745012 mW | at most 2.45 | missed |

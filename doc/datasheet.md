@@ -4,8 +4,8 @@ hogback-tia is a three-range photodiode transimpedance front end for the
 receive lane of an optical-link chip, in IHP SG13G2 with sg13_lv MOS. It runs
 from one 1.08 to 1.32 V supply over -40 to 85 C. A PMOS-pair shunt-feedback
 stage with an NMOS mirror load drives the output directly. Two static pins
-select the feedback branch: the high range (at least 74 dBohm and 150 MHz,
-for weak light and low noise), the mid range (at least 70 dBohm and 150 MHz on
+select the feedback branch: the high range (at least 79 dBohm, 155 MHz and
+1.64 pA/rtHz of input noise at worst, for weak light), the mid range (at least 70 dBohm and 150 MHz on
 a photodiode 2.6 times the standard one) or the low range (at least 62 dBohm
 and 300 MHz, for strong light). The block takes a 50 uA reference current,
 makes its own input bias from the supply, and powers down to under a
@@ -22,7 +22,7 @@ microampere from one pin.
               |        ref -> M1 --+-- M2 <- in                        |
               |                  M3 diode  M4 ---------------------+---+--> out
               |                  (NMOS mirror)       pd -> pull-down   |
-              |   in --+-- S_H --[ R_H || C_H ]--------------------+   |
+              |   in --+-- S_H --[ R_H ]---------------------------+   |
               |        +-- S_M --[ R_M || C_M ]--------------------+   |
               |        +-- S_L --[ R_L || C_L ]--------------------+   |
               |   rng1, rng0 -> decoder -> S_H, S_M, S_L gates         |
@@ -47,7 +47,7 @@ order `vdd vss in out rng1 rng0 pd iref`.
 
 | `rng1` | `rng0` | range | feedback (typical) | characterised photodiode |
 |---|---|---|---|---|
-| 1 | either | high | 7.4 kOhm, 13.5 fF | 0.1 pF junction and 0.15 pF pad |
+| 1 | either | high | 12.05 kOhm, none | 0.1 pF junction and 0.15 pF pad |
 | 0 | 1 | mid | 4.6 kOhm, 13.5 fF | 0.5 pF junction and 0.15 pF pad |
 | 0 | 0 | low | 1.85 kOhm, 37.5 fF | 0.1 pF junction and 0.15 pF pad |
 
@@ -63,7 +63,7 @@ Every code turns on exactly one feedback switch, 11 included.
 | photodiode capacitance, high and low range (characterised) | | 0.25 | | pF |
 | photodiode capacitance, mid range (characterised) | | 0.65 | | pF |
 | load on `out` (characterised) | | 100 | | fF |
-| photocurrent, high range, linear | 0 | | 46 | uA |
+| photocurrent, high range, linear | 0 | | 28.5 | uA |
 | photocurrent, mid range, linear | 0 | | 74 | uA |
 | photocurrent, low range, linear | 0 | | 186 | uA |
 
@@ -78,7 +78,7 @@ Every transistor figure is extracted. All three leaves (`tia_core`,
 `tia_bias` and `tia_ref`) are simulated from their drawn layouts with
 capacitance extraction, and the wiring between them is judged on the whole
 macro (section Layout). The figures come from one run, `signoff run
-signoff/hogback_tia.toml` on the sources of commit f482d1b, untrimmed. The model rows come
+signoff/hogback_tia.toml` at commit 7a4fa91, untrimmed. The model rows come
 from the `model` bench of the same run. Mismatch rows take 16 fixed-seed
 samples at tt and give the worst sample.
 
@@ -94,27 +94,27 @@ The high and low ranges, with the standard photodiode:
 
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| hi_zt, transimpedance (dBohm) | extracted | >= 74 | 76.37 | 77.29 | 77.21 | 75.45 | 75.46 |
-| hi_bw, bandwidth (MHz) | extracted | >= 150 | 261.6 | 239.4 | 221.6 | 297.4 | 284.2 |
-| hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 22.87 | 18.96 | 23.40 | 21.28 | 26.41 |
-| hi_pulse, 10 uA pulse (kOhm) | extracted | >= 5.012 | 6.608 |  |  |  |  |
+| hi_zt, transimpedance (dBohm) | extracted | >= 74 | 80.55 | 81.42 | 81.35 | 79.64 | 79.65 |
+| hi_bw, bandwidth (MHz) | extracted | >= 150 | 199.4 | 187.2 | 169.9 | 223.0 | 211.1 |
+| hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 17.66 | 14.73 | 18.00 | 16.43 | 20.31 |
+| hi_pulse, 10 uA pulse (kOhm) | extracted | >= 5.012 | 10.70 |  |  |  |  |
 | lo_zt, transimpedance (dBohm) | extracted | >= 62 | 63.92 | 64.88 | 64.74 | 63.01 | 62.96 |
-| lo_bw, bandwidth (MHz) | extracted | >= 300 | 787.8 | 731.9 | 666.3 | 912.0 | 838.9 |
+| lo_bw, bandwidth (MHz) | extracted | >= 300 | 774.7 | 719.9 | 655.7 | 896.9 | 825.6 |
 | lo_linear, linear input (uA) | extracted | >= 120 | 221.0 | 248.0 | 214.0 | 236.0 | 186.0 |
 | lo_pulse, 120 uA pulse (kOhm) | extracted | >= 1.259 | 1.576 | 1.753 | 1.753 | 1.415 | 1.412 |
-| hi_switch, switch share (%) | extracted | <= 10 | 2.630 | 3.791 | 3.736 | 2.130 | 2.485 |
+| hi_switch, switch share (%) | extracted | <= 10 | 1.595 | 2.267 | 2.247 | 1.299 | 1.518 |
 | lo_switch, switch share (%) | extracted | <= 10 | 2.498 | 3.515 | 3.524 | 2.037 | 2.400 |
 | ref_corner, reference filter (kHz) | extracted | <= 100 | 26.51 | 16.62 | 22.12 | 33.64 | 44.80 |
-| hi_pm, phase margin (deg) | extracted | >= 55 | 90.54 | 91.85 | 92.45 | 89.86 | 89.42 |
-| lo_pm, phase margin (deg) | extracted | >= 55 | 77.98 | 80.19 | 80.64 | 76.91 | 76.18 |
-| hi_pm_mismatch (deg) | extracted | >= 55 | 90.41 (worst of 16, sample 10) |  |  |  |  |
-| lo_pm_mismatch (deg) | extracted | >= 55 | 77.89 (worst of 16, sample 15) |  |  |  |  |
-| hi_overshoot, step (%) | extracted | <= 15 | 0.003034 | 0.002730 | 0.003435 | 0.002533 | 0.004209 |
-| lo_overshoot, step (%) | extracted | <= 15 | 2.873 | 1.674 | 2.421 | 3.058 | 4.192 |
-| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.003791 (worst of 16, sample 6) |  |  |  |  |
-| lo_overshoot_mismatch (%) | extracted | <= 15 | 2.915 (worst of 16, sample 13) |  |  |  |  |
+| hi_pm, phase margin (deg) | extracted | >= 55 | 86.12 | 86.18 | 87.80 | 85.89 | 86.30 |
+| lo_pm, phase margin (deg) | extracted | >= 55 | 78.33 | 80.55 | 80.95 | 77.26 | 76.51 |
+| hi_pm_mismatch (deg) | extracted | >= 55 | 85.97 (worst of 16, sample 15) |  |  |  |  |
+| lo_pm_mismatch (deg) | extracted | >= 55 | 78.13 (worst of 16, sample 15) |  |  |  |  |
+| hi_overshoot, step (%) | extracted | <= 15 | 0.002811 | 0.002120 | 0.002554 | 0.002605 | 0.003635 |
+| lo_overshoot, step (%) | extracted | <= 15 | 2.755 | 1.617 | 2.337 | 2.924 | 4.029 |
+| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.002807 (worst of 16, sample 2) |  |  |  |  |
+| lo_overshoot_mismatch (%) | extracted | <= 15 | 2.812 (worst of 16, sample 8) |  |  |  |  |
 | power, at rest (mW) | extracted | <= 4.5 | 2.406 |  |  |  |  |
-| model_hi_bw, model against transistors (%) | model | <= 10 | 1.893 | 1.606 | 1.871 | 1.788 | 2.272 |
+| model_hi_bw, model against transistors (%) | model | <= 10 | 0.8999 | 0.6586 | 0.8687 | 0.8328 | 1.172 |
 
 The mid range (with the large photodiode unless the row says otherwise),
 power-down and the mode changes:
@@ -122,31 +122,43 @@ power-down and the mode changes:
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | mid_zt, transimpedance (dBohm) | extracted | >= 70 | 72.20 | 73.12 | 73.03 | 71.28 | 71.28 |
-| mid_bw, bandwidth (MHz) | extracted | >= 150 | 269.8 | 252.3 | 223.3 | 310.5 | 286.5 |
-| mid_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 34.51 | 28.84 | 35.68 | 31.59 | 39.52 |
+| mid_bw, bandwidth (MHz) | extracted | >= 150 | 271.1 | 253.7 | 224.4 | 312.1 | 287.7 |
+| mid_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 34.60 | 28.92 | 35.77 | 31.66 | 39.61 |
 | mid_linear, linear input (uA) | extracted | >= 60 | 88.50 | 99.00 | 85.50 | 94.50 | 74.00 |
 | mid_switch, switch share (%) | extracted | <= 10 | 2.532 | 3.584 | 3.574 | 2.063 | 2.422 |
-| mid_pm, phase margin (deg) | extracted | >= 55 | 85.70 | 86.52 | 88.14 | 84.91 | 85.18 |
-| mid_pm_small, standard photodiode (deg) | extracted | >= 55 | 84.38 | 85.86 | 86.53 | 83.78 | 83.22 |
-| mid_pm_mismatch (deg) | extracted | >= 55 | 85.54 (worst of 16, sample 10) |  |  |  |  |
-| mid_pm_small_mismatch (deg) | extracted | >= 55 | 84.22 (worst of 16, sample 10) |  |  |  |  |
-| mid_overshoot, step (%) | extracted | <= 15 | 0.01103 | 0.003310 | 0.004442 | 0.01227 | 0.05512 |
-| mid_overshoot_mismatch (%) | extracted | <= 15 | 0.01403 (worst of 16, sample 10) |  |  |  |  |
+| mid_pm, phase margin (deg) | extracted | >= 55 | 85.17 | 85.98 | 87.64 | 84.37 | 84.67 |
+| mid_pm_small, standard photodiode (deg) | extracted | >= 55 | 83.82 | 85.27 | 85.98 | 83.20 | 82.67 |
+| mid_pm_mismatch (deg) | extracted | >= 55 | 84.98 (worst of 16, sample 15) |  |  |  |  |
+| mid_pm_small_mismatch (deg) | extracted | >= 55 | 83.64 (worst of 16, sample 15) |  |  |  |  |
+| mid_overshoot, step (%) | extracted | <= 15 | 0.05331 | 0.008826 | 0.01610 | 0.05932 | 0.1463 |
+| mid_overshoot_mismatch (%) | extracted | <= 15 | 0.06220 (worst of 16, sample 15) |  |  |  |  |
 | pd_current, powered down (uA) | extracted | <= 10 | 0.1582 | 0.09562 | 0.1401 | 0.2000 | 0.4705 |
 | pd_out, powered down (mV) | extracted | <= 100 | 0.002658 | 0.0001088 | 0.02307 | 0.002240 | 0.1390 |
 | wake_us, wake-up (us) | extracted | <= 2 | 0.7998 | 0.9319 | 0.9142 | 0.6954 | 0.6778 |
-| range_settle_ns, range change (ns) | extracted | <= 20 | 1.310 | 1.315 | 1.405 | 1.233 | 1.308 |
-| hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 4.397 | 4.872 | 4.838 | 4.008 | 4.013 |
-| model_mid_bw, model against transistors (%) | model | <= 10 | 2.568 | 2.195 | 2.341 | 2.532 | 2.868 |
-| model_bw, the model's own high-range bandwidth (MHz) | model | >= 150 | 266.5 | 243.2 | 225.7 | 302.7 | 290.7 |
+| range_settle_ns, range change (ns) | extracted | <= 20 | 1.311 | 1.315 | 1.405 | 1.231 | 1.303 |
+| hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 6.367 | 6.923 | 6.867 | 5.923 | 5.912 |
+| model_mid_bw, model against transistors (%) | model | <= 10 | 3.332 | 2.936 | 2.945 | 3.348 | 3.624 |
+| model_bw, the model's own high-range bandwidth (MHz) | model | >= 150 | 201.2 | 188.5 | 171.4 | 224.8 | 213.6 |
+
+The high range traded its bandwidth margin for transimpedance and noise
+(section Sensitivity), and six rows of the project's hold that trade:
+
+| row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| hi_zt_raised, transimpedance (dBohm) | extracted | >= 79 | 80.55 | 81.42 | 81.35 | 79.64 | 79.65 |
+| hi_bw_margin, bandwidth (MHz) | extracted | >= 155 | 199.4 | 187.2 | 169.9 | 223.0 | 211.1 |
+| hi_noise_low, input noise 1-200 MHz (nA rms) | extracted | <= 21 | 17.66 | 14.73 | 18.00 | 16.43 | 20.31 |
+| hi_noise_density, average over 1-200 MHz (pA/rtHz) | extracted | <= 1.70 | 1.445 | 1.226 | 1.540 | 1.309 | 1.638 |
+| hi_sensitivity, filtered link (uA pp) | model | <= 0.28 | 0.2275 | 0.1916 | 0.2383 | 0.2088 | 0.2596 |
+| power_budget, at rest without the detector (mW) | extracted | <= 2.45 | 2.406 |  |  |  |  |
 
 The reference filter's corner is read at the pair's gate with `tia_ref`
 extracted. The drawn divider alone, loaded by the pair's gate, gives
 16.4 kHz (ss_cold) to 44.2 kHz (ff_hot) in its own configuration
 (row ref_corner_drawn). The high range's input noise is
-dominated by its branch's thermal noise. In the model it is 74% of the noise
-power over 1-200 MHz at tt and 75% at ff_hot, and the amplifier gives the
-rest. The noise falls only with a larger R_H, which would cost bandwidth. In
+dominated by its branch's thermal noise. In the model it is 70% of the noise
+power over 1-200 MHz at tt and 71% at ff_hot, and the amplifier gives the
+rest. In
 the mid range the amplifier's share is close to the resistor's, because the
 large photodiode's capacitance multiplies the amplifier's voltage noise.
 
@@ -158,8 +170,8 @@ The range code is static. A change of code settles quickly: with 2 uA of
 light, going low, mid, high and back to low, `out` stays within 5 mV of its
 new level 1.2 to 1.4 ns after each change (range_settle_ns above, limit
 20 ns). The mid range is meant for the large photodiode. With the standard
-photodiode it is faster still (443 MHz at tt in the model) and its phase
-margin is 83 to 87 deg.
+photodiode it is faster still (451 MHz at tt in the model) and its phase
+margin is 83 to 86 deg.
 
 ### Power-down
 
@@ -187,7 +199,7 @@ final value and `out` within 2 mV of its rest (wakeup bench, same run):
 |---|---|---|---|---|---|
 | wake-up (us), limit 2 | 0.800 | 0.932 | 0.914 | 0.695 | 0.678 |
 | supply current settled (us) | 0.800 | 0.932 | 0.914 | 0.695 | 0.678 |
-| `out` settled (us) | 0.318 | 0.363 | 0.401 | 0.252 | 0.281 |
+| `out` settled (us) | 0.320 | 0.364 | 0.402 | 0.254 | 0.282 |
 | fast-settle window (us) | 2.93 | 5.30 | 3.61 | 2.27 | 1.60 |
 | `ref` left after the window (mV) | 0.33 | 0.31 | 0.30 | 0.36 | 0.16 |
 
@@ -200,15 +212,15 @@ and may wake later than 2 us. No row holds the wake-up time under mismatch.
 
 ### Overload
 
-A 200 uA, 20 ns pulse into the high range, 13 times its linear input, drives
-`out` to 0.66-0.82 V and `in` below ground, where the off switches' junctions
-and the pair clamp it. `out` is back within 10 mV of rest 4.0 to 4.9 ns after
-the pulse ends (hi_overload_ns, limit 20 ns).
+A 200 uA, 20 ns pulse into the high range, 7 to 8 times its linear input,
+drives `out` to 0.66-0.82 V and `in` below ground, where the off switches'
+junctions and the pair clamp it. `out` is back within 10 mV of rest 5.9 to
+6.9 ns after the pulse ends (hi_overload_ns, limit 20 ns).
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| least `in` during the pulse (V) | -0.356 | -0.444 | -0.378 | -0.340 | -0.276 |
-| recovery (ns) | 4.40 | 4.87 | 4.84 | 4.01 | 4.01 |
+| least `in` during the pulse (V) | -0.388 | -0.475 | -0.408 | -0.376 | -0.307 |
+| recovery (ns) | 6.37 | 6.92 | 6.87 | 5.92 | 5.91 |
 
 ## Supply rejection
 
@@ -218,14 +230,14 @@ with it `out`, follows a sixth of any supply change, which sets the
 low-frequency figure. Between the reference filter's corner and the loop's
 bandwidth the stage rejects the supply well, and at high frequency the supply
 reaches `out` through the tail and the mirror. Gain from the supply to `out`
-in the high range, from the `psrr` bench (`make plots` on the circuit and
-layout of commit f482d1b), extracted:
+in the high range, from the `psrr` bench (`make plots` at commit 7a4fa91),
+extracted:
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | 1 kHz (dB) | -16.7 | -16.5 | -16.7 | -16.7 | -16.8 |
-| 1 MHz (dB) | -50.2 | -41.9 | -42.7 | -59.7 | -57.5 |
-| 100 MHz (dB) | -32.1 | -31.7 | -33.7 | -31.9 | -33.2 |
+| 1 MHz (dB) | -50.5 | -42.0 | -42.8 | -60.2 | -56.3 |
+| 100 MHz (dB) | -27.5 | -27.0 | -28.5 | -27.3 | -28.4 |
 
 No row holds the supply rejection, and `signoff run` does not run this
 bench.
@@ -239,39 +251,88 @@ dc benches' `linear_ua`, extracted, from the same run.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| high range linear input (uA) | 55 | 61.5 | 53 | 59 | 46 |
+| high range linear input (uA) | 34.5 | 39 | 33.5 | 36.5 | 28.5 |
 | mid range linear input (uA), row mid_linear | 88.5 | 99 | 85.5 | 94.5 | 74 |
-| low range linear input (uA), row lo_linear | 221 | 248 | 216 | 236 | 186 |
+| low range linear input (uA), row lo_linear | 221 | 248 | 214 | 236 | 186 |
+
+## Sensitivity
+
+The high range spends the bandwidth that the specification does not need on
+sensitivity. Its feedback resistor is 13 units of the rppd segment
+(12.05 kOhm typical) with no capacitor across it, so M2's Cgd and the
+wiring, about 35 fF, are the whole feedback capacitance. Against the first
+design (8 units and a 13.5 fF cap_cmim) the transimpedance rises by 4.2 dB,
+the bandwidth falls from 221.6 to 169.9 MHz at ss_hot, and the input noise
+density at ff_hot from 2.01 to 1.64 pA/rtHz. The resistor still gives about
+70% of the noise power. The high range's linear input falls with it, to
+28.5-39 uA, so a receiver steps to the mid or low range at lower light than
+before.
+
+The average input-referred noise density is the output noise density over
+|Z_T(f)|, both from the same run, averaged in power over 1-200 MHz:
+
+    i_n = sqrt( integral from 1 MHz to 200 MHz of S_out(f) / |Z_T(f)|^2 df / 199 MHz )
+
+It is the row hi_noise_density, and the noise curves below show the density
+that it averages. The specification's own noise figure (output rms over the
+midband Z_T) improves as the bandwidth falls below 200 MHz, which is why this
+figure stands beside it.
 
 ## Link budget
 
 The model sends a PRBS-15 NRZ record (32767 bits) at 200 Mb/s through the
 high range's Z_T(s) with the standard photodiode, and through the mid range's
-with the large one. The rate was chosen so that the specified 150 MHz is 0.75
-of the bit rate. The table gives the eye's vertical opening per ampere of
-peak-to-peak photocurrent, the intersymbol interference, and the peak-to-peak
-photocurrent for Q = 7 (BER 1.3e-12) with the model's input noise, from the
-`model` bench of the run named above. The noise and link figures are
-estimates from .noise. The transistor noise comes from small-signal .noise
-runs at the operating point, and the link budget treats that noise as
-Gaussian and stationary, with no large-signal or supply noise.
+with the large one. The receiver behind the TIA is taken as a fourth-order
+Bessel-Thomson low-pass with its -3 dB point at 0.75 times the bit rate
+(150 MHz), and both the eye and the noise pass through it:
+
+    H(s) = 105 / (s^4 + 10 s^3 + 45 s^2 + 105 s + 105),  s = j 2.1139 f / 150 MHz
+    sigma_out^2 = integral from 1 MHz to 1 GHz of S_out(f) |H(f)|^2 df
+    I_pp = 2 Q sigma_out / (eye opening of Z_T(f) H(f), per ampere)
+
+S_out is the model's output noise density (R_H's 4kT/R and the amplifier's
+e_n shaped by the input node). The table gives, from the `model` bench of the
+run named above, the filtered eye's vertical opening per ampere of
+peak-to-peak photocurrent, its intersymbol interference, the filtered output
+noise, and the peak-to-peak photocurrent for Q = 7 (BER 1.3e-12). The noise
+and link figures are estimates from .noise. The transistor noise comes from
+small-signal .noise runs at the operating point, and the link budget treats
+that noise as Gaussian and stationary, with no large-signal or supply noise.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| high: eye opening (kOhm x I_pp) | 6.583 | 7.317 | 7.239 | 5.919 | 5.928 |
-| high: ISI (%) | 0.11 | 0.14 | 0.15 | 0.14 | 0.10 |
-| high: model input noise (nA rms) | 22.90 | 18.99 | 23.45 | 21.31 | 26.46 |
-| high: photocurrent for Q = 7 (uA pp) | 0.321 | 0.266 | 0.329 | 0.298 | 0.370 |
-| mid: eye opening (kOhm x I_pp) | 4.074 | 4.529 | 4.479 | 3.665 | 3.665 |
-| mid: ISI (%) | 0.06 | 0.08 | 0.08 | 0.00 | 0.01 |
-| mid: model input noise (nA rms) | 34.64 | 28.94 | 35.84 | 31.68 | 39.67 |
-| mid: photocurrent for Q = 7 (uA pp) | 0.485 | 0.405 | 0.502 | 0.444 | 0.555 |
+| high: eye opening (kOhm x I_pp) | 10.221 | 11.192 | 10.904 | 9.337 | 9.296 |
+| high: ISI (%) | 2.07 | 2.57 | 3.42 | 1.36 | 1.63 |
+| high: filtered output noise (uV rms) | 166.1 | 153.2 | 185.6 | 139.3 | 172.4 |
+| high: photocurrent for Q = 7 (uA pp), row hi_sensitivity | 0.228 | 0.192 | 0.238 | 0.209 | 0.260 |
+| mid: eye opening (kOhm x I_pp) | 4.061 | 4.491 | 4.399 | 3.662 | 3.656 |
+| mid: ISI (%) | 0.17 | 0.44 | 0.93 | 0.16 | 0.13 |
+| mid: photocurrent for Q = 7 (uA pp) | 0.430 | 0.361 | 0.450 | 0.394 | 0.493 |
 
 The least sensitivity is at ff_hot in both ranges, where the resistors are
-lowest and the temperature highest: 0.37 uA peak-to-peak in the high range and
-0.56 uA in the mid range. `make model` runs the model at tt from fresh block
-simulations and prints these figures. `link.budget` in `model/link.py` takes
-the bit rate, the PRBS order and Q as arguments.
+lowest and the temperature highest: 0.26 uA peak-to-peak in the high range and
+0.49 uA in the mid range. Before R_H grew, the same definition gave 0.287 uA
+at tt and 0.330 uA at ff_hot in the high range (`signoff sim` of the model
+bench at commit 878a8ce with the filtered budget, model). `make model` runs
+the model at tt from fresh block simulations and prints these figures.
+`link.receiver_budget` in `model/link.py` takes the bit rate, the PRBS order
+and Q as arguments.
+
+## Figures of merit
+
+At tt, extracted, with the model's sensitivity. The first column is the
+design before R_H grew (commit 878a8ce: `signoff run` for Z_T, bandwidth and
+power, and `signoff sim` of noise_hi with the density measurement for the
+density), the second after it (commit 7a4fa91, `signoff run`).
+
+| figure | R_H of 8 units with C_H | R_H of 13 units, no C_H |
+|---|---|---|
+| Z_T (kOhm) | 6.585 | 10.65 |
+| bandwidth (MHz) | 261.6 | 199.4 |
+| power (mW) | 2.406 | 2.406 |
+| input noise density, 1-200 MHz (pA/rtHz) | 1.766 | 1.445 |
+| Z_T x bandwidth / power (kOhm GHz / mW) | 0.716 | 0.883 |
+| the same over the noise density (kOhm GHz / (mW pA/rtHz)) | 0.405 | 0.611 |
 
 ## Model
 
@@ -280,30 +341,30 @@ the mirror's pole-zero pair. `doc/design.md` gives its equations. The `model`
 bench reads each range's parameters at each corner from AC runs of the
 three extracted leaves with the core opened at `ing` (two-port admittances),
 with that range's photodiode on `in`, and the amplifier's input noise from a
-.noise run of the same opened circuit. Its bandwidth lies within 2.3% of the transistors' in the
-high range and within 2.9% in the mid range, at every corner.
+.noise run of the same opened circuit. Its bandwidth lies within 1.2% of the transistors' in the
+high range and within 3.7% in the mid range, at every corner.
 
 | range, corner | C_T (fF) | C_F,eff (fF) | R_F (kOhm) | gm (mS) | g_o (mS) | C_out (fF) | mirror pole, zero (GHz) | model bw (MHz) | transistors (MHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| high, tt | 327 | 51.8 | 7.613 | 9.01 | 1.255 | 367 | 1.30, 2.18 | 266.5 | 261.6 |
-| high, ss_cold | 328 | 51.9 | 8.389 | 9.44 | 1.236 | 366 | 1.46, 2.34 | 243.2 | 239.4 |
-| high, ss_hot | 327 | 51.4 | 8.518 | 8.00 | 1.260 | 381 | 1.04, 1.68 | 225.7 | 221.6 |
-| high, ff_cold | 328 | 52.2 | 6.800 | 10.32 | 1.366 | 362 | 1.60, 2.74 | 302.7 | 297.4 |
-| high, ff_hot | 327 | 51.4 | 6.927 | 8.73 | 1.301 | 369 | 1.15, 1.99 | 290.7 | 284.2 |
-| mid, tt | 727 | 52.9 | 4.752 | 9.01 | 1.255 | 368 | 1.30, 2.18 | 276.7 | 269.8 |
-| mid, ss_cold | 728 | 53.1 | 5.229 | 9.44 | 1.236 | 367 | 1.46, 2.34 | 257.9 | 252.3 |
-| mid, ss_hot | 727 | 52.5 | 5.312 | 8.00 | 1.260 | 382 | 1.04, 1.68 | 228.5 | 223.3 |
-| mid, ff_cold | 728 | 53.3 | 4.247 | 10.32 | 1.366 | 363 | 1.60, 2.74 | 318.4 | 310.5 |
-| mid, ff_hot | 727 | 52.5 | 4.326 | 8.73 | 1.301 | 370 | 1.15, 1.99 | 294.7 | 286.5 |
+| high, tt | 333 | 34.6 | 12.246 | 9.01 | 1.255 | 374 | 1.30, 2.18 | 201.2 | 199.4 |
+| high, ss_cold | 334 | 33.9 | 13.432 | 9.44 | 1.236 | 373 | 1.46, 2.34 | 188.5 | 187.2 |
+| high, ss_hot | 333 | 33.3 | 13.642 | 8.00 | 1.260 | 388 | 1.04, 1.68 | 171.4 | 169.9 |
+| high, ff_cold | 334 | 36.1 | 10.960 | 10.32 | 1.366 | 368 | 1.60, 2.74 | 224.8 | 223.0 |
+| high, ff_hot | 333 | 35.4 | 11.149 | 8.73 | 1.301 | 375 | 1.15, 1.99 | 213.6 | 211.1 |
+| mid, tt | 728 | 51.7 | 4.752 | 9.01 | 1.255 | 377 | 1.30, 2.18 | 280.1 | 271.1 |
+| mid, ss_cold | 729 | 51.8 | 5.229 | 9.44 | 1.236 | 376 | 1.46, 2.34 | 261.1 | 253.7 |
+| mid, ss_hot | 728 | 51.3 | 5.312 | 8.00 | 1.260 | 391 | 1.04, 1.68 | 231.0 | 224.4 |
+| mid, ff_cold | 729 | 52.0 | 4.247 | 10.32 | 1.366 | 372 | 1.60, 2.74 | 322.5 | 312.1 |
+| mid, ff_hot | 728 | 51.3 | 4.326 | 8.73 | 1.301 | 379 | 1.15, 1.99 | 298.2 | 287.7 |
 
 C_T holds the photodiode (250 fF or 650 fF) and C_out the 100 fF load. For
 another photodiode, change `c_t` by the difference (`tia.on_photodiode` does
 it for the two characterised ones). The amplifier's e_n at 100 MHz is 3.00,
-2.62, 3.41, 2.51 and 3.28 nV/rtHz at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+2.61, 3.41, 2.51 and 3.28 nV/rtHz at tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 ## Typical curves
 
-Every curve is from `make plots` on the circuit and layout of commit f482d1b.
+Every curve is from `make plots` at commit 7a4fa91.
 It runs the benches at the five corners with `signoff sim`, with all three
 leaves extracted, and draws them with `model/plots.py`.
 
@@ -345,7 +406,7 @@ extracted.
 ![eye diagram](plots/eye.png)
 
 The model's eye at tt for 10 uA peak-to-peak over the PRBS-15 record at
-200 Mb/s, noiseless, model.
+200 Mb/s, after the receiver filter of the link budget, noiseless, model.
 
 ## Layout
 
@@ -354,10 +415,10 @@ The whole IP is one macro, `hogback_tia`, 117.66 um x 120.97 um
 `layout/hogback_tia.py` places the three drawn leaves, wires them, and writes
 the GDS and a LEF abstract (CLASS BLOCK, each pin on its own metal, and
 obstructions over the rest of every metal up to TopMetal1). `signoff run
-signoff/macro.toml` on the sources of commit f482d1b finds it DRC-clean,
-LVS-matched (133 devices, 8 ports) and its LEF true of the layout. Its own
+signoff/macro.toml` at commit 7a4fa91 finds it DRC-clean,
+LVS-matched (137 devices, 8 ports) and its LEF true of the layout. Its own
 row, macro_hi_bw, is the high range of the whole extracted macro with the
-photodiode, the 100 fF load and the 50 uA sink: 218.9 MHz at ss_hot, the
+photodiode, the 100 fF load and the 50 uA sink: 167.3 MHz at ss_hot, the
 least of the five corners, against 150 MHz.
 
 ![hogback_tia layout](plots/hogback_tia_layout.png)
@@ -387,19 +448,19 @@ wide (`vss` 2 um):
 | `iref` | Metal3 | top | x = 91.46 |
 
 Extracted wiring, from the leaves' and the macro's own extractions at commit
-f482d1b (`make budgets`). Each coupling capacitor counts on both of its nets.
+7a4fa91 (`make budgets`). Each coupling capacitor counts on both of its nets.
 The macro's share is its figure less its leaves' own on the same nets.
 
 | net | in the macro (fF) | in its leaves (fF) | added by the macro (fF) | budget for the addition (fF) |
 |---|---|---|---|---|
-| `in`, with `ing` | 18.10 | 13.01 (core) | 5.09 | 10 |
-| `out` | 39.57 | 38.37 (core) | 1.20 | 10 |
-| `vbp` | 94.19 | 80.30 (core), 12.25 (bias) | 1.64 | 30 |
+| `in`, with `ing` | 19.17 | 14.07 (core) | 5.10 | 10 |
+| `out` | 39.05 | 37.90 (core) | 1.16 | 10 |
+| `vbp` | 94.20 | 80.30 (core), 12.25 (bias) | 1.64 | 30 |
 | `ref` | 52.45 | 7.21 (core), 29.81 (reference) | 15.43 | 30 |
-| all nets | 1215.0 | 310.9 (core), 61.8 (bias), 811.8 (reference) | 30.5 | |
+| all nets | 1227.7 | 324.3 (core), 61.8 (bias), 811.8 (reference) | 29.8 | |
 
 The design note's section Layout describes the core's own layout. Its `in` and `out`
-carry 6.3 fF and 38.4 fF of wiring against 40 fF each, and the switch nodes
-`sw_h`, `sw_m` and `sw_l`, labelled in its top cell, 5.5, 5.4 and 5.8 fF.
+carry 7.3 fF and 37.9 fF of wiring against 40 fF each, and the switch nodes
+`sw_h`, `sw_m` and `sw_l`, labelled in its top cell, 1.4, 4.0 and 5.7 fF.
 
 ![tia_core layout](plots/tia_core_layout.png)

@@ -56,7 +56,7 @@ typical), and there the margin is 1.4 dB.
 
 | range | R (typ) | A0 at ff_cold | Z_T by hand at ff_cold | simulated at ff_cold | limit |
 |---|---|---|---|---|---|
-| high | 8 x 927 = 7.42 kOhm, switch 0.2 kOhm | 7.5 | 5.86 kOhm, 75.4 dBohm | 75.44 dBohm | 74 |
+| high | 13 x 927 = 12.05 kOhm, switch 0.2 kOhm | 7.5 | 9.57 kOhm, 79.6 dBohm | 79.64 dBohm | 74 (79 by the project's row) |
 | low | 2 x 927 = 1.85 kOhm, switch 0.05 kOhm | 7.5 | 1.42 kOhm, 63.0 dBohm | 63.01 dBohm | 62 |
 
 Both branches are built from one unit, rppd 2u x 6.9u (927 Ohm), so the ratio of
@@ -75,30 +75,92 @@ C_F is the feedback capacitor plus M2's Cgd (35 fF, from the same run with
 
 | range | C_F | C_T / (1 + A0) | f_3dB by hand (tt) | ac bench (tt) | least at any corner | limit |
 |---|---|---|---|---|---|---|
-| high | 13.5 + 35 = 49 fF | 45 fF | 222 MHz | 253 MHz | 216 MHz (ss_hot) | 150 |
-| low | 37.5 + 35 = 73 fF | 45 fF | 710 MHz | 780 MHz | 661 MHz (ss_hot) | 300 |
+| high | 35 fF, no C_H | 45 fF | 162 MHz | 199 MHz | 170 MHz (ss_hot) | 150 (155 by the project's row) |
+| low | 37.5 + 35 = 73 fF | 45 fF | 710 MHz | 775 MHz | 656 MHz (ss_hot) | 300 |
 
-M2's Cgd already does most of the compensation in the high range, so C_H is the
-smallest cap_cmim that is sensible to draw (3u x 3u). C_L (5u x 5u) holds the
-low range's phase margin at ff_hot, where its loop is fastest.
+M2's Cgd is the whole compensation of the high range, which needs no C_H
+(section Sensitivity). C_L (5u x 5u) holds the low range's phase margin at
+ff_hot, where its loop is fastest. The hand formula takes the amplifier as
+ideal and reads low; the model, with the mirror's pole-zero pair and C_out,
+comes within 1.2% of the transistors.
 
 ## Stability
 
 The mirror pole is gm3 / C(d1): 12 mS over about 0.9 pF of mirror gate, near
 2.1 GHz, well above either loop's crossover (about 200 MHz high, 560 MHz low).
-The loop benches measure 89.8 deg (high) and 78.1 deg (low) at the worst
-corner, against 55 deg. The small-signal steps overshoot at most 2.9% (low
-range, ff_hot).
+The loop benches measure 85.9 deg (high, with R_H of 13 units and no C_H)
+and 76.5 deg (low) at the worst corner, against 55 deg. The small-signal
+steps overshoot at most 4.0% (low range, ff_hot, extracted).
 
 ## Noise
 
-The feedback resistor gives sqrt(4kT/R x 199 MHz) = 21.1 nA rms at 27 C. The
-amplifier's input voltage noise, e_n, is about 3.0 nV/rtHz at 100 MHz. We read
-it in a scratch `.noise` run of `hogback_tia_open` with `in` and `ing` held
-AC-grounded, so it includes the mirror. Across C_T + C_F = 0.415 pF it adds
-e_n 2 pi C sqrt((f2^3 - f1^3)/3) = 12.8 nA. Together that is 24.7 nA by hand;
-noise_hi reads 22.9 nA at tt and 26.4 nA at ff_hot, the worst corner, against
-60 nA (stretch 45 nA).
+The feedback resistor gives sqrt(4kT/R x 199 MHz) = 16.5 nA rms at 27 C
+with R_H of 12.05 kOhm. The amplifier's input voltage noise, e_n, is about
+3.0 nV/rtHz at 100 MHz. We read it in a scratch `.noise` run of
+`hogback_tia_open` with `in` and `ing` held AC-grounded, so it includes the
+mirror. Across C_T + C_F = 0.40 pF it adds e_n 2 pi C sqrt((f2^3 - f1^3)/3)
+= 12.4 nA. Together that is 20.6 nA by hand. noise_hi reads 17.7 nA at tt and
+20.3 nA at ff_hot, the worst corner, against 60 nA (stretch 45 nA, and 21 nA
+by the project's row). The output's roll-off above 170-220 MHz trims the
+integral, which is why the bench reads under the hand figure.
+
+## Sensitivity
+
+The first high range met 150 MHz with about 48% to spare (221.6 MHz at
+ss_hot, extracted), and R_H's own 4kT/R was about 74% of its input noise power.
+That margin buys transimpedance and noise: a larger R_H with no C_H, so that
+the feedback capacitance is M2's Cgd and the wiring. Everything the receiver
+cares about improves with R, and the bandwidth is what it costs. The rows
+that hold the trade are the project's: at least 79 dBohm and 155 MHz, at most
+21 nA and 1.70 pA/rtHz, and at most 0.28 uA pp for the filtered link at every
+corner, within 2.45 mW at tt.
+
+Only the unit count moves, so the window is a short table. These runs are
+scratch copies with the schematic core, C_H removed and S_H at 5u
+(`signoff sim signoff/hogback_tia.toml ac_hi noise_hi --schematic` at each
+corner), with the extracted result at the bottom:
+
+| R_H | Z_T, least (dBohm, ff_cold) | bandwidth, least (MHz, ss_hot) | noise, most (nA, ff_hot) | verdict |
+|---|---|---|---|---|
+| 12 units | 78.95 | 176.4 | 21.12 | misses 79 dBohm and 21 nA |
+| 13 units | 79.64 | 162.5 | 20.09 | meets every row |
+| 14 units | 80.28 | 150.6 | 19.17 | misses 155 MHz |
+| 13 units, extracted (commit 7a4fa91) | 79.64 | 169.9 | 20.31 | meets every row |
+
+Thirteen units it is. With S_H at 3u the same branch reads 160.9 MHz at
+ss_hot, because the switch's resistance adds to R_H's, so S_H stays at 5u.
+The extracted core reads 4.6% more bandwidth at ss_hot than the schematic
+one (169.9 against 162.5 MHz; bias_hi_bw, which closes the loop around the
+schematic core, reads 162.5 MHz too). At commit 878a8ce, before the change,
+they agreed within 0.7% (221.6 against 220.1 MHz). We have not traced the difference, so the schematic's 162.5 MHz is the
+figure to design against, and it still meets 155 MHz.
+
+Two other ways to more sensitivity do not fit. A cascode on M2 would need at
+least 0.09 V, and `out` has only 0.26 V above its rest at ff_hot before the
+low and mid ranges' 10% knee, while the tail keeps 47 mV to spare at ss_cold.
+It would take mid_linear to about 49 uA and lo_linear to about 102 uA at the
+ff, wcs, 85 C crossing, under their 60 uA and 120 uA (hand estimates). More
+gm from a wider pair brings more Cgd across the loop and more gate on `in`:
+1.25 times the gm at the same current needs M1 and M2 about 1.6 times wider,
+and the high range would fall to about 112 MHz at ss_hot by the same kind of
+estimate. The tail stays as it is. The power row leaves only 1.8% more
+current, and thirteen units meet every row without it.
+
+At the crossings of the specification's ranges (commit 7a4fa91, extracted)
+the trade's rows keep their margins: the least hi_zt_raised is 79.52 dBohm
+(ff MOS, 1.08 V, 85 C), the least hi_bw_margin 170.8 MHz (ff MOS with wcs
+passives, 85 C), and the most hi_noise_low and hi_noise_density 20.45 nA and
+1.651 pA/rtHz (ss MOS with bcs passives, 85 C). The tightest bandwidth of all
+is the ss_hot corner's own 169.9 MHz. The crossings report lists
+power_budget as missed at the three crossings at 1.32 V (2.62-2.75 mW),
+because the crossing runs hold every row at every crossing. That budget is
+defined at typical, 1.2 V and 27 C, where it reads 2.406 mW, and the
+specification's power row (4.5 mW) is met at every crossing.
+
+The trade has its costs, all inside their rows. The high range's linear input
+falls from 46-61.5 uA to 28.5-39 uA, its overload recovery grows from 4.9 to
+6.9 ns at worst, and its phase margin falls from 89.4 to 85.9 deg at worst.
+The datasheet's figures of merit compare the two designs at tt.
 
 ## Switches
 
@@ -107,7 +169,7 @@ With about 0.98 V of gate drive at tt:
 
 | switch | size | Ron by hand | share of branch | dc bench, worst corner | limit |
 |---|---|---|---|---|---|
-| S_H | 5u/0.13u | about 150 Ohm | 2.0% | 3.8% (ss_cold) | 10% |
+| S_H | 5u/0.13u | about 150 Ohm | 1.2% | 2.3% (ss_cold) | 10% |
 | S_L | 20u/0.13u | about 36 Ohm | 1.9% | 3.6% (ss_hot) | 10% |
 
 ## Low-range input range
@@ -166,8 +228,7 @@ The fallback of the plan, 4.5 units, would lift the linear input by some 10%
 but leave only 0.3 dB of transimpedance margin at the fast corners, so we kept
 five.
 
-S_M is 8u for a branch 1.6 times below R_H, so its share is the same 2% as
-S_H's by hand. dc_mid reads 2.5% at tt and 3.6% at ss_cold.
+S_M is 8u, so its share is about 2% of its branch by hand. dc_mid reads 2.5% at tt and 3.6% at ss_cold.
 
 ## Range decoder
 
@@ -372,9 +433,20 @@ period gives the exact steady state. The eye is folded at the sampling instant
 of widest opening, and the photocurrent for a Q factor is
 I_pp = 2 Q sigma / opening, with sigma the output noise. The default bit rate
 is 200 Mb/s, where the specified 150 MHz bandwidth would be 0.75 of the bit
-rate, a little above the usual 0.7 for NRZ. At every corner the eye's ISI is
-under 0.2% and 0.27-0.37 uA peak-to-peak gives Q = 7 (BER 1.3e-12). The
-bit rate, the PRBS order and Q are arguments of `link.budget`.
+rate, a little above the usual 0.7 for NRZ.
+
+A sensitivity depends on what follows the TIA, so the budget states its
+receiver: a fourth-order Bessel-Thomson low-pass at 0.75 times the bit rate
+(`link.bessel_thomson`), the usual reference receiver for NRZ. Both the eye
+(Z_T(f) H(f)) and the noise pass through it, the noise being the model's
+output density integrated in power from 1 MHz to 1 GHz
+(`link.receiver_budget`). Its noise bandwidth is 1.046 times its corner, and
+the tests hold it against scipy's Bessel filter. Without the filter the
+noise of the roll-off region above 200 MHz went uncounted, and a narrower
+TIA looked better than it is (design review finding S-5). With R_H of 13 units the
+filtered eye's ISI is 1.4-3.4% and 0.19-0.26 uA peak-to-peak gives Q = 7
+(BER 1.3e-12) at the five corners (commit 7a4fa91). The bit rate, the PRBS
+order and Q are arguments of `link.receiver_budget`.
 
 ## Layout
 
@@ -395,20 +467,24 @@ sources, so `cs` never leaves the row. The mirror is the second row, in the
 same ABBA order under the pair (dummy, M3a, M4a, M4b, M3b, dummy, eight 10u
 fingers a unit) with its gates towards the pair. Its `d1` and `out` straps
 meet the pair's on two short Metal3 drops. The third row is one array of
-seventeen equal rppd units (2u x 6.9u, same direction, 2.9 um pitch). From
-the left it holds a dummy, R_L's two units, R_H's eight, R_M's five and a
-dummy, and the chains zigzag on Metal1 pads. R_H runs from its far end back
-towards R_L, so R_L and R_H reach `out` at one Metal1 jumper, and a short
-Metal2 riser in the gap beside R_L takes that jumper up to the Metal3 out line
-above the array. No out strap crosses the array. R_M has an odd count, so its
-`out` end is at the top of its last unit, straight under the out line. S_L
-sits under R_L's first unit, and S_H and S_M side by side under the start of
-their branches, with `in` as one Metal2 strap along the three. C_L stands at
-the left of the array, and C_M and C_H at the right, all just under the out
-line so that their TopMetal1 leads stay short. The bottom plates are reached
-on Metal4 from the branch starts. The output pull-down stands right of the
-mirror on its substrate tie, and its drain drops about 2 um on Metal2 onto
-R_M's out end. The range decoder is at the bottom left, below C_L, as seven
+22 equal rppd units (2u x 6.9u, same direction, 2.9 um pitch). From the left
+it holds a dummy, R_L's two units, R_H's thirteen, R_M's five and a dummy,
+and the chains zigzag on Metal1 pads. The script draws the array from the
+three counts with its left end fixed, so a longer branch grows to the right,
+away from the decoder. R_H runs from its switch end back towards R_L, and
+both branches reach `out` through one Metal2 riser in the gap between them,
+whichever pad R_H ends on. The riser takes `out` up to the Metal3 out line
+above the array, and no out strap crosses the array. R_M has an odd count,
+so its `out` end is at the top of its last unit, straight under the out line.
+The right dummy's tie runs in the gap on its left, so the array ends on the
+old right edge. S_L sits under R_L's first unit, and S_H and S_M side by side
+under the start of their branches, with `in` as one Metal2 strap along the
+three. C_L stands at the left of the array just under the out line. There is
+no room right of the array for C_M, so it stands just above the out line,
+right of the mirror. Its bottom plate comes straight up from `sw_m` on Metal4
+and crosses the out line once, and C_L's is reached on Metal4 from R_L's
+start. The output pull-down stands right of the mirror on its substrate tie,
+moved with R_M's end, and its drain drops onto it on Metal2. The range decoder is at the bottom left, below C_L, as seven
 columns of a PMOS over an NMOS on one poly line. `rng1`, `rng0` and `rng0b`
 cross the columns on Metal2, `vdd` comes down on Metal3 to a rail over the
 PMOS, and `selh`, `selm` and `sell` run on Metal3 under the switches to their
@@ -419,26 +495,29 @@ in the mirror and the array), so LVS drops them. The schematic's finger widths
 are the drawn ones. The model's current depends on the finger width as well as
 on the total, as the failure log records.
 
-Extracted wiring, from `signoff run signoff/tia_core.toml` at commit 71a0ccc
+Extracted wiring, from `signoff run signoff/tia_core.toml` at commit 7a4fa91
 (the `core_ac_hi` bench's `wiring` figures, which count each coupling
-capacitor on both of its nets, and `model/measure.py wiring` on the same
-extracted netlist for the switch nodes; the total is the run's pex figure):
+capacitor on both of its nets, and `model/measure.py wiring` on the
+`signoff extract` netlist of the same layout for the other nets; the total is
+the run's pex figure):
 
 | net | wiring (fF) | budget |
 |---|---|---|
-| `in` | 6.3 | at most 40 |
+| `in` | 7.3 | at most 40 |
 | `ing` | 6.7 | |
-| `out` | 38.4 | at most 40 |
+| `out` | 37.9 | at most 40 |
 | `cs` | 97.7 | |
 | `d1` | 56.3 | |
-| `sw_h`, `sw_m`, `sw_l` | 5.5, 5.4, 5.8 | |
-| all nets | 310.9 | |
+| `sw_h`, `sw_m`, `sw_l` | 1.4, 4.0, 5.7 | |
+| all nets | 324.3 | |
 
-Before the mid range `out` had 37.5 fF. Of the 0.9 fF more, 0.64 fF is
-coupling to `sw_m` through C_M's own lead. The wiring between `out` and the
-input (`ing` 1.10 fF, `in` 0.02 fF, read from the extracted netlist) is
-about 1.1 fF, beside M2's Cgd of about 35 fF, and
-`d1`'s 56 fF adds some 6% to the mirror node's 0.9 pF.
+With R_H's thirteen units the `in` strap is longer (6.3 fF before), and
+without C_H's lead `out` carries 0.5 fF less (38.4 fF before). The largest
+couplings on `out` are to `ing` (1.10 fF), `sw_l` (0.84 fF) and `sw_m`
+(0.74 fF). The wiring between `out` and the input (`ing` 1.10 fF, `in`
+under 0.05 fF) is about 1.1 fF, beside M2's Cgd of about 35 fF, which is now
+the high range's whole feedback capacitance. `d1`'s 56 fF adds some 6% to the
+mirror node's 0.9 pF.
 
 What the layout costs was measured against the same circuit as a schematic with
 no wire loads (`signoff sim signoff/hogback_tia.toml ... --schematic --samples
@@ -458,13 +537,14 @@ while S_M is off. hi_bw at ss_hot went from 229.5 MHz, extracted, before the
 mid range (commit 0c4c397) to 221.6 MHz after it (commit 71a0ccc), and lo_bw
 from 680.9 to 666.3 MHz. Both keep a wide margin.
 
-The crossings of the specification's ranges were run four times with `make
+The crossings of the specification's ranges were run five times with `make
 crossings`. The first run was on the schematic, with estimated loads and the 5u
 fingers, at commit 8985ca5 with the crossing benches still uncommitted. The
 second run was on the extracted core before the mid range. The third, with the
 mid range, power-down and the mode benches, was on the redrawn core at commit
-38abeb6. The fourth, at commit f482d1b, simulated all three leaves extracted,
-and the crossings report holds it. None found a miss. From the third to the
+38abeb6. The fourth, at commit f482d1b, simulated all three leaves
+extracted. The fifth, at commit 7a4fa91 with R_H of 13 units, is the one the
+crossings report holds. The first four found no miss. From the third to the
 fourth, wake_us and range_settle_ns fell by under 1% and every other figure
 moved by under 0.2%, except hi_overshoot, which stays a few thousandths of a
 percent (at ff_wcs_cold it went from 0.0021% to 0.0014%). The least low-range transimpedance
@@ -490,7 +570,8 @@ via stacks from it hold the cap's bottom plate. The diode is one 20u finger
 at 0.5 um, the tail's own finger. `signoff run signoff/tia_bias.toml` at
 commit f482d1b gives a tail current of 1.814 mA (ss_cold) to 2.029 mA
 (ff_hot), equal to five figures to the same circuit with the schematic bias,
-and bias_hi_bw 220.1 MHz at ss_hot. The single-finger devices' stripes pass
+and bias_hi_bw 220.1 MHz at ss_hot. At commit 7a4fa91, with R_H of 13 units,
+the tail current is the same and bias_hi_bw reads 162.5 MHz at ss_hot. The single-finger devices' stripes pass
 0.045 um from their gate straps, so no stripe can leave on Metal1 past the
 strap. The cut and the PMOS switches are therefore drawn gate-down, and their
 drains leave on the far side.
@@ -544,9 +625,13 @@ some 8,700 um2.
 `in` pin is the one point where `ing` meets `in`, so the loop benches and the
 product still differ only there. The macro adds 5.1 fF to `in`, about 1.6%
 of the input node with the standard photodiode. macro_hi_bw, the high range of
-the whole extracted macro, reads 218.9 MHz at ss_hot against 221.6 MHz for
-hi_bw with the leaves extracted alone, which is about what that capacitance
-takes. The longest wire is `ref`, which gains 15.4 fF, harmless on a node that
+the whole extracted macro, read 218.9 MHz at ss_hot against 221.6 MHz for
+hi_bw with the leaves extracted alone (commit f482d1b), which is about what
+that capacitance takes. With R_H of 13 units it reads 167.3 MHz against
+169.9 MHz (commit 7a4fa91). The core's redraw moved its `in` and `pd` labels.
+The assembly lands its wires on its leaves' labels and on the left end of
+the core's out line, so its wires moved with them and none had to be
+redrawn by hand. The longest wire is `ref`, which gains 15.4 fF, harmless on a node that
 carries 5.4 pF.
 
 The LEF abstract comes from the same shapes as the GDS. Each pin is its 1 um

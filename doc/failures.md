@@ -196,3 +196,22 @@ The first `ref_alone` bench included the shared fixture file, and signoff
 refused it ("nothing but cload is on the node out"), because `tia_ref` has no
 `out`. The bench now writes the fixture's 0.5 Ohm supply itself and includes
 only the pins.
+
+## Twelve and fourteen units of R_H
+In scratch runs on the schematic core without C_H, 12 units of R_H read
+78.95 dBohm at ff_cold and 21.12 nA at ff_hot, against 79 dBohm and 21 nA,
+and 14 units read 150.6 MHz at ss_hot, against 155 MHz. Only 13 units meet
+all three, so R_H is 13 units.
+
+## A dummy of the redrawn array tied only to itself
+Moving the core's resistor array 0.67 um left put the left dummy's tie wire
+past the end of the mirror's substrate tie. The dummy was shorted only to
+itself, and LVS still matched, because it drops shorted dummies. Reading the
+extracted netlist showed it. The mirror's tie now starts 0.75 um left of the
+array.
+
+## The planted model fault lost its capacitor
+The fault that drew C_H 30u wide could not apply once C_H was removed. The
+fault on the model's bandwidth is now R_H typed and drawn as 18 units instead
+of 13, which takes the high range under 150 MHz (122.5 MHz at ss_hot in a
+scratch copy) and the model's bandwidth with it.
