@@ -5,8 +5,11 @@ with the figure it predicts beside the one simulated. The figures in the
 sections on the stage are schematic. They come from the whole circuit in
 `signoff run signoff/hogback_tia.toml` at commit 03efdc9, before the core was
 drawn, with estimated wire loads and with the tail and mirror in 5u fingers,
-unless a scratch run is named. The layout section at the end gives the
-extracted figures, and the README's table holds every row extracted.
+unless a scratch run is named. The high range's figures are the exception:
+since R_H grew to thirteen units (section Sensitivity) they, and the other
+figures in the same tables, come from the extracted circuit at commit
+7a4fa91. The layout section at the end gives the extracted figures, and the
+README's table holds every row extracted.
 
 ## The stage
 
@@ -56,7 +59,7 @@ typical), and there the margin is 1.4 dB.
 
 | range | R (typ) | A0 at ff_cold | Z_T by hand at ff_cold | simulated at ff_cold | limit |
 |---|---|---|---|---|---|
-| high | 13 x 927 = 12.05 kOhm, switch 0.2 kOhm | 7.5 | 9.57 kOhm, 79.6 dBohm | 79.64 dBohm | 74 (79 by the project's row) |
+| high | 13 x 927 = 12.05 kOhm, switch 0.2 kOhm | 7.5 | 9.57 kOhm, 79.6 dBohm | 79.64 dBohm, extracted | 74 (79 by the project's row) |
 | low | 2 x 927 = 1.85 kOhm, switch 0.05 kOhm | 7.5 | 1.42 kOhm, 63.0 dBohm | 63.01 dBohm | 62 |
 
 Both branches are built from one unit, rppd 2u x 6.9u (927 Ohm), so the ratio of
@@ -75,19 +78,20 @@ C_F is the feedback capacitor plus M2's Cgd (35 fF, from the same run with
 
 | range | C_F | C_T / (1 + A0) | f_3dB by hand (tt) | ac bench (tt) | least at any corner | limit |
 |---|---|---|---|---|---|---|
-| high | 35 fF, no C_H | 45 fF | 162 MHz | 199 MHz | 170 MHz (ss_hot) | 150 (155 by the project's row) |
-| low | 37.5 + 35 = 73 fF | 45 fF | 710 MHz | 775 MHz | 656 MHz (ss_hot) | 300 |
+| high | 35 fF, no C_H | 45 fF | 162 MHz | 199 MHz, extracted | 170 MHz (ss_hot), extracted | 150 (155 by the project's row) |
+| low | 37.5 + 35 = 73 fF | 45 fF | 710 MHz | 775 MHz, extracted | 656 MHz (ss_hot), extracted | 300 |
 
 M2's Cgd is the whole compensation of the high range, which needs no C_H
 (section Sensitivity). C_L (5u x 5u) holds the low range's phase margin at
 ff_hot, where its loop is fastest. The hand formula takes the amplifier as
-ideal and reads low; the model, with the mirror's pole-zero pair and C_out,
+ideal and reads low. The model, with the mirror's pole-zero pair and C_out,
 comes within 1.2% of the transistors.
 
 ## Stability
 
 The mirror pole is gm3 / C(d1): 12 mS over about 0.9 pF of mirror gate, near
-2.1 GHz, well above either loop's crossover (about 200 MHz high, 560 MHz low).
+2.1 GHz, well above either loop's crossover (136 MHz high and 558 MHz low at
+tt, extracted).
 The loop benches measure 85.9 deg (high, with R_H of 13 units and no C_H)
 and 76.5 deg (low) at the worst corner, against 55 deg. The small-signal
 steps overshoot at most 4.0% (low range, ff_hot, extracted).
@@ -100,7 +104,7 @@ with R_H of 12.05 kOhm. The amplifier's input voltage noise, e_n, is about
 `hogback_tia_open` with `in` and `ing` held AC-grounded, so it includes the
 mirror. Across C_T + C_F = 0.40 pF it adds e_n 2 pi C sqrt((f2^3 - f1^3)/3)
 = 12.4 nA. Together that is 20.6 nA by hand. noise_hi reads 17.7 nA at tt and
-20.3 nA at ff_hot, the worst corner, against 60 nA (stretch 45 nA, and 21 nA
+20.3 nA at ff_hot, the worst corner, extracted, against 60 nA (stretch 45 nA, and 21 nA
 by the project's row). The output's roll-off above 170-220 MHz trims the
 integral, which is why the bench reads under the hand figure.
 
@@ -169,7 +173,7 @@ With about 0.98 V of gate drive at tt:
 
 | switch | size | Ron by hand | share of branch | dc bench, worst corner | limit |
 |---|---|---|---|---|---|
-| S_H | 5u/0.13u | about 150 Ohm | 1.2% | 2.3% (ss_cold) | 10% |
+| S_H | 5u/0.13u | about 150 Ohm | 1.2% | 2.3% (ss_cold), extracted | 10% |
 | S_L | 20u/0.13u | about 36 Ohm | 1.9% | 3.6% (ss_hot) | 10% |
 
 ## Low-range input range
