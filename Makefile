@@ -12,7 +12,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # benches' post-scripts call python3: take the project's own
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical model test pytest budgets signoff crossings layout plots setup clean
+.PHONY: all typical model test pytest budgets signoff crossings layout plots setup clean rtl lint ctrl-bench
 
 all: typical
 
@@ -49,7 +49,23 @@ plots: setup layout
 	python3 model/plots.py build/plots/spec doc/plots
 	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/plot_layout.py tia_core hogback_tia
 
-test: layout pytest budgets signoff
+test: layout rtl lint pytest budgets signoff
+
+# the range controller: its testbench compiled by Icarus, and a lint of the RTL
+rtl: build/rtl/range_ctrl_tb.vvp
+
+build/rtl/range_ctrl_tb.vvp: rtl/range_ctrl.sv rtl/range_ctrl_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ rtl/range_ctrl.sv rtl/range_ctrl_tb.sv
+
+lint:
+	verilator --lint-only -Wall rtl/range_ctrl.sv
+
+# the ctrl_bench of the sign-off: prints ctrl_failures and ctrl_unknown. It
+# runs the bench that `make rtl` compiled, and builds nothing, because
+# signoff may start it at several corners at once
+ctrl-bench:
+	vvp -n build/rtl/range_ctrl_tb.vvp
 
 # wiring that the macro adds to its leaves' nets, each held to its budget
 EXTRACTED := build/extracted
@@ -72,7 +88,7 @@ pytest: setup
 
 # every configuration runs whole and the pending list is printed whatever
 # the verdicts; only a FAIL stops CI
-signoff: setup layout
+signoff: setup layout rtl
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; echo; done; \
 	echo "signoff/pending:"; \

@@ -129,6 +129,8 @@ Sensitivity gives the noise density and the filtered link's definitions.
 | hi_noise_density, average over 1-200 MHz (pA/rtHz) | extracted | <= 1.70 | 1.445 | 1.226 | 1.540 | 1.309 | 1.638 |
 | hi_sensitivity, filtered link (uA pp) | model | <= 0.28 | 0.2275 | 0.1916 | 0.2383 | 0.2088 | 0.2596 |
 | power_budget, at rest without the detector (mW) | extracted | <= 2.45 | 2.406 |  |  |  |  |
+| ctrl_failures, controller against its reference model (cycles) | RTL | 0 | 0 (no corner) |  |  |  |  |
+| ctrl_unknown, unknown outputs after reset (cycles) | RTL | 0 | 0 (no corner) |  |  |  |  |
 
 pd_out is a limit of 0.1 V in the configuration, printed here in mV. At
 200 Mb/s NRZ over a PRBS-15 record, with the eye and the noise (1 MHz to 1 GHz)
@@ -195,24 +197,38 @@ low range and mid_zt falls under 70 dBohm. With the Via2 on the mirror's
 output drains left out of the layout (`tests/faults/missing_drain_via.patch`),
 LVS finds M4's drains open. With the macro's `vbp` and `ref` wires exchanged
 where they land on the core (`tests/faults/swapped_bias_wires.patch`), the
-macro's LVS finds the two nets wired differently. `signoff/pending`, which CI
-prints, has no open items.
+macro's LVS finds the two nets wired differently. With the range controller's
+hold compared one sample short (`tests/faults/short_hold.patch`), its
+testbench finds the outputs differing from the reference model.
+
+Automatic range selection is being built. Its controller, `range_ctrl` in
+`rtl/range_ctrl.sv`, is synthesisable SystemVerilog and lints clean with
+Verilator. Its self-checking testbench compares it with a reference model of
+the ladder over directed cases and 200,000 cycles of seeded random light in
+Icarus, and the rows ctrl_failures and ctrl_unknown hold it at 0. The
+detector, the new ports and the whole circuit ranging itself are not built
+yet. They stand in `signoff/pending`, which CI prints, and every sign-off run
+of this commit ends SIGNOFF PASS with them listed there.
 
 ## Use
 
     make             # the whole circuit at typical: every bench at tt, figures printed
-    make test        # what CI runs: the layout, pytest, the wiring budgets, then each sign-off configuration whole, then the pending list
+    make test        # what CI runs: the layout, the controller's bench and lint, pytest, the wiring budgets, then each sign-off configuration whole, then the pending list
     make layout      # the three leaves' GDS, the macro's GDS and its LEF, under build/
     make budgets     # the wiring that the macro adds between its leaves, each net against its budget
     make model       # the Python model at typical from fresh block simulations, with its link budget
     make plots       # the datasheet's curves in doc/plots/, from the benches at every corner, and the layout
     make crossings   # outside CI: every bench at the crossing corners, written to doc/crossings.md
+    make rtl         # the range controller's testbench, compiled by Icarus
+    make lint        # Verilator's lint of the controller
+    make ctrl-bench  # the compiled testbench, printing ctrl_failures and ctrl_unknown
 
 The first two set up a Python virtual environment in `.venv` from
 `requirements.txt` (numpy, scipy, matplotlib, pytest) on first use. They need
-ngspice, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python with the kit's
-PCell library (`PYTHON_EXE`, by default `/opt/eda/bin/python3`), and
-`signoff`, the sign-off command installed on the project's machines.
+ngspice, Icarus Verilog and Verilator, the IHP SG13G2 kit under `PDK_ROOT`,
+KLayout's Python with the kit's PCell library (`PYTHON_EXE`, by default
+`/opt/eda/bin/python3`), and `signoff`, the sign-off command installed on the
+project's machines.
 `signoff` is a tool this project needs and does not contain. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
@@ -222,6 +238,7 @@ means that everything that failed is on the pending list.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `tia_core`, `tia_bias`, `tia_ref`, and the top `hogback_tia` |
+| `rtl/` | the range controller (`range_ctrl.sv`) and its self-checking testbench (`range_ctrl_tb.sv`) |
 | `benches/` | plain ngspice decks, one a bench, with shared fixtures in `benches/include/` (supply, reference sink and load; the static pins; both photodiodes) |
 | `layout/` | one klayout.db script a drawn block (`tia_core.py`, `tia_bias.py`, `tia_ref.py`), the macro's assembly and LEF (`hogback_tia.py`), the drawing steps they share (`draw.py`), and `plot_layout.py`, which renders a layout |
 | `model/` | the small-signal model (`tia.py`), the link budget (`link.py`), the `model` bench (`bench.py`), the plots (`plots.py`) and the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring and what the macro adds to it) |

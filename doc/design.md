@@ -316,6 +316,48 @@ library), its spread was 0.70 mV sigma, most of it the rhigh divider's own
 parts in a thousand could wake later than 2 us. No row holds `wake_us` under
 mismatch, and the datasheet says so.
 
+## Range controller
+
+Automatic ranging is being built, and its controller comes first.
+`range_ctrl` (`rtl/range_ctrl.sv`) samples the detector's two decisions on
+each rising edge of `clk` and keeps the range on a ladder. The pins name the
+ladder's top (`rng1` high gives high, mid, low; `rng1` low and `rng0` high
+gives mid, low; both low gives low alone). It steps one range down when
+`over` is seen on 2 of the last 8 samples, this one included, and one range
+up when `under` has held, with `over` low, on each of the last 256 samples.
+The 4 samples after every change are ignored, because they see the change's
+own settling, and every count starts again after them. With `auto` low the
+pins pass straight through to the decoder and the controller waits at the
+top.
+
+The state is the number of steps below the top rather than the range itself,
+so that reset is a constant and a change of pins in auto mode keeps the same
+number of steps, clamped at low. `pd` resets it at once, and the reset is
+released two clock edges after `pd` falls, so no flop leaves reset in the
+middle of a clock edge. Verilator's lint (`make lint`) is clean, and Yosys's
+generic synthesis maps it to 111 cells, 23 of them flops.
+
+Its testbench (`rtl/range_ctrl_tb.sv`) holds a reference model written from
+the rules above, not from the RTL. The model keeps every sample since the
+last change and counts over them, and the bench compares the two every cycle.
+The directed cases cover:
+
+- every pin code with `auto` low;
+- one `over` in 8 against two;
+- two `over`s 7 samples apart against 8 apart;
+- 255 samples of `under` against 256, and a run broken by a sample with both;
+- the large photodiode's ladder and a change of pins;
+- `auto` and `pd` dropped in mid-run.
+
+200,000 cycles of seeded random light follow: dark, middling and bright
+stretches of random length with noise on the decisions, and now and then a
+`pd` pulse, a toggle of `auto` or a change of pins. The seed is fixed, so the
+run is the same every time. It steps down 93 times and up 43 times with no
+difference from the model and no unknown output. Scratch mutants were tried on a copy of the
+RTL. A hold one sample short, a blanking of 3, a window of 9, a reset
+released one edge early, `under` counted with `over` high, and the window fed
+`under` instead of `over` each gave at least 45 failing cycles.
+
 ## Reference and bias
 
 `tia_ref` divides vdd by 6 with 24 equal rhigh units (0.5u x 100u, 324 kOhm

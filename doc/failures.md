@@ -215,3 +215,10 @@ The fault that drew C_H 30u wide could not apply once C_H was removed. The
 fault on the model's bandwidth is now R_H typed and drawn as 18 units instead
 of 13, which takes the high range under 150 MHz (122.5 MHz at ss_hot in a
 scratch copy) and the model's bandwidth with it.
+
+## The controller stepped up past a lowered top
+The first random run of the controller's testbench failed 373 cycles. With the
+pins lowered below the range in use, a step up wrapped the count of steps
+below the top, and the model's own count went negative. Both took "up" to
+mean fewer steps below the top. A step up now needs the range to be under
+the top, in the RTL and in the model alike.
