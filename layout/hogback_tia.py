@@ -18,8 +18,9 @@ def size(name):
     return layout.top_cell().dbbox()
 
 
-def shift(point, dx):
-    return point[0] + dx, point[1]
+# the point one wire's half-width inside the right end of the line under a label
+def line_end(cell, layer, point):
+    return reach(cell, layer, point, core_x, core_y)[1] - WIRE / 2, point[1]
 
 
 # x span of the leaf's merged metal under one of its labels, in the macro's coordinates
@@ -61,10 +62,10 @@ PD_LINE, REF_LINE, VDD_LINE = channel + 0.7, channel + 1.7, channel + 2.7
 VSS_RAIL = channel + 4.1
 PD_TOP = core_top + 0.8
 
-# where the bias's two lines land on the core: the tail's gate line at its
-# right end, the pair's gate line at its right M1 unit
-vbp_land = shift(at(core, "vbp"), 62.36)
-ref_land = shift(at(core, "ref"), 18.0)
+# where the bias's two lines land on the core: the right end of the tail's
+# gate line and of the pair's gate line, found from the core's own metal
+vbp_land = line_end(core_cell, "Metal2", at(core, "vbp"))
+ref_land = line_end(core_cell, "Metal2", at(core, "ref"))
 
 # vbp: from the bias's left edge along the top on Metal4
 vbp_bias = at(bias, "vbp")
@@ -131,6 +132,7 @@ stack(vss_port[0], VSS_RAIL, "Metal1", "Metal3")
 # feedback capacitors' plates
 ing_core = at(core, "ing")
 in_core = at(core, "in")
+# midway between the two M2 units, whose gate vias sit 6 um apart on the line
 JOIN_X = ing_core[0] + 3.0
 stack(JOIN_X, ing_core[1], "Metal2", "Metal4")
 stack(JOIN_X, in_core[1], "Metal2", "Metal4")

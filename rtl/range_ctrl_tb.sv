@@ -247,6 +247,10 @@ module range_ctrl_tb;
         directed();
         random_light(200000);
         repeat (2) @(negedge clk);
+        // a bench that compared too little, or never stepped, has checked nothing
+        if (checks < 200000 || downs < 10 || ups < 10)
+            $fatal(1, "the bench exercised too little: %0d checks, %0d steps down, %0d up",
+                   checks, downs, ups);
         $display("ctrl_checks = %0d", checks);
         $display("ctrl_steps_down = %0d", downs);
         $display("ctrl_steps_up = %0d", ups);

@@ -98,10 +98,14 @@ The specification's rows, with the standard photodiode:
 | model_hi_bw, model against transistors (%) | model | <= 10 | 0.8999 | 0.6586 | 0.8687 | 0.8328 | 1.172 |
 
 The project's own rows, held as firmly as the specification's. The mid range's
-figures are with the large photodiode unless the row says otherwise. The last
-six hold the high range's trade of bandwidth margin for sensitivity: R_H is
-13 units with no capacitor across it, and the datasheet's section
-Sensitivity gives the noise density and the filtered link's definitions.
+figures are with the large photodiode unless the row says otherwise. The six
+rows from hi_zt_raised to power_budget hold the high range's trade of
+bandwidth margin for sensitivity: R_H is 13 units with no capacitor across
+it, and the datasheet's section Sensitivity gives the noise density and the
+filtered link's definitions. The two ctrl rows are neither model, schematic nor extracted.
+They judge the range controller's RTL in Icarus, no corner bears on them,
+and their figures come from `signoff run signoff/hogback_tia.toml` in the
+clean-clone CI run of commit c0a2ae4, which ended SIGNOFF PASS.
 
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
