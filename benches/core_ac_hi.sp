@@ -1,14 +1,15 @@
 * core_ac_hi: the drawn core alone in the high range, closed as in the product
-* the bias and reference leaves stay schematic in this configuration
+* the bias, reference and detector leaves stay schematic in this configuration
 .include ../cells/tia_bias.sp
 .include ../cells/tia_ref.sp
+.include ../cells/tia_detect.sp
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
 .include include/pins.sp
 .param range1=1 range0=0 pdown=0 supplyac=0
 
 ipd in 0 dc 0 ac 1
-xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xdut vdd 0 in out rng1 rng0 pd iref clk hogback_tia_fixed
 xpd in 0 photodiode
 
 .control

@@ -5,7 +5,7 @@
 .param range1=1 range0=0 pdown=0 supplyac=0
 
 ipd in 0 dc 0
-xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xdut vdd 0 in out rng1 rng0 pd iref clk hogback_tia_fixed
 xpd in 0 photodiode
 
 .control

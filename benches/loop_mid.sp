@@ -9,7 +9,7 @@
 ipd in 0 dc 0
 vprobe in ing dc 0 ac {probe_v}
 iprobe 0 in dc 0 ac {probe_i}
-xdut vdd 0 in ing out rng1 rng0 pd iref hogback_tia_open
+xdut vdd 0 in ing out rng1 rng0 pd iref clk over under clkg hogback_tia_fixed_open
 xpd in 0 photodiode_large
 
 .control

@@ -7,7 +7,7 @@
 .include include/pins.sp
 .param range1=1 range0=0 pdown=0 supplyac=0
 
-xdut vdd 0 in ing out rng1 rng0 pd iref hogback_tia_open
+xdut vdd 0 in ing out rng1 rng0 pd iref clk over under clkg hogback_tia_fixed_open
 xpd in 0 photodiode
 
 * DC loop through 1 kH, AC grounds through 1 mF, as in model_ports

@@ -5,7 +5,7 @@
 .include include/pins.sp
 .param range1=0 range0=1 pdown=0 supplyac=0
 
-xdut vdd 0 in ing out rng1 rng0 pd iref hogback_tia_open
+xdut vdd 0 in ing out rng1 rng0 pd iref clk over under clkg hogback_tia_fixed_open
 xpd in 0 photodiode_large
 
 .include include/ports.sp

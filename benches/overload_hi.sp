@@ -7,7 +7,7 @@
 
 * pulse from 10 ns to 30 ns with 100 ps edges
 ipd in 0 dc 0 pwl(0 0 10n 0 10.1n {ipulse} 30.1n {ipulse} 30.2n 0)
-xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xdut vdd 0 in out rng1 rng0 pd iref clk hogback_tia_fixed
 xpd in 0 photodiode
 
 .control

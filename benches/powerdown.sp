@@ -5,21 +5,21 @@
 .param range1=1 range0=0 pdown=1 supplyac=0
 
 ipd in 0 dc 0
-xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xdut vdd 0 in out rng1 rng0 pd iref clk auto sel1 sel0 hogback_tia
 xpd in 0 photodiode
 
 .control
 save v(out) v(iref) i(vsupply)
 
-* no transient fallback for the operating point, so a failed one stops here
+* no transient fallback for the operating point, so a failed one stops the
+* run. It is the transient's own: a separate op would use up the controller's
+* one Icarus run
 optran 1 1 1 0 10u 0
-op
+tran 1n 2u
 if $sim_status gt 0
-  echo "powerdown_error: the operating point did not converge"
+  echo "powerdown_error: the operating point or the transient failed"
   quit 1
 end
-
-tran 1n 2u
 
 * the supply's own current, drawn out of it, as a magnitude
 meas tran drawn avg i(vsupply) from=0.5u to=2u

@@ -7,7 +7,7 @@
 
 * 20 ns pulse from 5 ns with 100 ps edges
 ipd in 0 dc 0 pwl(0 0 5n 0 5.1n {ipulse} 25.1n {ipulse} 25.2n 0)
-xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xdut vdd 0 in out rng1 rng0 pd iref clk hogback_tia_fixed
 xpd in 0 photodiode
 
 .control

@@ -1,7 +1,10 @@
 * range_change: low, mid, high, low with 2 uA of light, settling after each change
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
-.param pdown=0 supplyac=0
+* an XSPICE device cuts ngspice's trtol to 1; xtrtol gives back the 7 that
+* every other deck runs at
+.option xtrtol=7
+.param pdown=0 supplyac=0 automode=0
 .param ilight=2u
 
 * codes 00, 01, 11, 00 held 100 ns each, 100 ps edges through 1 kohm
@@ -11,9 +14,11 @@ vrange0 range0drive 0 pwl(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0)
 rrange0 range0drive rng0 1k
 vpdown pdowndrive 0 {pdown*vdd}
 rpdown pdowndrive pd 1k
+vauto autodrive 0 {automode*vdd}
+rauto autodrive auto 1k
 
 ipd in 0 dc {ilight}
-xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xdut vdd 0 in out rng1 rng0 pd iref clk auto sel1 sel0 hogback_tia
 xpd in 0 photodiode
 
 .control

@@ -7,7 +7,7 @@
 
 * step at 5 ns with a 100 ps edge
 ipd in 0 dc 0 pwl(0 0 5n 0 5.1n {istep})
-xdut vdd 0 in out rng1 rng0 pd iref hogback_tia
+xdut vdd 0 in out rng1 rng0 pd iref clk hogback_tia_fixed
 xpd in 0 photodiode
 
 .control

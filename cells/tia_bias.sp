@@ -1,5 +1,5 @@
-* tia_bias: tail gate bias, one tail finger as diode
-.subckt tia_bias vdd vss iref vbp pd
+* tia_bias: tail gate bias, one tail finger as diode, and the detector's threshold current
+.subckt tia_bias vdd vss iref vbp pd iref_th
 
 * one finger of the tail's 40, same 20u finger: 50 uA in, 2.0 mA in the tail
 xmdiode diode diode vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1
@@ -30,4 +30,11 @@ xmcut diode pdb iref vss sg13_lv_nmos w=4u l=0.13u
 * iref clamp: the sink is fed from vss while powered down
 * 2u: 0.26-0.45 kohm, iref held 13-23 mV below ground
 xmclamp iref pd vss vss sg13_lv_nmos w=2u l=0.13u
+* threshold current for the detector, 10 uA, on the filtered vbp
+* 2.8u rather than a fifth of the diode's 20u: at this width the kit's PMOS
+* carries some 40% more a micron (10.3 uA at tt, 9.8 to 10.9 over corners).
+* In power-down vbp goes to vdd, and its own switch cuts it as well. 1u
+* switch: some 0.5 kohm, 5 mV at 10 uA
+xmth thmid vbp vdd vdd sg13_lv_pmos w=2.8u l=0.5u
+xmthcut iref_th pd thmid vdd sg13_lv_pmos w=1u l=0.13u
 .ends tia_bias

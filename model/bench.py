@@ -11,7 +11,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from model import link, tia
+from model import link, ranging, tia
 from model.measure import MeasureError, bandwidth, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,7 +22,12 @@ DECKS = {"ports_hi": ("model_ports.sp", "ports.txt"),
          "ports_mid": ("model_ports_mid.sp", "ports.txt"),
          "closed_mid": ("model_closed_mid.sp", "ac.txt"),
          "ports_lo": ("model_ports_lo.sp", "ports.txt"),
-         "closed_lo": ("model_closed_lo.sp", "ac.txt")}
+         "closed_lo": ("model_closed_lo.sp", "ac.txt"),
+         "kick": ("detect_kick.sp", "kick.txt")}
+
+# the clock's kick on out, high range and dark, over five clock periods
+# after the detector's flops have taken their first edges
+KICK_WINDOW_S = (100e-9, 200e-9)
 
 
 class Range(NamedTuple):
@@ -116,7 +121,7 @@ class Result(NamedTuple):
     noise: tuple
 
 
-def evaluate(ports, noise, closed, temp_c, bit_rate=BIT_RATE, order=PRBS_ORDER, q=Q):
+def evaluate(ports, noise, closed, temp_c, kick_v=0.0, bit_rate=BIT_RATE, order=PRBS_ORDER, q=Q):
     """One range's parameters and figures from its ports, noise and closed-loop files."""
     freq, y = tia.read_admittances(ports)
     require_sweep(ports, freq)
@@ -133,7 +138,7 @@ def evaluate(ports, noise, closed, temp_c, bit_rate=BIT_RATE, order=PRBS_ORDER, 
     grid = receiver_grid()
     out_density = tia.output_noise(parameters, grid, tia.spectrum_at(noise_freq, e_n, grid))
     budget = link.receiver_budget(lambda f: tia.transimpedance(parameters, f), grid, out_density,
-                                  bit_rate, order=order, q=q)
+                                  bit_rate, order=order, q=q, kick_v=kick_v)
     return Result(parameters, model, bw_xtor, budget, (noise_freq, e_n))
 
 
@@ -143,9 +148,12 @@ def receiver_grid():
     return np.geomspace(low, high, round(RECEIVER_POINTS_PER_DECADE * math.log10(high / low)) + 1)
 
 
-def evaluate_ranges(files, temp_c):
-    """Every range's result from the run's files by deck name."""
-    return {key: evaluate(files[deck.ports], files["noise"], files[deck.closed], temp_c)
+def evaluate_ranges(files, temp_c, kick_v=0.0):
+    """Every range's result from the run's files by deck name.
+
+    The kick is measured in the high range and taken off every range's eye.
+    """
+    return {key: evaluate(files[deck.ports], files["noise"], files[deck.closed], temp_c, kick_v)
             for key, deck in RANGES.items()}
 
 
@@ -173,6 +181,7 @@ def range_figures(result):
         ("eye_kohm", budget.opening_ohm / 1e3),
         ("isi_pct", budget.isi_pct),
         ("receiver_noise_uv", budget.noise_v * 1e6),
+        ("kick_uv", budget.kick_v * 1e6),
         ("sens_ua_pp", budget.i_pp * 1e6),
     ]
 
@@ -213,7 +222,8 @@ def main():
     try:
         (run / ".spiceinit").write_text(spiceinit(header))
         files = {name: simulate(run, name, header, netlist) for name in DECKS}
-        results = evaluate_ranges(files, temp_c)
+        kick_v, _ = ranging.kick(files["kick"], *KICK_WINDOW_S)
+        results = evaluate_ranges(files, temp_c, kick_v)
         noise_freq, e_n = results["hi"].noise
         figures = report(results, float(np.interp(8.0, np.log10(noise_freq), e_n)))
     except (BenchError, MeasureError) as error:

@@ -50,6 +50,7 @@ class Budget:
     opening_ohm: float
     isi_pct: float
     noise_v: float
+    kick_v: float
     receiver_hz: float
     i_pp: float
     i_avg: float
@@ -150,14 +151,16 @@ def q_from_ber(ber):
     return math.sqrt(2.0) * erfcinv(2.0 * np.asarray(ber))
 
 
-def sensitivity(opening_ohm, noise_v, q=7.0):
+def sensitivity(opening_ohm, noise_v, q=7.0, kick_v=0.0):
     """Peak-to-peak photocurrent for Q at the decision point, equal noise on both levels.
 
-    I_pp = 2 Q sigma_out / (eye opening per ampere).
+    I_pp = 2 (Q sigma_out + kick) / (eye opening per ampere). The clock's kick
+    is a peak that can move either level towards the threshold, so it comes
+    off each half of the eye.
     """
     if opening_ohm <= 0:
         return math.inf
-    return 2.0 * q * noise_v / opening_ohm
+    return 2.0 * (q * noise_v + kick_v) / opening_ohm
 
 
 def bessel_thomson(freq, corner_hz):
@@ -181,7 +184,7 @@ def receiver_noise(freq, density, corner_hz, band=RECEIVER_NOISE_HZ):
     return integrate_noise(freq, filtered, *band)
 
 
-def _budget(transfer, noise_v, bit_rate, order, q, samples_per_bit, receiver_hz):
+def _budget(transfer, noise_v, bit_rate, order, q, samples_per_bit, receiver_hz, kick_v=0.0):
     """Eye and pulse through transfer, and the current for Q against noise_v at the decision."""
     midband_ohm = float(np.abs(transfer(np.array([bit_rate / 1000.0])))[0])
     polarity = 1 if transfer(np.zeros(1))[0].real >= 0 else -1
@@ -191,10 +194,10 @@ def _budget(transfer, noise_v, bit_rate, order, q, samples_per_bit, receiver_hz)
     folded = eye(output, bits, samples_per_bit, polarity=polarity)
     pulse_time, pulse_output = pulse_response(transfer, bit_rate, samples_per_bit)
 
-    i_pp = sensitivity(folded.opening, noise_v, q)
+    i_pp = sensitivity(folded.opening, noise_v, q, kick_v)
     return Budget(bit_rate=bit_rate, order=order, q=q, ber=float(ber_from_q(q)),
                   midband_ohm=midband_ohm, opening_ohm=folded.opening, isi_pct=folded.isi_pct,
-                  noise_v=noise_v, receiver_hz=receiver_hz, i_pp=i_pp, i_avg=i_pp / 2.0,
+                  noise_v=noise_v, kick_v=kick_v, receiver_hz=receiver_hz, i_pp=i_pp, i_avg=i_pp / 2.0,
                   offset=folded.offset, samples_per_bit=samples_per_bit, bits=bits, time=time,
                   output=output, pulse_time=pulse_time, pulse_output=pulse_output)
 
@@ -210,13 +213,14 @@ def budget(transfer, noise_rms_a, bit_rate, order=15, q=7.0, samples_per_bit=32)
 
 
 def receiver_budget(transfer, noise_freq, out_density, bit_rate, order=15, q=7.0,
-                    samples_per_bit=32):
+                    samples_per_bit=32, kick_v=0.0):
     """Eye and noise both through the receiver filter at RECEIVER_RATIO x bit_rate.
 
     The eye is that of transfer(f) H(f); the noise is out_density (V/rtHz on
-    noise_freq) through H, integrated over RECEIVER_NOISE_HZ.
+    noise_freq) through H, integrated over RECEIVER_NOISE_HZ. kick_v, the
+    clock's measured peak kick on out, is taken off the eye unfiltered.
     """
     corner_hz = RECEIVER_RATIO * bit_rate
     noise_v = receiver_noise(noise_freq, out_density, corner_hz)
     return _budget(lambda freq: transfer(freq) * bessel_thomson(freq, corner_hz), noise_v,
-                   bit_rate, order, q, samples_per_bit, receiver_hz=corner_hz)
+                   bit_rate, order, q, samples_per_bit, receiver_hz=corner_hz, kick_v=kick_v)

@@ -45,7 +45,7 @@ EYE_SWING_A = 10e-6
 PSRR_HZ = (1e2, 1e10)
 
 # the mode benches' run lengths and what each holds
-WAKE_END_S = 32e-6
+WAKE_END_S = 12e-6
 WAKE_VIEW_US = (0.0, 4.0)
 RANGE_END_S = 400e-9
 # (start ns, end ns, code, name) as range_change.sp drives them
@@ -60,6 +60,16 @@ OVERLOAD_ON_NS = (10.0, 30.2)
 OVERLOAD_A = 200e-6
 PRINTED_SPREADS = (("wakeup", "wake_us"), ("range_change", "settle_ns"),
                    ("overload_hi", "recover_ns"))
+
+# auto_step: 2 uA of light, 150 uA from the rise to the fall
+AUTO_END_S = 18.5e-6
+AUTO_RISE_S = 2.8e-6
+AUTO_FALL_S = 3.3e-6
+AUTO_A = (2e-6, 150e-6)
+AUTO_VIEW_US = (2.5, AUTO_END_S * 1e6)
+AUTO_ZOOM_US = (2.75, 3.1)
+# the controller's code on sel1, sel0
+AUTO_CODES = {0: "low", 1: "mid", 2: "high"}
 
 WIDTH, HEIGHT, TALL, TALLEST, DPI = 6.4, 3.6, 5.0, 8.4, 100
 
@@ -146,6 +156,19 @@ def read_range_change(path):
     return table
 
 
+def read_auto(path):
+    table = read_transient(path, ["v(out)", "v(sel1)", "v(sel0)"], AUTO_END_S)
+    # sel1 is high while the high range is in, which it is until the light steps,
+    # so its highest value stands for the corner's supply
+    vdd = table["v(sel1)"].max()
+    if vdd < CODE_HIGH_V:
+        raise PlotError(f"{path}: v(sel1) never rises above {CODE_HIGH_V:g} V,"
+                        " so it gives no supply to read the code by")
+    table["code"] = (2 * (table["v(sel1)"] > vdd / 2).astype(int)
+                     + (table["v(sel0)"] > vdd / 2).astype(int))
+    return table
+
+
 def bench_figures(path, names):
     """Figures as a bench printed them in its log ("name = value")."""
     try:
@@ -175,7 +198,7 @@ def read_run(run):
     if not run.is_dir():
         raise PlotError(f"{run}: no such run folder")
     data = {"ac": {}, "noise": {}, "pulse": {}, "loop": {}, "model": {}, "psrr": {},
-            "wakeup": {}, "range": {}, "overload": {}, "printed": {}}
+            "wakeup": {}, "range": {}, "overload": {}, "auto": {}, "printed": {}}
     for corner in CORNERS:
         for key in RANGES:
             data["ac"][key, corner] = read_response(run / f"ac_{key}" / corner / "ac.txt", *AC_HZ)
@@ -192,6 +215,7 @@ def read_run(run):
         data["range"][corner] = read_range_change(run / "range_change" / corner / "range.txt")
         data["overload"][corner] = read_transient(run / "overload_hi" / corner / "overload.txt",
                                                   ["v(out)", "v(in)"], OVERLOAD_END_S)
+        data["auto"][corner] = read_auto(run / "auto_step" / corner / "step.txt")
 
         folder = run / "model" / corner
         try:
@@ -220,10 +244,12 @@ def read_run(run):
 
 # helpers
 
-def figure(tall=False, panels=1, height=None, sharex=True):
-    fig, axes = plt.subplots(panels, 1, figsize=(WIDTH, height or (TALL if tall else HEIGHT)),
-                             dpi=DPI, sharex=sharex and panels > 1)
-    for axis in np.atleast_1d(axes):
+def figure(tall=False, panels=1, height=None, sharex=True, widths=None, heights=None):
+    fig, axes = plt.subplots(panels, len(widths) if widths else 1,
+                             figsize=(WIDTH, height or (TALL if tall else HEIGHT)), dpi=DPI,
+                             sharex="col" if sharex and panels > 1 else False,
+                             gridspec_kw={"width_ratios": widths, "height_ratios": heights})
+    for axis in np.ravel(axes):
         axis.grid(True, which="major", color="0.85", linewidth=0.6)
         axis.grid(True, which="minor", axis="x", color="0.93", linewidth=0.4)
         axis.tick_params(labelsize=8)
@@ -524,6 +550,46 @@ def plot_psrr(data, out):
     return save(fig, out, "psrr.png")
 
 
+def plot_auto(data, out):
+    fig, ((code, code_zoom), (level, level_zoom)) = figure(
+        tall=True, panels=2, widths=(3, 1), heights=(1, 2))
+    for column, view in (((code, level), AUTO_VIEW_US), ((code_zoom, level_zoom), AUTO_ZOOM_US)):
+        for corner in CORNERS:
+            table = data["auto"][corner]
+            time_us = table["time"] * 1e6
+            shown = within(time_us, *view)
+            column[0].plot(time_us[shown], table["code"][shown], drawstyle="steps-post",
+                           **corner_line(corner))
+            column[1].plot(time_us[shown], table["v(out)"][shown], **corner_line(corner))
+        for axis in column:
+            axis.axvspan(AUTO_RISE_S * 1e6, AUTO_FALL_S * 1e6, color="0.94", zorder=0)
+        column[1].set_xlim(*view)
+        column[1].set_xlabel("time (µs)", fontsize=9)
+
+    codes = list(AUTO_CODES)
+    for axis in (code, code_zoom):
+        axis.set_yticks(codes, list(AUTO_CODES.values()))
+        axis.set_ylim(codes[0] - 0.4, codes[-1] + 0.4)
+    bottom = min(axis.get_ylim()[0] for axis in (level, level_zoom))
+    top = max(axis.get_ylim()[1] for axis in (level, level_zoom))
+    for axis in (level, level_zoom):
+        axis.set_ylim(bottom, top)
+    for axis in (code_zoom, level_zoom):
+        axis.tick_params(labelleft=False)
+    level_zoom.set_xticks(np.arange(2.8, AUTO_ZOOM_US[1] + 0.01, 0.1))
+
+    dark, light = (current * 1e6 for current in AUTO_A)
+    code.set_title(f"{dark:g} µA of light, {light:g} µA from {AUTO_RISE_S * 1e6:g}"
+                   f" to {AUTO_FALL_S * 1e6:g} µs (shaded)", fontsize=9)
+    code_zoom.set_title("the steps down", fontsize=9)
+    code.set_ylabel("range in use", fontsize=9)
+    level.set_ylabel("v(out) (V)", fontsize=9)
+    level.legend(handles=corner_handles(), fontsize=7, loc="upper right", framealpha=0.9)
+    fig.suptitle("Automatic ranging on a light step, extracted", fontsize=10)
+    fig.tight_layout()
+    return save(fig, out, "auto.png")
+
+
 def plot_eye(data, out):
     parameters, noise_freq, e_n = data["model"]["hi", "tt"]
     out_density = tia.output_noise(parameters, noise_freq, e_n)
@@ -584,7 +650,7 @@ def main(argv):
         out.mkdir(parents=True, exist_ok=True)
         written = [plot_zt(data, out), plot_noise(data, out), plot_pulse(data, out),
                    plot_loop(data, out), plot_modes(data, out),
-                   plot_psrr(data, out), plot_eye(data, out)]
+                   plot_psrr(data, out), plot_auto(data, out), plot_eye(data, out)]
     except (PlotError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -2,8 +2,9 @@
 // range on a ladder below the most sensitive range that rng_pin allows:
 // it steps one range down when over is seen on 2 of the last 8 samples,
 // and one range up when under has held on every sample for 256 samples.
-// The 4 samples after each change are ignored, pd resets it to the top of
-// the ladder, and with auto low it passes rng_pin through.
+// The 4 samples after each change are ignored, and the 128 after pd, while
+// the IP wakes. pd resets it to the top of the ladder, and with auto low it
+// passes rng_pin through.
 `timescale 1ns / 1ps
 
 module range_ctrl (
@@ -22,7 +23,10 @@ module range_ctrl (
     localparam int WINDOW = 8;
     localparam int OVER_HITS = 2;
     localparam int HOLD = 256;
-    localparam logic [2:0] BLANK = 3'd4;
+    localparam logic [7:0] BLANK = 8'd4;
+    // the IP is awake within 2 us of pd's fall, 100 samples; until then the
+    // detector's bias is still rising and its decisions mean nothing
+    localparam logic [7:0] WAKE = 8'd128;
 
     // ladder: 2 high, 1 mid, 0 low; the pins name its top
     logic [1:0] top;
@@ -42,7 +46,7 @@ module range_ctrl (
     logic [1:0]        position;
     logic [WINDOW-2:0] over_seen;   // the samples before this one
     logic [8:0]        under_run;
-    logic [2:0]        blank;
+    logic [7:0]        blank;
     logic [3:0]        over_count;
 
     assign position = (depth > top) ? 2'd0 : top - depth;
@@ -61,14 +65,14 @@ module range_ctrl (
             depth     <= 2'd0;
             over_seen <= '0;
             under_run <= '0;
-            blank     <= BLANK;
+            blank     <= WAKE;
         end else if (!auto) begin
             depth     <= 2'd0;
             over_seen <= '0;
             under_run <= '0;
-            blank     <= BLANK;
-        end else if (blank != 3'd0) begin
-            blank <= blank - 3'd1;
+            blank     <= (blank > BLANK) ? blank - 8'd1 : BLANK;
+        end else if (blank != 8'd0) begin
+            blank <= blank - 8'd1;
         end else if (stepping_down || stepping_up) begin
             depth     <= stepping_down ? top - position + 2'd1 : top - position - 2'd1;
             over_seen <= '0;

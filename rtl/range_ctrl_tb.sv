@@ -5,6 +5,7 @@ module range_ctrl_tb;
 
     localparam real PERIOD = 20.0;  // 50 MHz
     localparam int SEED = 20261222;
+    localparam int WAKE = 128;
 
     logic       clk = 1'b0;
     logic       pd = 1'b1;
@@ -21,7 +22,7 @@ module range_ctrl_tb;
 
     // reference model, written from the ladder's rules rather than the RTL:
     // it keeps every sample since the last change and counts over them
-    int steps_down, reset_edges, ignored;
+    int steps_down, reset_edges, ignored, left;
     int downs = 0, ups = 0;
     int over_log[$];
     int under_log[$];
@@ -50,6 +51,13 @@ module range_ctrl_tb;
         ignored = 4;
     endfunction
 
+    // after pd the detector is still waking: WAKE samples are ignored, and
+    // the count goes on while auto is low, down to the usual 4
+    function automatic void wake_restart();
+        restart();
+        ignored = WAKE;
+    endfunction
+
     // over on 2 of the last 8 samples, this one included
     function automatic bit over_twice();
         int hits = 0;
@@ -67,7 +75,7 @@ module range_ctrl_tb;
     always @(posedge pd) begin
         steps_down = 0;
         reset_edges = 0;
-        restart();
+        wake_restart();
     end
 
     always @(posedge clk) begin
@@ -75,10 +83,12 @@ module range_ctrl_tb;
             // held in reset, and two edges more while the release syncs
             if (!pd) reset_edges++;
             steps_down = 0;
-            restart();
+            wake_restart();
         end else if (!auto_mode) begin
+            left = ignored > 4 ? ignored - 1 : 4;
             steps_down = 0;
             restart();
+            ignored = left;
         end else if (ignored > 0) begin
             ignored--;
         end else begin
@@ -131,10 +141,36 @@ module range_ctrl_tb;
         under = 1'b0;
         repeat (3) @(negedge clk);
         pd = 1'b0;
+        // the release and the wake-up's ignored samples
+        repeat (WAKE + 2) @(negedge clk);
     endtask
 
     // directed cases
     task automatic directed();
+        // bright light while the IP wakes is ignored: 127 samples hold, the
+        // 128th after the release is the first counted
+        @(negedge clk);
+        pd = 1'b1;
+        rng_pin = 2'b10;
+        auto_mode = 1'b1;
+        repeat (3) @(negedge clk);
+        pd = 1'b0;
+        samples(2 + WAKE - 1, 1'b1, 1'b0);
+        samples(1, 1'b0, 1'b0);
+        samples(1, 1'b1, 1'b0);
+        samples(1, 1'b1, 1'b0);
+        samples(10, 1'b0, 1'b0);
+
+        // auto raised during the wake-up: the count goes on
+        @(negedge clk);
+        pd = 1'b1;
+        auto_mode = 1'b0;
+        repeat (3) @(negedge clk);
+        pd = 1'b0;
+        samples(60, 1'b1, 1'b0);
+        @(negedge clk) auto_mode = 1'b1;
+        samples(80, 1'b1, 1'b0);
+
         // pass-through with auto low, every code
         for (int code = 0; code < 4; code++) begin
             power_cycle(code[1:0], 1'b0);

@@ -194,6 +194,12 @@ def test_sensitivity():
     assert sensitivity(0.0, 125e-6) == math.inf
 
 
+def test_sensitivity_kick():
+    # 50 uV of kick on a 5 kohm eye costs 2 x 50 uV / 5 kohm = 20 nA pp
+    base = sensitivity(5000.0, 125e-6, 7.0)
+    assert sensitivity(5000.0, 125e-6, 7.0, kick_v=50e-6) == pytest.approx(base + 20e-9, rel=1e-12)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_budget(sign):
     pole = 200e6

@@ -24,6 +24,18 @@ def steps(times, levels, end, points=2001):
     return time, np.asarray(levels)[np.searchsorted(times, time, side="right") - 1]
 
 
+def auto_step(path, vdd):
+    """The controller's steps as auto_step sees them: high, low within 0.2 us, back up by 11 us."""
+    rise, fall = plots.AUTO_RISE_S, plots.AUTO_FALL_S
+    edges = [0, 100e-9, rise + 50e-9, rise + 170e-9, fall + 5.2e-6, fall + 10.4e-6]
+    codes = [0, 2, 1, 0, 1, 2]
+    time, code = steps(edges, codes, plots.AUTO_END_S, points=4001)
+    _, light = steps([0, rise, fall], [2e-6, 150e-6, 2e-6], plots.AUTO_END_S, points=4001)
+    gain = np.array([2.5e3, 10e3, 100e3])[code]
+    write(path, {"time": time, "v(out)": np.minimum(0.22 + gain * light, 0.9),
+                 "v(sel1)": vdd * (code // 2), "v(sel0)": vdd * (code % 2)})
+
+
 def good_typical(run):
     """Every file plots.py reads at tt before the model bench's, all well formed."""
     for key in plots.RANGES:
@@ -57,6 +69,8 @@ def good_typical(run):
     write(run / "overload_hi" / "tt" / "overload.txt",
           {"time": time, "v(out)": 0.22 + 2.6e3 * current, "v(in)": 0.22 - 2.9e3 * current})
 
+    auto_step(run / "auto_step" / "tt" / "step.txt", 1.2)
+
 
 def run_plots(run, out, capsys):
     status = plots.main(["plots.py", str(run), str(out)])
@@ -81,7 +95,7 @@ def test_missing_run_folder(tmp_path, capsys):
 
 @pytest.mark.parametrize("name", ["ac_mid/tt/ac.txt", "loop_mid/tt/loop.txt", "psrr/tt/psrr.txt",
                                   "wakeup/tt/wakeup.txt", "range_change/tt/range.txt",
-                                  "overload_hi/tt/overload.txt"])
+                                  "overload_hi/tt/overload.txt", "auto_step/tt/step.txt"])
 def test_missing_file(tmp_path, capsys, name):
     run, out = tmp_path / "spec", tmp_path / "plots"
     good_typical(run)
@@ -93,9 +107,10 @@ def test_missing_file(tmp_path, capsys, name):
 
 
 @pytest.mark.parametrize("name, end, needed", [
-    ("wakeup/tt/wakeup.txt", 4e-6, "32 us needed"),
+    ("wakeup/tt/wakeup.txt", 4e-6, "12 us needed"),
     ("range_change/tt/range.txt", 250e-9, "400 ns needed"),
     ("overload_hi/tt/overload.txt", 40e-9, "130 ns needed"),
+    ("auto_step/tt/step.txt", 10e-6, "18.5 us needed"),
 ])
 def test_short_transient(tmp_path, capsys, name, end, needed):
     run, out = tmp_path / "spec", tmp_path / "plots"
@@ -142,6 +157,34 @@ def test_pd_never_falls(tmp_path, capsys):
     status, error = run_plots(run, out, capsys)
     assert status == 1
     assert "v(pd) never falls" in error
+
+
+def test_sel1_never_high(tmp_path, capsys):
+    run, out = tmp_path / "spec", tmp_path / "plots"
+    good_typical(run)
+    path = run / "auto_step" / "tt" / "step.txt"
+    table = plots.read(path, ["time", "v(out)", "v(sel1)", "v(sel0)"])
+    table["v(sel1)"] = np.zeros(table["time"].size)
+    write(path, table)
+    status, error = run_plots(run, out, capsys)
+    assert status == 1
+    assert "step.txt: v(sel1) never rises" in error
+
+
+def test_auto_plot_written(tmp_path):
+    supplies = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot": 1.32}
+    data = {"auto": {}}
+    for corner, vdd in supplies.items():
+        path = tmp_path / "spec" / "auto_step" / corner / "step.txt"
+        auto_step(path, vdd)
+        data["auto"][corner] = plots.read_auto(path)
+    assert list(np.unique(data["auto"]["ss_hot"]["code"])) == list(plots.AUTO_CODES)
+
+    out = tmp_path / "plots"
+    out.mkdir()
+    path = plots.plot_auto(data, out)
+    assert path == out / "auto.png"
+    assert path.read_bytes().startswith(b"\x89PNG")
 
 
 def test_printed_figure_missing(tmp_path):

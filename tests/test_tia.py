@@ -365,7 +365,7 @@ def test_report_every_range(tmp_path):
 def test_bandwidth_error_is_absolute(model_hz, xtor_hz, error_pct):
     model = tia.Figures(zt_ohm=4e3, bw_hz=model_hz, peaking_db=0.0, a0=7.0, crossover_hz=3e8,
                         pm_deg=90.0, in_rms_a=35e-9)
-    budget = SimpleNamespace(opening_ohm=4e3, isi_pct=0.1, noise_v=120e-6, i_pp=0.5e-6)
+    budget = SimpleNamespace(opening_ohm=4e3, isi_pct=0.1, noise_v=120e-6, kick_v=20e-6, i_pp=0.5e-6)
     figures = dict(bench.range_figures(bench.Result(MID, model, xtor_hz, budget, None)))
     assert figures["bw_error_pct"] == pytest.approx(error_pct, rel=1e-4)
 

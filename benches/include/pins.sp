@@ -5,3 +5,6 @@ vrange0 range0drive 0 {range0*vdd}
 rrange0 range0drive rng0 1k
 vpdown pdowndrive 0 {pdown*vdd}
 rpdown pdowndrive pd 1k
+* auto low through 1 kohm: the pins select the range
+vauto autodrive 0 0
+rauto autodrive auto 1k

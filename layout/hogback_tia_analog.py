@@ -1,4 +1,4 @@
-# Writes build/gds/hogback_tia.gds and build/lef/hogback_tia.lef: the three leaves placed and wired
+# Writes build/gds/hogback_tia_analog.gds and build/lef/hogback_tia_analog.lef: the three leaves placed and wired
 import os
 import sys
 
@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 from draw import BUILD, LAYERS, STACK_PAD, Drawing, um  # noqa: E402
 
-sheet = Drawing("hogback_tia")
+sheet = Drawing("hogback_tia_analog")
 rect, hwire, vwire, stack, label = sheet.rect, sheet.hwire, sheet.vwire, sheet.stack, sheet.label
 WIRE = 0.40
 
@@ -202,7 +202,7 @@ def rects(region):
 
 
 lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-         "MACRO hogback_tia", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN hogback_tia 0 0 ;",
+         "MACRO hogback_tia_analog", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN hogback_tia_analog 0 0 ;",
          f"  SIZE {number(outline.width())} BY {number(outline.height())} ;", "  SYMMETRY X Y ;"]
 for name, layer, (x1, y1, x2, y2) in pins:
     lines += [f"  PIN {name}", f"    DIRECTION {DIRECTION[name]} ;", f"    USE {USE.get(name, 'SIGNAL')} ;",
@@ -224,10 +224,10 @@ for layer in LEF_LAYERS:
     lines.append(f"    LAYER {layer} ;")
     for box in rects(obstruction):
         lines.append(f"      RECT {number(box.left)} {number(box.bottom)} {number(box.right)} {number(box.top)} ;")
-lines += ["  END", "END hogback_tia", "", "END LIBRARY", ""]
+lines += ["  END", "END hogback_tia_analog", "", "END LIBRARY", ""]
 
-lef = os.path.normpath(os.path.join(BUILD, "lef", "hogback_tia.lef"))
+lef = os.path.normpath(os.path.join(BUILD, "lef", "hogback_tia_analog.lef"))
 os.makedirs(os.path.dirname(lef), exist_ok=True)
 with open(lef, "w") as handle:
     handle.write("\n".join(lines))
-print(f"hogback_tia: LEF written to {lef}")
+print(f"hogback_tia_analog: LEF written to {lef}")

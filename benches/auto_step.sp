@@ -1,0 +1,42 @@
+* auto_step: automatic ranging on a step of light, 2 to 150 uA and back
+.include ../cells/hogback_tia.sp
+.include include/fixtures.sp
+* an XSPICE device cuts ngspice's trtol to 1; xtrtol gives back the 7 that
+* every other deck runs at
+.option xtrtol=7
+.param supplyac=0
+
+* the pins name the top of the ladder: high, for the standard photodiode
+vrange1 range1drive 0 {vdd}
+rrange1 range1drive rng1 1k
+vrange0 range0drive 0 0
+rrange0 range0drive rng0 1k
+vauto autodrive 0 {vdd}
+rauto autodrive auto 1k
+
+* pd high until 100 ns resets the controller to the top. The IP is awake
+* by 1.1 us, and the controller counts from 2.7 us on. Icarus takes no edge from a level present at time zero, so pd
+* dips for 0.2 ns at 1 ns to give the controller's reset its rising edge; the
+* powered-down IP does not notice it
+vpdown pdowndrive 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 1.25n 0 1.3n {vdd} 100n {vdd} 100.1n 0)
+rpdown pdowndrive pd 1k
+
+* 2 uA, 150 uA from 2.8 us to 3.3 us, then 2 uA again; 100 ps edges
+ipd in 0 dc 0 pwl(0 2u 2.8u 2u 2.8001u 150u 3.3u 150u 3.3001u 2u)
+xdut vdd 0 in out rng1 rng0 pd iref clk auto sel1 sel0 hogback_tia
+xpd in 0 photodiode
+
+.control
+save v(out) v(sel1) v(sel0)
+* 0.5 ns cap; the sources' edges are breakpoints. The run ends 13 us after
+* the fall, so a climb slower than that fails the row, under its 15 us limit
+tran 0.5n 16.3u
+if $sim_status gt 0
+  echo "auto_error: the transient failed"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(out) v(sel1) v(sel0)
+.endc
+.end

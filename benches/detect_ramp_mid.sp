@@ -1,0 +1,33 @@
+* detect_ramp_mid: both thresholds as photocurrent, mid range, on a slow ramp
+.include ../cells/hogback_tia.sp
+.include include/fixtures.sp
+.include include/pins.sp
+.param range1=0 range0=1 pdown=0 supplyac=0
+
+* light in uA on a node, so the post-script reads it beside the decisions
+* 0 to 15 uA over 1.5 us from 100 ns, 0.2 uA a clock period, 2% of under,
+* then on to 75 uA over 1.2 us, 1 uA a period
+vlight light 0 pwl(0 0 100n 0 1.6u 15 2.8u 75)
+bpd in 0 i=1e-6*v(light)
+
+* the pins' variant: with auto low the controller only passes the pins on,
+* and the decisions are read at the detector itself
+xdut vdd 0 in out rng1 rng0 pd iref clk hogback_tia_fixed
+xpd in 0 photodiode
+
+.control
+save v(light) v(out) v(xdut.clkg) v(xdut.over) v(xdut.under)
+tran 0.5n 2.8u
+if $sim_status gt 0
+  echo "detect_error: the transient failed"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+let light_ua = v(light)
+let clkg = v(xdut.clkg)
+let over = v(xdut.over)
+let under = v(xdut.under)
+wrdata ramp.txt light_ua v(out) clkg over under
+.endc
+.end

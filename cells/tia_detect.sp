@@ -1,0 +1,129 @@
+* tia_detect: light-level detector for automatic ranging, two decisions on clk
+.subckt tia_detect vdd vss out ref iref_th clk pd over under clkg
+
+* power-down inverter
+xpdinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpdinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* clock gate: pd stops clk here, ahead of the flops and the controller
+xgatep1 clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgatep2 clkb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgaten1 clkb clk gatemid vss sg13_lv_nmos w=1u l=0.13u
+xgaten2 gatemid pdb vss vss sg13_lv_nmos w=1u l=0.13u
+xclkp clkg clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xclkn clkg clkb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* bias from the 10 uA of iref_th
+* The string current sets the thresholds, so every mirror is built of one
+* unit a type, NMOS 2u x 2u and PMOS 8u x 2u, and ratios are unit counts:
+* widths that differ would not hold their ratio over corners
+xbiasn iref_th iref_th vss vss sg13_lv_nmos w=2u l=2u m=2
+xbiasoff iref_th pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbiasmir pbias iref_th vss vss sg13_lv_nmos w=2u l=2u
+xbiasp pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u
+xbiaspoff pbias pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* string and out-follower currents, 10 uA each
+* W/L of 8 keeps them near weak inversion: at ss_cold the string's top sits
+* some 0.16 V below vdd
+xsrcstring top pbias vdd vdd sg13_lv_pmos w=8u l=2u m=2
+xsrcfollow outf pbias vdd vdd sg13_lv_pmos w=8u l=2u m=2
+
+* followers of ref and out, each in its own well at its source
+* Both carry the same 10 uA, so their Vsg cancels in the comparison. The
+* ref follower's current is the string's own. 8u x 0.5u for matching; out
+* sees the follower's Cgd and a twentieth of its Cgs, some 5 fF
+xfollowref vss ref reff reff sg13_lv_pmos w=8u l=0.5u
+xfollowout vss out outf outf sg13_lv_pmos w=8u l=0.5u
+* dark-offset tracking: out rests 12 mV above ref at 1.32 V and 30 mV at
+* 1.08 V. A current from vdd through the 324k unit lifts the comparators'
+* side of out (outc) by its drop across 16k, 17 mV at 1.08 V and 35 mV at
+* 1.32 V, so the thresholds fall with the supply as the offset does.
+* Both rhigh, so their ratio holds over corners
+xrlift vdd outc vss rhigh w=0.5u l=100u b=0
+xrshift outc outf vss rhigh w=0.5u l=5u b=0
+
+* threshold string above the ref follower, units of the feedback's rppd
+* 10 uA through 927 ohm units: 9.3 mV a unit, tracking R_H, R_M and R_L
+xunder1 reff s1 vss rppd w=2u l=6.9u b=0
+xunder2 s1 s2 vss rppd w=2u l=6.9u b=0
+xunder3 s2 s3 vss rppd w=2u l=6.9u b=0
+xunder4 s3 s4 vss rppd w=2u l=6.9u b=0
+xunder5 s4 s5 vss rppd w=2u l=6.9u b=0
+xunder6 s5 s6 vss rppd w=2u l=6.9u b=0
+xunder7 s6 s7 vss rppd w=2u l=6.9u b=0
+xunder8 s7 s8 vss rppd w=2u l=6.9u b=0
+xunder9 s8 tapu vss rppd w=2u l=6.9u b=0
+xover1 tapu o1 vss rppd w=2u l=6.9u b=0
+xover2 o1 o2 vss rppd w=2u l=6.9u b=0
+xover3 o2 o3 vss rppd w=2u l=6.9u b=0
+xover4 o3 o4 vss rppd w=2u l=6.9u b=0
+xover5 o4 o5 vss rppd w=2u l=6.9u b=0
+xover6 o5 o6 vss rppd w=2u l=6.9u b=0
+xover7 o6 o7 vss rppd w=2u l=6.9u b=0
+xover8 o7 o8 vss rppd w=2u l=6.9u b=0
+xover9 o8 o9 vss rppd w=2u l=6.9u b=0
+xover10 o9 o10 vss rppd w=2u l=6.9u b=0
+xover11 o10 o11 vss rppd w=2u l=6.9u b=0
+xover12 o11 o12 vss rppd w=2u l=6.9u b=0
+xover13 o12 o13 vss rppd w=2u l=6.9u b=0
+xover14 o13 o14 vss rppd w=2u l=6.9u b=0
+xover15 o14 top vss rppd w=2u l=6.9u b=0
+
+* comparators: outc above top is over, outc below tapu is under
+xcmpover vdd vss top outc iref_th pd pdb overraw tia_detect_cmp
+xcmpunder vdd vss outc tapu iref_th pd pdb underraw tia_detect_cmp
+
+* decisions sampled on the rising edge, held until the next
+xflopover vdd vss overraw clkg clkb pd over tia_detect_flop
+xflopunder vdd vss underraw clkg clkb pd under tia_detect_flop
+.ends tia_detect
+
+* continuous-time comparator: high when plus is above minus
+* 5 uA tail, mirror load, then a common-source stage to the rails
+.subckt tia_detect_cmp vdd vss minus plus iref_th pd pdb decision
+* 4u x 1u pair: some 1.5 mV of offset, a sixth of a unit
+xtail tail iref_th vss vss sg13_lv_nmos w=2u l=2u
+xpairm diode minus tail vss sg13_lv_nmos w=4u l=1u
+xpairp first plus tail vss sg13_lv_nmos w=4u l=1u
+xloadd diode diode vdd vdd sg13_lv_pmos w=2u l=1u
+xloadm first diode vdd vdd sg13_lv_pmos w=2u l=1u
+* second stage at twice the load's W, for its 5 uA
+xsecond rail first vdd vdd sg13_lv_pmos w=4u l=1u
+xsink rail iref_th vss vss sg13_lv_nmos w=2u l=2u
+* powered down: second stage off, its output low
+xoffgate first pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffrail rail pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+* restoring inverter, so the flop sees sharp levels
+xinvp decision rail vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinvn decision rail vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends tia_detect_cmp
+
+* positive-edge static flop, transmission gates; pd clears q to low
+* d arrives inverted from the comparator, so q is the decision itself
+.subckt tia_detect_flop vdd vss d clk clkb pd q
+* master, open while clk is low
+xm1n d clkb m1 vss sg13_lv_nmos w=0.5u l=0.13u
+xm1p d clk m1 vdd sg13_lv_pmos w=1u l=0.13u
+xm2p m2 m1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm2n m2 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm3p m3 m2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm3n m3 m2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm4n m3 clk m1 vss sg13_lv_nmos w=0.5u l=0.13u
+xm4p m3 clkb m1 vdd sg13_lv_pmos w=1u l=0.13u
+* slave, open while clk is high
+xs1n m2 clk s1 vss sg13_lv_nmos w=0.5u l=0.13u
+xs1p m2 clkb s1 vdd sg13_lv_pmos w=1u l=0.13u
+xs2p hold s1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xs2n hold s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* feedback NOR with pd: in power-down the clock is low, so s1 is cleared
+xs3p1 norm hold vdd vdd sg13_lv_pmos w=2u l=0.13u
+xs3p2 s3 pd norm vdd sg13_lv_pmos w=2u l=0.13u
+xs3n1 s3 hold vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs3n2 s3 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs4n s3 clkb s1 vss sg13_lv_nmos w=0.5u l=0.13u
+xs4p s3 clk s1 vdd sg13_lv_pmos w=1u l=0.13u
+* output inverter
+xqp q hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+xqn q hold vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends tia_detect_flop

@@ -43,12 +43,15 @@ and a link budget in every range.
 | `vdd`, `vss` | supply, 1.08 to 1.32 V |
 | `in` | photodiode cathode; rests about 20 mV above vdd/6, photocurrent is drawn out of it |
 | `out` | output and feedback point; rises from rest by the photocurrent times Z_T; held at `vss` in power-down |
-| `rng1`, `rng0` | range code, static (table below) |
-| `pd` | `vdd` powers the IP down, 0 runs it |
+| `rng1`, `rng0` | range code (table below); with `auto` high, the most sensitive range allowed |
+| `pd` | `vdd` powers the IP down and stops `clk` inside it, 0 runs it |
 | `iref` | 50 uA reference current, drawn out of the pin; clamped to `vss` in power-down |
+| `clk` | 50 MHz clock for the detector and the range controller |
+| `auto` | `vdd` lets the IP choose its own range, 0 takes it from `rng1`, `rng0` |
+| `sel1`, `sel0` | the range code in use, coded as `rng1`, `rng0`, for the receiver's gain |
 
 The subcircuit `hogback_tia` in `cells/hogback_tia.sp` has the ports in the
-order `vdd vss in out rng1 rng0 pd iref`.
+order `vdd vss in out rng1 rng0 pd iref clk auto sel1 sel0`.
 
 | `rng1` | `rng0` | range | feedback (typical) | photodiode it is characterised with |
 |---|---|---|---|---|
@@ -178,7 +181,7 @@ own:
 | `vbp` | 1.64 | 30 |
 | `ref` | 15.43 | 30 |
 
-![hogback_tia layout](doc/plots/hogback_tia_layout.png)
+![hogback_tia layout](doc/plots/hogback_tia_analog_layout.png)
 
 The macro has the core at the top left, the bias leaf at its right under its
 own 3 pF capacitor, and the reference leaf along the bottom under its 5.4 pF

@@ -38,12 +38,15 @@ microampere from one pin.
 | `vss` | supply | ground |
 | `in` | input | photodiode cathode. It rests about 21 mV above vdd/6, and the photocurrent is drawn out of it. |
 | `out` | output | rests near 0.22 V and rises by the photocurrent times Z_T. It drives the next stage directly, and is held at `vss` while powered down. |
-| `rng1`, `rng0` | input, static | range code, in the table below |
-| `pd` | input, static | `vdd` powers the IP down, 0 runs it |
+| `rng1`, `rng0` | input, static | range code, in the table below. With `auto` high they name the most sensitive range the controller may use. |
+| `pd` | input, static | `vdd` powers the IP down, resets the range controller and stops `clk` at the input, 0 runs it |
 | `iref` | input | 50 uA reference current, drawn out of the pin. Powered down, the pin is clamped to `vss` and the reference is fed from there. |
+| `clk` | input | 50 MHz clock, CMOS levels. The detector samples on its rising edge, and the controller runs on it. |
+| `auto` | input, static | `vdd` lets the IP choose its own range (section Automatic range), 0 takes it from `rng1`, `rng0` |
+| `sel1`, `sel0` | output | the range code in use, coded as `rng1`, `rng0` (high reads 10), for the receiver's gain |
 
 The subcircuit `hogback_tia` in `cells/hogback_tia.sp` has these ports in the
-order `vdd vss in out rng1 rng0 pd iref`.
+order `vdd vss in out rng1 rng0 pd iref clk auto sel1 sel0`.
 
 | `rng1` | `rng0` | range | feedback (typical) | characterised photodiode |
 |---|---|---|---|---|
@@ -421,7 +424,7 @@ row, macro_hi_bw, is the high range of the whole extracted macro with the
 photodiode, the 100 fF load and the 50 uA sink: 167.3 MHz at ss_hot, the
 least of the five corners, against 150 MHz.
 
-![hogback_tia layout](plots/hogback_tia_layout.png)
+![hogback_tia layout](plots/hogback_tia_analog_layout.png)
 
 | block | lower-left corner (um) | size (um) | what sets its outline |
 |---|---|---|---|

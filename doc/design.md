@@ -316,9 +316,84 @@ library), its spread was 0.70 mV sigma, most of it the rhigh divider's own
 parts in a thousand could wake later than 2 us. No row holds `wake_us` under
 mismatch, and the datasheet says so.
 
-## Range controller
+## Automatic ranging
 
-Automatic ranging is being built, and its controller comes first.
+With `auto` high the IP picks its own range. The detector (`tia_detect`)
+compares `out` with two thresholds above its dark level on every rising edge
+of `clk`, and the controller (`range_ctrl`, below) steps the range down on
+`over` and back up after a long run of `under`. The pins then name the top of
+the ladder, and `sel1`, `sel0` repeat the code in use.
+
+### Detector
+
+`out` drives only the gate of a PMOS source follower (8u/0.5u, in its own
+well at its source, 10 uA). A matched follower copies `ref`, and its 10 uA
+is the threshold string's own current. The followers shift both by the same
+Vsg, about 0.47 V at tt, so the comparisons sit near 0.7 V, where an NMOS
+pair works from 1.08 V. Two continuous-time comparators (5 uA NMOS pair, 4u/1u,
+mirror load, a common-source stage and an inverter) compare the copy of
+`out` with two taps of the string, and two static transmission-gate flops
+sample them on the rising edge. `over` and `under` are the flops' outputs,
+held until the next edge.
+
+`pd` stops `clk` in a NAND at the leaf's input, and the gated clock `clkg`
+is the controller's clock too, so nothing clocked toggles while powered
+down. `pd` also pulls the leaf's bias to the rails and clears both flops.
+Every bias comes from the 10 uA of `iref_th`, which the bias leaf mirrors
+from `vbp` and cuts in power-down. Inside the detector every mirror is built
+of one unit a type (NMOS 2u/2u, PMOS 8u/2u), because ratios of unlike widths
+moved by up to 40% (section Failures).
+
+`tia_detect` has a tenth port beyond the nine of the plan, `clkg`: the clock
+gate is in the leaf, and the controller must run on the gated clock.
+
+### Thresholds
+
+The string is 24 rppd units of the feedback's own 2u x 6.9u, 927 Ohm each at
+tt, above the `ref` follower. At 10 uA a unit is 9.3 mV. `under` trips below
+the 9th unit, `over` above the 24th:
+
+| threshold | units | above ref's copy (tt) |
+|---|---|---|
+| V_under | 9 | 83 mV |
+| V_over | 24 | 222 mV |
+
+Both are a current from `iref` times units of the feedback's resistor, and
+the range's Z_T is the same resistor times a loop factor near 0.9. A
+threshold as photocurrent, units x 10 uA x R_unit over Z_T, so holds over
+the resistor's corners (review A-3).
+
+The thresholds must sit above the dark level, and `out` rests above `ref` by
+the core's offset, 30 mV at ss_cold (1.08 V) and 12 mV at ff_hot (1.32 V). It
+comes off V_under whole, and in scratch runs it spread under_ua from 5.3 to
+12.9 uA against 5 to 13 uA. The detector takes it back out: a 324 kOhm rhigh
+from `vdd` feeds a current through 16 kOhm of rhigh in series with the `out`
+follower, and the drop, (vdd - 0.7 V) x 16k/324k, lifts the comparators'
+copy of `out` by 17 mV at 1.08 V, 25 mV at tt and 35 mV at 1.32 V. Offset
+plus lift is then 46 to 47 mV at every corner, so
+
+    V_under above dark = 83 - 47 = 36 mV, V_over above dark = 222 - 47 = 175 mV
+
+by hand at tt. The whole circuit's ramps read 38 mV and 204 mV at tt: the
+string runs a little over 10 uA, and the comparators' own offset adds. As
+photocurrent, 36 mV over the mid range's 4.08 kOhm is 8.9 uA (under_ua, 5 to
+13 uA) and 0.2 V over the high range's 10.7 kOhm at that level is 19 uA
+(over_ua, 12 to 24 uA).
+
+### Kick
+
+With no light neither comparator moves, so nothing on the decision side
+swings. The clock reaches `out` only through the supply: each edge charges
+some 15 fF of clock gates and flop nodes, 18 fC from `vdd` in about 50 ps,
+0.36 mA through the package's 0.5 Ohm, so `vdd` dips about 0.18 mV for
+50 ps. `out` sees that through the core's supply rejection at GHz, and by
+hand the kick is some tens of microvolts. detect_kick measures it over five
+clock periods, solving to a relative tolerance of 1e-6 because 0.05 mV is
+2e-4 of out's level. The link budget takes the measured kick off each half of
+the eye, I_pp = 2 (Q sigma + kick) / eye, so hi_sensitivity holds it.
+
+### Range controller
+
 `range_ctrl` (`rtl/range_ctrl.sv`) samples the detector's two decisions on
 each rising edge of `clk` and keeps the range on a ladder. The pins name the
 ladder's top (`rng1` high gives high, mid, low; `rng1` low and `rng0` high
@@ -326,16 +401,19 @@ gives mid, low; both low gives low alone). It steps one range down when
 `over` is seen on 2 of the last 8 samples, this one included, and one range
 up when `under` has held, with `over` low, on each of the last 256 samples.
 The 4 samples after every change are ignored, because they see the change's
-own settling, and every count starts again after them. With `auto` low the
-pins pass straight through to the decoder and the controller waits at the
-top.
+own settling, and every count starts again after them. The 128 samples
+(2.56 us) after `pd` are ignored too: while the IP wakes, the detector's
+threshold current is still rising and it reads `over` with no light at all.
+The wake-up is held to 2 us (wake_us), so 128 samples cover it, and the count
+goes on while `auto` is low, down to the usual 4. With `auto` low the pins
+pass straight through to the decoder and the controller waits at the top.
 
 The state is the number of steps below the top rather than the range itself,
 so that reset is a constant and a change of pins in auto mode keeps the same
 number of steps, clamped at low. `pd` resets it at once, and the reset is
 released two clock edges after `pd` falls, so no flop leaves reset in the
 middle of a clock edge. Verilator's lint (`make lint`) is clean, and Yosys's
-generic synthesis maps it to 111 cells, 23 of them flops.
+generic synthesis maps it to 139 cells, 28 of them flops.
 
 Its testbench (`rtl/range_ctrl_tb.sv`) holds a reference model written from
 the rules above, not from the RTL. The model keeps every sample since the
@@ -347,16 +425,52 @@ The directed cases cover:
 - two `over`s 7 samples apart against 8 apart;
 - 255 samples of `under` against 256, and a run broken by a sample with both;
 - the large photodiode's ladder and a change of pins;
-- `auto` and `pd` dropped in mid-run.
+- `auto` and `pd` dropped in mid-run;
+- bright light through the wake-up's 128 ignored samples, and `auto` raised
+  during them.
 
 200,000 cycles of seeded random light follow: dark, middling and bright
 stretches of random length with noise on the decisions, and now and then a
 `pd` pulse, a toggle of `auto` or a change of pins. The seed is fixed, so the
-run is the same every time. It steps down 93 times and up 43 times with no
+run is the same every time. It steps down 96 times and up 43 times with no
 difference from the model and no unknown output. Scratch mutants were tried on a copy of the
 RTL. A hold one sample short, a blanking of 3, a window of 9, a reset
 released one edge early, `under` counted with `over` high, and the window fed
 `under` instead of `over` each gave at least 45 failing cycles.
+
+### In the whole circuit
+
+The controller runs in ngspice from its RTL through a `d_cosim` a-device with
+Icarus (`simulation="ivlng"`), one input vector (`clkg pd auto rng1 rng0 over
+under`) and one output vector (`rng[1:0]`). Its input bridges switch at one
+threshold, half the supply, because a band between two thresholds reads
+unknown and Verilog counts 0 to X and X to 1 as two edges. It answers 200 ps
+after its inputs, and its outputs reach the core's decoder and `sel1`, `sel0`
+through bridges with 100 ps edges behind 2 kOhm.
+
+`cells/hogback_tia.sp` holds two tops. `hogback_tia` is the product, with the
+controller. `hogback_tia_fixed` is the same circuit, detector included, with
+the pins on the decoder, which is what the controller does with `auto` low.
+The benches run with `auto` low on the second, for three reasons: `d_cosim`
+is not evaluated at the operating point (its outputs read 0, the low range,
+and take the pins' code only in the first nanosecond), an Icarus run serves
+one analysis only, so AC, noise and DC sweeps cannot hold it, and an XSPICE
+device cuts ngspice's trtol from 7 to 1, which made the 5 ps decks three to
+four times slower. The product runs in the four benches where the controller
+acts: range_change (the pins changed through its pass-through, from the low
+range in which the operating point starts anyway), wakeup (`auto` high),
+auto_step and auto_data. These take their transient's own operating point. A
+level at time zero gives Icarus no edge, so the ones that start powered down
+in auto mode dip `pd` for 0.2 ns at 1 ns to reset the controller; the
+powered-down circuit does not notice it.
+
+`clk` runs at 50 MHz through 100 Ohm with 100 ps edges in every bench, so the
+kick is inside every row measured in transient (review A-1). wake_us is
+judged on the supply current averaged over each clock period, with `auto`
+high, and the bench prints the range code from the fall of `pd` (review A-4).
+
+The long decks, auto_step (18.5 us) and auto_data (8.8 us), cap their step at
+0.5 ns, with the sources' edges as breakpoints.
 
 ## Reference and bias
 
@@ -617,7 +731,11 @@ at 0.5 um, the tail's own finger. `signoff run signoff/tia_bias.toml` at
 commit f482d1b gives a tail current of 1.814 mA (ss_cold) to 2.029 mA
 (ff_hot), equal to five figures to the same circuit with the schematic bias,
 and bias_hi_bw 220.1 MHz at ss_hot. At commit 7a4fa91, with R_H of 13 units,
-the tail current is the same and bias_hi_bw reads 162.5 MHz at ss_hot. The single-finger devices' stripes pass
+the tail current is the same and bias_hi_bw reads 162.5 MHz at ss_hot. The
+detector's threshold source (2.8u x 0.5u) stands beside the diode, level with
+its centre and the same way round, with its series cut among the PMOS
+switches; the filter and the switches moved 1.2 um right to make room, and
+the outline is unchanged. The single-finger devices' stripes pass
 0.045 um from their gate straps, so no stripe can leave on Metal1 past the
 strap. The cut and the PMOS switches are therefore drawn gate-down, and their
 drains leave on the far side.
@@ -645,9 +763,29 @@ lines run side by side, which kicks `ref` by under 1 mV, and only at the
 edges of `pd`. ref_corner_drawn, the extracted divider alone under the pair's
 gate, reads 26.2 kHz at tt (26.25 kHz as a schematic) and 44.2 kHz at ff_hot.
 
+### Detector leaf
+
+`layout/tia_detect.py` draws the detector in 60.8 um x 52.8 um (3210 um2), in
+bands from the bottom up. The logic (the `pd` inverter, the clock gate and
+both flops) sits along the bottom edge, as far from the followers as the leaf
+allows, with its rows facing one routing channel. A shared n-well tie on
+`vdd` separates it from the analog band: the two 10 uA sources and the bias
+diode in one well in the order string, follower, diode, follower, string,
+the seven 2u x 2u NMOS mirror units in one run with a common gate, and each
+comparator's pair side by side. Above them the threshold string is one row of
+24 rppd units with a dummy at each end, over the substrate. The two followers
+stand at the top edge in wells of their own, side by side and drawn alike, so
+`out` and `ref` reach the edge on short Metal2 stubs and `out` carries under
+1 fF of wiring. The 324 kOhm lift resistor is folded once down the left edge
+(two legs of 49.66 um, which the kit's model reads as 100.0 um). `over`,
+`under`, `clkg`, `clk` and `pd` leave together at the bottom edge, and
+`iref_th` on the right. The leaf is not in the macro yet.
+
 ### The macro
 
-`layout/hogback_tia.py` reads the three leaves' GDS, places them, and draws
+The drawn macro is `hogback_tia_analog`, the three analog leaves; the
+detector and the controller join it later, under the name `hogback_tia`.
+`layout/hogback_tia_analog.py` reads the three leaves' GDS, places them, and draws
 the wires between them from its own short list of paths. Each path starts
 and ends at a leaf's port label, so a leaf can move inside its outline
 without the assembly changing. The core stands at the top left with its left

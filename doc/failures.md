@@ -222,3 +222,83 @@ pins lowered below the range in use, a step up wrapped the count of steps
 below the top, and the model's own count went negative. Both took "up" to
 mean fewer steps below the top. A step up now needs the range to be under
 the top, in the RTL and in the model alike.
+
+## The threshold mirror carried 43% too much
+The bias leaf's first threshold source was 4u of the diode's 20u, meant to
+give 10 uA. In the whole circuit it gave 14.3 uA at tt: at 4u the kit's PMOS
+carries some 40% more a micron than at 20u, and a scratch sweep of the drain
+showed that channel-length modulation was only 3% of it. The source is now
+2.8u (10.3 uA at tt, 9.8 to 10.9 uA over corners). Inside the detector every
+mirror is built of one unit device a type, so its ratios are counts.
+
+## The under threshold spread over 2.4 to 1
+With the string current fixed, under_ua read 5.3 uA at ss_cold and 12.9 uA at
+ff_hot in scratch ramps, against 5 to 13 uA. The string and R_M track, but the
+core's dark offset, out above ref with no light, is 30 mV at 1.08 V and
+12 mV at 1.32 V, and it comes off V_under whole. A first correction, a
+resistor from vdd straight onto the out follower's source, moved the
+follower's Vsg through its logarithm and overcorrected (under never tripped at
+ff_hot). The correction is now linear: a 324 kOhm rhigh from vdd feeds 16 kOhm
+of rhigh in series with the follower's output, and the drop lifts the
+comparators' copy of out by 17 mV at 1.08 V and 35 mV at 1.32 V. under_ua then
+spans 7.1 to 10.1 uA over the corners.
+
+## The controller stepped down while the IP woke
+In the first auto_step run the range fell from high to low within 300 ns of
+pd's fall, with no light. While the bias wakes, the threshold current is
+still small, the over threshold sits under out, and the detector reads over.
+The controller now ignores 128 samples after pd, 2.56 us, longer than the
+2 us that wake_us allows, and the count goes on while auto is low. Its
+testbench and reference model hold the rule.
+
+## The controller counted every clock edge twice
+auto_up_us read 5.43 us at tt, half the 256-sample hold. The bridges into the
+controller had two thresholds, 45% and 55% of the supply, and read unknown
+between them, and Verilog counts 0 to X and X to 1 as two rising edges. A
+scratch counter on a clean 50 MHz clock confirmed it. The bridges now switch
+at one threshold, half the supply.
+
+## Icarus took no reset from pd held high at time zero
+The first auto benches started powered down, and the controller's outputs
+stayed unknown for the whole run: pd high at the operating point makes no
+rising edge in Icarus, and the clock is stopped while pd is high, so the
+reset never ran. A hardware flop's reset is a level and would have held. The
+benches that start powered down in auto mode now dip pd for 0.2 ns at 1 ns,
+which the powered-down circuit does not notice and which gives Icarus its
+edge.
+
+## An operating point before the transient used up the controller
+The powerdown and wakeup decks solved an operating point with `op` before
+their transient. With the controller in the circuit the transient then failed
+("mismatched XSPICE/co-simulator input counts: 7/0"): an Icarus run cannot be
+reused after an analysis. Those decks now take the transient's own operating
+point, with the same check on its status. The AC, noise and DC benches run
+the pins' variant of the top, `hogback_tia_fixed`, which has the detector but
+no controller.
+
+## The transient decks slowed down fourfold with the controller in them
+With the product top in every transient bench, step_hi took over 5 minutes a
+corner, and the first whole run was on course for more than an hour. An
+XSPICE device cuts ngspice's trtol to 1, and the decks' 5 ps steps then ran
+some 16,000 points in 80 ns, half of them a 40 ns lead that waited out the
+controller's first code at the operating point. ngspice's xtrtol option
+restores trtol but saved only a sixth. The benches with `auto` low now run
+`hogback_tia_fixed`, the same circuit with the pins on the decoder, with no
+lead, and step_hi takes 1.7 minutes. The product still runs wherever the
+controller acts.
+
+## The kick on out with the detector drawn
+detect_kick_mv read 0.037 mV at tt and 0.05006 mV at ff_cold with the drawn
+detector, against 0.05 mV; the schematic detector gave 0.025 mV at tt. Four
+scratch changes to the extracted netlist at ff_cold, each rerun alone, moved
+it by under 5%: the clock inverter a quarter of its width (0.0521 mV), the
+flops' transmission gates half their width (0.0500 mV), 50 fF on the
+comparators' copy of out (0.0492 mV), and 50 fF on the out follower's
+source (0.0488 mV). The paths were then taken apart. With an ideal supply
+the kick halves (0.0240 mV), so about half of it is the clock's current
+through the package's 0.5 Ohm; with an ideal supply and the detector's
+`out` input tied to a source, 0.0076 mV is left, so most of the rest comes
+back through the follower on `out`. `ref`, `pd`, `iref_th` and `clk`'s own
+source each moved it by 6% at most. The row stays in the pending list at
+0.05006 mV; the next attempt is a detector supply of its own, decoupled
+from the core's, and a follower with less coupling to the logic.
