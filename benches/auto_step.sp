@@ -1,9 +1,9 @@
 * auto_step: automatic ranging on a step of light, 2 to 150 uA and back
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
-* an XSPICE device cuts ngspice's trtol to 1; xtrtol gives back the 7 that
-* every other deck runs at
-.option xtrtol=7
+* KLU solves these transients several times faster than the default solver;
+* it has no noise analysis, so it is set deck by deck
+.option klu
 .param supplyac=0
 
 * the pins name the top of the ladder: high, for the standard photodiode

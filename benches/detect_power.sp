@@ -1,5 +1,8 @@
 * detect_power: the detector alone on its own supply, dark, clk running
 .include ../cells/tia_detect.sp
+* KLU solves these transients several times faster than the default solver;
+* it has no noise analysis, so it is set deck by deck
+.option klu
 .param supplyac=0
 
 * its own supply source, and the threshold current drawn from it, since the

@@ -1,9 +1,9 @@
 * range_change: low, mid, high, low with 2 uA of light, settling after each change
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
-* an XSPICE device cuts ngspice's trtol to 1; xtrtol gives back the 7 that
-* every other deck runs at
-.option xtrtol=7
+* KLU solves these transients several times faster than the default solver;
+* it has no noise analysis, so it is set deck by deck
+.option klu
 .param pdown=0 supplyac=0 automode=0
 .param ilight=2u
 

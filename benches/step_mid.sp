@@ -2,6 +2,9 @@
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
 .include include/pins.sp
+* KLU solves these transients several times faster than the default solver;
+* it has no noise analysis, so it is set deck by deck
+.option klu
 .param range1=0 range0=1 pdown=0 supplyac=0
 .param istep=4u
 

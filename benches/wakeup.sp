@@ -1,9 +1,9 @@
 * wakeup: from the power-down operating point, pd falls at 1 us, auto high
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
-* an XSPICE device cuts ngspice's trtol to 1; xtrtol gives back the 7 that
-* every other deck runs at
-.option xtrtol=7
+* KLU solves these transients several times faster than the default solver;
+* it has no noise analysis, so it is set deck by deck
+.option klu
 .param range1=1 range0=0 supplyac=0 automode=1
 
 * range pins through 1 kohm: in auto mode they name the top of the ladder

@@ -291,3 +291,86 @@ extracted, unless the state names another run.
        first design read 2.012 pA/rtHz and 0.330 uA pp there on the same
        definitions (``signoff sim`` at commit 878a8ce with the new
        measurements).
+
+Review of automatic range selection (before the work)
+------------------------------------------------------
+
+The findings of the review of the detector, the controller and the whole
+circuit's automatic ranging (A-1 to A-5). States come from the whole-circuit
+runs at commit f42a3d7, with every leaf extracted, the detector included;
+they are the ``signoff run signoff/hogback_tia.toml`` of the clean-clone CI runs at commit f42a3d7 and at the commit after it, which set KLU deck by deck (the first run's noise and model rows failed on KLU, and every other row is the same circuit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - A-1
+     - At the sensitivity limit the whole eye on ``out`` is under 3 mV, so a
+       2 mV kick from clocked latches on ``out`` costs 0.70 uA pp for Q = 7
+       and adds 18% to step_lo's overshoot. No row would see it.
+     - high
+     - The kick held to 0.05 mV peak behind an isolating input stage (a
+       source follower on ``out``, continuous-time comparators, flops behind
+       them); every transient bench runs with ``clk`` toggling; the link
+       budget adds the measured kick.
+     - detect_kick (detect_kick_mv); every transient bench with ``clk``
+       running; model (hi_sensitivity, the kick taken off the eye);
+       test_link.py
+     - Open at one corner. 0.037 mV at tt and 0.030 to 0.050 mV over the
+       corners, with 0.05006 mV at ff_cold against 0.05 mV; in the pending
+       list, with the diagnosis in the design failures note. The schematic
+       detector gave 0.025 mV at tt. The model bench takes the measured kick off the eye at each corner (hi_sensitivity).
+   * - A-2
+     - In power-down with ``clk`` running the controller's flops draw about
+       1 uA each even in reset, and d_cosim draws no supply current, so no
+       bench sees it.
+     - medium
+     - ``pd`` stops the clock in a NAND at the detector's input, and the
+       controller runs on that gated clock; ``powerdown`` and ``power`` run
+       with ``clk`` toggling; the controller's power from the flow's report.
+     - powerdown (pd_current); ctrl_flow (ctrl_power_uw)
+     - Met for the transistors: pd_current reads 1.37 to 4.96 uA over the corners with ``clk`` running, against 10 uA. Of it, about 2 uA at tt is the detector's lift resistor, which still conducts from ``vdd`` through the follower while ``out`` is held at ``vss``; a ``pd`` switch in series would remove it. power reads 2.478 mW at tt with the detector and the clock, power_budget 2.406 mW without the detector, and detect_power 0.071 mW. The flow and its power report
+       are not built yet (ctrl_flow in the pending list).
+   * - A-3
+     - Thresholds divided by R_M rather than the measured Z_T, a tap on
+       ``ref``'s 1.08 MOhm Thevenin, or a tap on ``vdd`` would move the
+       photocurrent thresholds over corners, and a detector-alone bench
+       cannot show it.
+     - high
+     - Thresholds as a current from the bias leaf (``iref_th``) in rppd units
+       of the feedback's segment, above a source follower of ``ref``; both
+       measured on the whole circuit with a photocurrent ramp at every
+       corner and 16 seeds. The core's dark offset (12 to 30 mV over the
+       corners) is taken out by a lift of the comparators' copy of ``out``
+       from ``vdd``.
+     - detect_ramp_hi, detect_ramp_mid (over_ua, under_ua and their 16-seed
+       rows)
+     - Met. over_ua 18.2 to 21.8 uA (12 to 24) and under_ua 7.3 to 10.3 uA
+       (5 to 13) over the corners. The 16-seed rows read 17.4 to 20.6 uA and 6.9 to 12.1 uA.
+   * - A-4
+     - With ``clk`` running the detector's current pulses at every edge keep
+       the instantaneous supply current outside its 1% band, so wake_us reads
+       the run's end; with ``clk`` still, the automatic wake-up is never
+       simulated.
+     - medium
+     - wake_us judges the supply current averaged over each clock period,
+       with ``clk`` toggling and ``auto`` high; the bench prints the range
+       code from the fall of ``pd``.
+     - wakeup (wake_us, wake_code, wake_code_changes); test_ranging.py
+     - Met. wake_us 0.68 to 0.94 us over the corners, the code high (2) from ``pd``'s fall to the end, with no change. The first auto run found the controller stepping
+       down while the IP woke; it now ignores 128 samples after ``pd``.
+   * - A-5
+     - The long whole-circuit runs at the decks' 10 ps step are 1.35 to 1.5
+       million points, 80 to 90 minutes a corner, beyond CI's 30 minutes.
+     - medium
+     - Long decks cap the step at 0.5 ns with edges as breakpoints, checked
+       once against a 10 ps run at tt; ``auto_data`` cut to 6 us; CI time
+       recounted.
+     - auto_step, auto_data, the ramps; ``make step-check``; the CI time
+     - Met for the check that ran. ``make step-check`` ran detect_ramp_hi at tt at a 10 ps step beside its 0.5 ns cap: under_ua 4.20553 against 4.20554 uA, over_ua 19.8055 uA in both, on the same 50 samples. The auto decks themselves were not run at 10 ps: with the controller in them they take some 3 ms an iteration, and at 10 ps auto_step alone would be over 1.6 million points, many hours. auto_data runs 6 us of light. The CI time is in the README.

@@ -225,6 +225,75 @@ junctions and the pair clamp it. `out` is back within 10 mV of rest 5.9 to
 | least `in` during the pulse (V) | -0.388 | -0.475 | -0.408 | -0.376 | -0.307 |
 | recovery (ns) | 6.37 | 6.92 | 6.87 | 5.92 | 5.91 |
 
+## Automatic range
+
+With `auto` high the IP chooses its own range. A detector compares `out`
+with two thresholds above its dark level on each rising edge of `clk`, and
+the range controller keeps the range on a ladder whose top the pins name:
+high, mid, low for the standard photodiode (`rng1` high), mid, low for the
+large one (`rng1` low, `rng0` high), and low alone (both low). `sel1`,
+`sel0` give the code in use.
+
+| rule | value |
+|---|---|
+| step down | `over` on 2 of the last 8 samples |
+| step up | `under`, with `over` low, on each of the last 256 samples (5.12 us at 50 MHz) |
+| ignored after a change | 4 samples (80 ns) |
+| ignored after `pd` falls | 128 samples (2.56 us), while the IP wakes |
+| `pd` high | resets the controller to the top of the ladder, and stops `clk` at the input |
+| `auto` low | the pins pass straight to the decoder |
+
+The thresholds are a current from `iref` in units of the feedback's own
+resistor, so as photocurrent they hold over the resistor's corners. Measured
+on the whole circuit on slow ramps of light, with the detector and all the
+leaves extracted (`signoff sim signoff/hogback_tia.toml detect_ramp_hi
+detect_ramp_mid detect_ramp_lo detect_kick --samples 0` at commit f42a3d7),
+in uA:
+
+| threshold | range | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| `over`, row over_ua (12 to 24) | high | 19.8 | 19.0 | 18.2 | 21.8 | 20.2 |
+| `under` | high | 4.2 | 3.4 | 3.4 | 4.6 | 3.4 |
+| `over` | mid | 51.5 | 49.5 | 47.5 | 57.5 | 53.5 |
+| `under`, row under_ua (5 to 13) | mid | 9.5 | 7.9 | 7.5 | 10.3 | 7.3 |
+| `over` | low | 131 | 127 | 123 | 147 | 137 |
+| `under` | low | 25.2 | 20.4 | 20.4 | 27.6 | 19.6 |
+
+The ramps rise 0.4 uA a clock period through the high range's `over`, 0.2 uA
+through the mid range's `under` and 1 to 2 uA elsewhere, which is the
+resolution of each figure. Every `over` lies above the `under` of the range
+below it, so a step down is never undone by the next: after a step up the
+light is under 7.3 uA, which the high range reads as some 80 mV, and after a
+step down it is over 18 uA, which the mid range reads well above its `under`.
+
+On a step of light from 2 to 150 uA, with the pins at high, the controller
+steps down twice and the low range is in, with `out` within 10 mV of its
+level, 171 to 192 ns after the step (auto_down_ns, limit 300 ns). When the
+light falls back to 2 uA it climbs one range after 256 samples and the next
+after 256 more: mid at 5.15 us and high at 10.35 us after the fall at every
+corner (auto_up_us, 8 to 15 us), the counts and the blanking at 50 MHz. On
+6 us of PRBS-7 light at 100 Mb/s, ones 40 uA and zeros dark, from the top of
+the ladder, it steps down once, to mid, and makes no other change
+(auto_extra, limit 0). From the CI run's `signoff run
+signoff/hogback_tia.toml` at commit f42a3d7, extracted:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| auto_down_ns, to low and settled (ns) | 171.4 | 191.6 | 191.9 | 171.0 | 171.4 |
+| first step up, to mid (us) | 5.151 | 5.151 | 5.151 | 5.150 | 5.150 |
+| auto_up_us, back to high (us) | 10.35 | 10.35 | 10.35 | 10.35 | 10.35 |
+| auto_extra on PRBS-7 light (changes) | 0 | 0 | 0 | 0 | 0 |
+
+The curves below are the same run's auto_step at each corner.
+
+![automatic ranging](plots/auto.png)
+
+The clock's kick on `out` with no light, high range (detect_kick, same run),
+is 0.037 mV at tt and 0.030 to 0.050 mV over the corners, against a row of
+0.05 mV. At ff_cold it reads 0.05006 mV and misses the row by 0.1%; the row is
+open in the pending list. The link budget takes the measured kick off the eye
+at every corner, so the sensitivity figures include it.
+
 ## Supply rejection
 
 The reference divider makes `ref` a sixth of `vdd` on purpose, so that the

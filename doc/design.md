@@ -374,11 +374,15 @@ plus lift is then 46 to 47 mV at every corner, so
 
     V_under above dark = 83 - 47 = 36 mV, V_over above dark = 222 - 47 = 175 mV
 
-by hand at tt. The whole circuit's ramps read 38 mV and 204 mV at tt: the
-string runs a little over 10 uA, and the comparators' own offset adds. As
-photocurrent, 36 mV over the mid range's 4.08 kOhm is 8.9 uA (under_ua, 5 to
-13 uA) and 0.2 V over the high range's 10.7 kOhm at that level is 19 uA
-(over_ua, 12 to 24 uA).
+by hand at tt. As photocurrent, 36 mV over the mid range's 4.08 kOhm is
+8.9 uA (under_ua, 5 to 13 uA), and 0.2 V over the high range's 10.7 kOhm at
+that level is 19 uA (over_ua, 12 to 24 uA). The whole circuit's ramps, on
+the schematic detector before it was drawn, read 38 mV and 204 mV above dark
+at tt: the string runs a little over 10 uA, and the comparators' own offset
+adds. With the detector drawn and extracted they read under_ua 9.5 uA and
+over_ua 19.8 uA at tt, 7.3 to 10.3 uA and 18.2 to 21.8 uA over the corners
+(`signoff sim` of the ramps at commit f42a3d7). Before the lift, the same
+ramps on the schematic spread under_ua from 5.3 to 12.9 uA.
 
 ### Kick
 
@@ -389,7 +393,12 @@ some 15 fF of clock gates and flop nodes, 18 fC from `vdd` in about 50 ps,
 50 ps. `out` sees that through the core's supply rejection at GHz, and by
 hand the kick is some tens of microvolts. detect_kick measures it over five
 clock periods, solving to a relative tolerance of 1e-6 because 0.05 mV is
-2e-4 of out's level. The link budget takes the measured kick off each half of
+2e-4 of out's level. It reads 0.025 mV at tt on the schematic detector, and
+0.037 mV at tt and 0.030 to 0.050 mV over the corners drawn and extracted.
+At ff_cold, 0.05006 mV misses the row by 0.1%. Half of it comes through the
+package's 0.5 Ohm and most of the rest back through the follower on `out`
+(design failures note, "The kick on out with the detector drawn"), so the
+hand estimate of tens of microvolts holds, with little margin. The link budget takes the measured kick off each half of
 the eye, I_pp = 2 (Q sigma + kick) / eye, so hi_sensitivity holds it.
 
 ### Range controller
@@ -469,8 +478,13 @@ kick is inside every row measured in transient (review A-1). wake_us is
 judged on the supply current averaged over each clock period, with `auto`
 high, and the bench prints the range code from the fall of `pd` (review A-4).
 
-The long decks, auto_step (18.5 us) and auto_data (8.8 us), cap their step at
-0.5 ns, with the sources' edges as breakpoints.
+The long decks, auto_step (16.3 us) and auto_data (8.8 us), cap their step at
+0.5 ns, with the sources' edges as breakpoints. A 10 ps run of detect_ramp_hi
+at tt (`make step-check`) gave the same thresholds to five figures; the auto
+decks themselves at 10 ps would take many hours and were not run. Every
+transient deck sets ngspice's KLU solver, which runs them three to four
+times faster with the same figures; the AC and noise decks keep the default
+solver, because KLU has no noise analysis.
 
 ## Reference and bias
 

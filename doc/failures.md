@@ -282,7 +282,9 @@ corner, and the first whole run was on course for more than an hour. An
 XSPICE device cuts ngspice's trtol to 1, and the decks' 5 ps steps then ran
 some 16,000 points in 80 ns, half of them a 40 ns lead that waited out the
 controller's first code at the operating point. ngspice's xtrtol option
-restores trtol but saved only a sixth. The benches with `auto` low now run
+restores trtol but saved only a sixth, and with KLU it left auto_data at
+ff_hot stopped on "Timestep too small" at 5.2 us, so the product decks keep
+XSPICE's trtol of 1; with KLU the same run then finished in 5.5 minutes. The benches with `auto` low now run
 `hogback_tia_fixed`, the same circuit with the pins on the decoder, with no
 lead, and step_hi takes 1.7 minutes. The product still runs wherever the
 controller acts.
@@ -302,3 +304,13 @@ back through the follower on `out`. `ref`, `pd`, `iref_th` and `clk`'s own
 source each moved it by 6% at most. The row stays in the pending list at
 0.05006 mV; the next attempt is a detector supply of its own, decoupled
 from the core's, and a follower with less coupling to the logic.
+
+## KLU has no noise analysis
+With the drawn detector's 618 extracted capacitors a 5 ps transient deck ran
+at some 9 ms an iteration, and the first whole run would not have fitted in
+CI. ngspice's KLU solver took step_hi at tt from 145 s to 40 s with the same
+figures to seven digits, so it went into the configurations' options. The
+next CI run failed every noise row and the model bench: "Noise simulation is
+not (yet) supported with 'option KLU'". KLU is now set in each transient deck
+by its own `.option klu` line, and the AC and noise decks keep the default
+solver.
