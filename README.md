@@ -11,11 +11,17 @@ noise at worst, beyond the specification's 74 dBohm and 150 MHz. The mid range
 gives 70 dBohm and 150 MHz with a photodiode 2.6 times larger, and the low
 (wide-input) range 62 dBohm and 300 MHz, each with a cap_cmim across its
 resistor. A mirror bias from a 50 uA reference and a filtered vdd/6
-divider complete it, and `pd` powers it down to under a microampere. The
-circuit is hand-written ngspice SPICE. Each of the three leaves is drawn by its
-own klayout.db script from the kit's PCells, and one more script places them
-as a single 117.7 um x 121.0 um macro with its pins at the edges and writes its
-LEF abstract. A Python model, with its parameters from simulations of the
+divider complete it, and `pd` powers it down to under a microampere. With
+`auto` high it picks its own range: a clocked detector on `out` compares it
+with two thresholds made in units of the feedback's own resistor, and a small
+synthesisable controller steps the range down on strong light and back up
+after 5.1 us of weak light. The circuit is hand-written ngspice SPICE, and the
+controller SystemVerilog, run in the whole circuit through ngspice's `d_cosim`
+with Icarus. Each of the four leaves is drawn by its
+own klayout.db script from the kit's PCells, and one more script places the
+three analog leaves as a single 117.7 um x 121.0 um macro with its pins at the
+edges and writes its LEF abstract; the detector and the controller are not in
+the macro yet. A Python model, with its parameters from simulations of the
 extracted leaves at each corner, gives the transimpedance, bandwidth, noise
 and a link budget in every range.
 
@@ -36,6 +42,13 @@ and a link budget in every range.
               |   rng1, rng0 -> decoder -> S_H, S_M, S_L gates         |
               +--------------------------------------------------------+
    photodiode: cathode on in, anode on vss; the top level joins ing to in
+
+   out, ref --> [ tia_detect ] <-- iref_th (10 uA from tia_bias), clk, pd
+                  follower, thresholds, two comparators, two flops
+                      | over, under, clkg (clk stopped by pd)
+                      v
+                [ range_ctrl ] <-- auto, rng1, rng0, pd   (RTL, d_cosim in ngspice)
+                      | rng[1:0] --> the core's decoder, and sel1, sel0 out
 ```
 
 | pin | function |
@@ -61,12 +74,16 @@ order `vdd vss in out rng1 rng0 pd iref clk auto sel1 sel0`.
 
 ## Results
 
-Each row says whether its figure is extracted or model. An extracted figure
-simulates all three leaves (`tia_core`, `tia_bias` and `tia_ref`) from their
-drawn layouts, extracted with capacitance. The wiring between the leaves is
+Each row says whether its figure is extracted, model or RTL. An extracted
+figure simulates all four leaves (`tia_core`, `tia_bias`, `tia_ref` and
+`tia_detect`) from their drawn layouts, extracted with capacitance, with
+`clk` running at 50 MHz. The wiring between the leaves is
 judged on the whole macro in its own row below. The figures come from one
-run, `signoff run signoff/hogback_tia.toml` on 2026-12-22 on the sources of
-commit 7a4fa91, which ended SIGNOFF PASS. The model rows compare the Python
+run, the `signoff run signoff/hogback_tia.toml` of the clean-clone CI run of
+commit d060450 on 2026-12-23, which ended SIGNOFF OPEN: every row is met but
+detect_kick_mv, which reads 0.05006 mV at ff_cold against 0.05 mV and stands
+in the pending list with the two items not built yet. Transient rows run
+with `clk` at 50 MHz, so the detector's kick is inside them. The model rows compare the Python
 model, with its parameters from that corner's simulations of the extracted
 leaves, against the transistors. Mismatch rows take 16 fixed-seed samples at
 tt and give the worst sample. The stretch row for noise (45 nA) is met at
@@ -79,26 +96,26 @@ The specification's rows, with the standard photodiode:
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | hi_zt, transimpedance (dBohm) | extracted | >= 74 | 80.55 | 81.42 | 81.35 | 79.64 | 79.65 |
-| hi_bw, bandwidth (MHz) | extracted | >= 150 | 199.4 | 187.2 | 169.9 | 223.0 | 211.1 |
-| hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 17.66 | 14.73 | 18.00 | 16.43 | 20.31 |
-| hi_pulse, 10 uA pulse (kOhm) | extracted | >= 5.012 | 10.70 |  |  |  |  |
+| hi_bw, bandwidth (MHz) | extracted | >= 150 | 201.1 | 188.5 | 171.2 | 224.8 | 213.2 |
+| hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 17.7 | 14.76 | 18.04 | 16.46 | 20.35 |
+| hi_pulse, 10 uA pulse (kOhm) | extracted | >= 5.012 | 10.7 |  |  |  |  |
 | lo_zt, transimpedance (dBohm) | extracted | >= 62 | 63.92 | 64.88 | 64.74 | 63.01 | 62.96 |
-| lo_bw, bandwidth (MHz) | extracted | >= 300 | 774.7 | 719.9 | 655.7 | 896.9 | 825.6 |
+| lo_bw, bandwidth (MHz) | extracted | >= 300 | 779.2 | 725.9 | 659.6 | 902.4 | 828.6 |
 | lo_linear, linear input (uA) | extracted | >= 120 | 221.0 | 248.0 | 214.0 | 236.0 | 186.0 |
-| lo_pulse, 120 uA pulse (kOhm) | extracted | >= 1.259 | 1.576 | 1.753 | 1.753 | 1.415 | 1.412 |
-| hi_switch, switch share (%) | extracted | <= 10 | 1.595 | 2.267 | 2.247 | 1.299 | 1.518 |
-| lo_switch, switch share (%) | extracted | <= 10 | 2.498 | 3.515 | 3.524 | 2.037 | 2.400 |
-| ref_corner, reference filter (kHz) | extracted | <= 100 | 26.51 | 16.62 | 22.12 | 33.64 | 44.80 |
-| hi_pm, phase margin (deg) | extracted | >= 55 | 86.12 | 86.18 | 87.80 | 85.89 | 86.30 |
-| lo_pm, phase margin (deg) | extracted | >= 55 | 78.33 | 80.55 | 80.95 | 77.26 | 76.51 |
-| hi_pm_mismatch (deg) | extracted | >= 55 | 85.97 (worst of 16, sample 15) |  |  |  |  |
-| lo_pm_mismatch (deg) | extracted | >= 55 | 78.13 (worst of 16, sample 15) |  |  |  |  |
-| hi_overshoot, step (%) | extracted | <= 15 | 0.002811 | 0.002120 | 0.002554 | 0.002605 | 0.003635 |
-| lo_overshoot, step (%) | extracted | <= 15 | 2.755 | 1.617 | 2.337 | 2.924 | 4.029 |
-| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.002807 (worst of 16, sample 2) |  |  |  |  |
-| lo_overshoot_mismatch (%) | extracted | <= 15 | 2.812 (worst of 16, sample 8) |  |  |  |  |
-| power, at rest (mW) | extracted | <= 4.5 | 2.406 |  |  |  |  |
-| model_hi_bw, model against transistors (%) | model | <= 10 | 0.8999 | 0.6586 | 0.8687 | 0.8328 | 1.172 |
+| lo_pulse, 120 uA pulse (kOhm) | extracted | >= 1.259 | 1.576 | 1.753 | 1.753 | 1.415 | 1.411 |
+| hi_switch, switch share (%) | extracted | <= 10 | 1.595 | 2.268 | 2.247 | 1.299 | 1.518 |
+| lo_switch, switch share (%) | extracted | <= 10 | 2.499 | 3.516 | 3.525 | 2.038 | 2.4 |
+| ref_corner, reference filter (kHz) | extracted | <= 100 | 26.49 | 16.6 | 22.1 | 33.61 | 44.76 |
+| hi_pm, phase margin (deg) | extracted | >= 55 | 85.87 | 85.95 | 87.56 | 85.63 | 86.02 |
+| lo_pm, phase margin (deg) | extracted | >= 55 | 77.54 | 79.78 | 80.21 | 76.46 | 75.69 |
+| hi_pm_mismatch (deg) | extracted | >= 55 | 85.77 (worst of 16, sample 15) | | | | |
+| lo_pm_mismatch (deg) | extracted | >= 55 | 77.46 (worst of 16, sample 15) | | | | |
+| hi_overshoot, step (%) | extracted | <= 15 | 0.141 | 0.1132 | 0.1154 | 0.2584 | 0.2248 |
+| lo_overshoot, step (%) | extracted | <= 15 | 3.119 | 1.868 | 2.654 | 3.31 | 4.488 |
+| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.1779 (worst of 16, sample 8) | | | | |
+| lo_overshoot_mismatch (%) | extracted | <= 15 | 3.135 (worst of 16, sample 14) | | | | |
+| power, at rest, with the detector and clk (mW) | extracted | <= 4.5 | 2.478 |  |  |  |  |
+| model_hi_bw, model against transistors (%) | model | <= 10 | 0.3048 | 0.1777 | 0.3522 | 0.175 | 0.4481 |
 
 The project's own rows, held as firmly as the specification's. The mid range's
 figures are with the large photodiode unless the row says otherwise. The six
@@ -106,45 +123,56 @@ rows from hi_zt_raised to power_budget hold the high range's trade of
 bandwidth margin for sensitivity: R_H is 13 units with no capacitor across
 it, and the datasheet's section Sensitivity gives the noise density and the
 filtered link's definitions. The two ctrl rows are neither model, schematic nor extracted.
-They judge the range controller's RTL in Icarus, no corner bears on them,
-and their figures come from `signoff run signoff/hogback_tia.toml` in the
-clean-clone CI run of commit c0a2ae4, which ended SIGNOFF PASS.
+They judge the range controller's RTL in Icarus, and no corner bears on
+them. The rows from over_ua on hold automatic ranging on the whole circuit;
+the datasheet's section Automatic range gives the thresholds of every range
+and the step times.
 
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| mid_zt, transimpedance (dBohm) | extracted | >= 70 | 72.20 | 73.12 | 73.03 | 71.28 | 71.28 |
-| mid_bw, bandwidth (MHz) | extracted | >= 150 | 271.1 | 253.7 | 224.4 | 312.1 | 287.7 |
-| mid_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 34.60 | 28.92 | 35.77 | 31.66 | 39.61 |
-| mid_linear, linear input (uA) | extracted | >= 60 | 88.50 | 99.00 | 85.50 | 94.50 | 74.00 |
-| mid_switch, switch share (%) | extracted | <= 10 | 2.532 | 3.584 | 3.574 | 2.063 | 2.422 |
-| mid_pm, phase margin (deg) | extracted | >= 55 | 85.17 | 85.98 | 87.64 | 84.37 | 84.67 |
-| mid_pm_small, standard photodiode (deg) | extracted | >= 55 | 83.82 | 85.27 | 85.98 | 83.20 | 82.67 |
-| mid_pm_mismatch (deg) | extracted | >= 55 | 84.98 (worst of 16, sample 15) |  |  |  |  |
-| mid_pm_small_mismatch (deg) | extracted | >= 55 | 83.64 (worst of 16, sample 15) |  |  |  |  |
-| mid_overshoot, step (%) | extracted | <= 15 | 0.05331 | 0.008826 | 0.01610 | 0.05932 | 0.1463 |
-| mid_overshoot_mismatch (%) | extracted | <= 15 | 0.06220 (worst of 16, sample 15) |  |  |  |  |
-| pd_current, powered down (uA) | extracted | <= 10 | 0.1582 | 0.09562 | 0.1401 | 0.2000 | 0.4705 |
-| pd_out, powered down (mV) | extracted | <= 100 | 0.002658 | 0.0001088 | 0.02307 | 0.002240 | 0.1390 |
-| wake_us, wake-up (us) | extracted | <= 2 | 0.7998 | 0.9319 | 0.9142 | 0.6954 | 0.6778 |
-| range_settle_ns, range change (ns) | extracted | <= 20 | 1.311 | 1.315 | 1.405 | 1.231 | 1.303 |
-| hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 6.367 | 6.923 | 6.867 | 5.923 | 5.912 |
-| model_mid_bw, model against transistors (%) | model | <= 10 | 3.332 | 2.936 | 2.945 | 3.348 | 3.624 |
-| model_bw, the model's own high-range bandwidth (MHz) | model | >= 150 | 201.2 | 188.5 | 171.4 | 224.8 | 213.6 |
+| mid_zt, transimpedance (dBohm) | extracted | >= 70 | 72.2 | 73.12 | 73.03 | 71.28 | 71.28 |
+| mid_bw, bandwidth (MHz) | extracted | >= 150 | 273.8 | 255.8 | 226.4 | 315.3 | 290.9 |
+| mid_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 34.68 | 28.98 | 35.86 | 31.72 | 39.7 |
+| mid_linear, linear input (uA) | extracted | >= 60 | 88.5 | 99.0 | 85.5 | 94.5 | 74.0 |
+| mid_switch, switch share (%) | extracted | <= 10 | 2.532 | 3.585 | 3.574 | 2.063 | 2.422 |
+| mid_pm, phase margin (deg) | extracted | >= 55 | 84.74 | 85.6 | 87.26 | 83.93 | 84.2 |
+| mid_pm_small, standard photodiode (deg) | extracted | >= 55 | 83.26 | 84.79 | 85.47 | 82.63 | 82.04 |
+| mid_pm_mismatch (deg) | extracted | >= 55 | 84.62 (worst of 16, sample 15) | | | | |
+| mid_pm_small_mismatch (deg) | extracted | >= 55 | 83.16 (worst of 16, sample 5) | | | | |
+| mid_overshoot, step (%) | extracted | <= 15 | 0.2806 | 0.1638 | 0.1705 | 0.5591 | 0.2824 |
+| mid_overshoot_mismatch (%) | extracted | <= 15 | 0.2965 (worst of 16, sample 5) | | | | |
+| pd_current, powered down (uA) | extracted | <= 10 | 2.546 | 1.374 | 2.022 | 3.331 | 4.962 |
+| pd_out, powered down (mV) | extracted | <= 100 | 0.02244 | 0.01893 | 0.04305 | 0.02237 | 0.1616 |
+| wake_us, wake-up (us) | extracted | <= 2 | 0.8 | 0.94 | 0.92 | 0.7 | 0.68 |
+| range_settle_ns, range change (ns) | extracted | <= 20 | 1.608 | 1.612 | 1.695 | 1.523 | 1.596 |
+| hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 6.353 | 6.907 | 6.848 | 5.912 | 5.893 |
+| model_mid_bw, model against transistors (%) | model | <= 10 | 2.517 | 2.296 | 2.275 | 2.456 | 2.714 |
+| model_bw, the model's own high-range bandwidth (MHz) | model | >= 150 | 201.7 | 188.9 | 171.8 | 225.2 | 214.1 |
 | hi_zt_raised, high range with the larger R_H (dBohm) | extracted | >= 79 | 80.55 | 81.42 | 81.35 | 79.64 | 79.65 |
-| hi_bw_margin, high range (MHz) | extracted | >= 155 | 199.4 | 187.2 | 169.9 | 223.0 | 211.1 |
-| hi_noise_low, input noise 1-200 MHz (nA rms) | extracted | <= 21 | 17.66 | 14.73 | 18.00 | 16.43 | 20.31 |
-| hi_noise_density, average over 1-200 MHz (pA/rtHz) | extracted | <= 1.70 | 1.445 | 1.226 | 1.540 | 1.309 | 1.638 |
-| hi_sensitivity, filtered link (uA pp) | model | <= 0.28 | 0.2275 | 0.1916 | 0.2383 | 0.2088 | 0.2596 |
+| hi_bw_margin, high range (MHz) | extracted | >= 155 | 201.1 | 188.5 | 171.2 | 224.8 | 213.2 |
+| hi_noise_low, input noise 1-200 MHz (nA rms) | extracted | <= 21 | 17.7 | 14.76 | 18.04 | 16.46 | 20.35 |
+| hi_noise_density, average over 1-200 MHz (pA/rtHz) | extracted | <= 1.70 | 1.445 | 1.226 | 1.54 | 1.309 | 1.638 |
+| hi_sensitivity, filtered link (uA pp) | model | <= 0.28 | 0.2348 | 0.1971 | 0.2437 | 0.2195 | 0.27 |
 | power_budget, at rest without the detector (mW) | extracted | <= 2.45 | 2.406 |  |  |  |  |
 | ctrl_failures, controller against its reference model (cycles) | RTL | 0 | 0 (no corner) |  |  |  |  |
 | ctrl_unknown, unknown outputs after reset (cycles) | RTL | 0 | 0 (no corner) |  |  |  |  |
+| over_ua, high range's over threshold (uA) | extracted | 12 to 24 | 19.81 | 19.01 | 18.21 | 21.8 | 20.2 |
+| over_ua_mismatch (uA) | extracted | 12 to 24 | 17.41 to 20.61 (16 samples) | | | | |
+| under_ua, mid range's under threshold (uA) | extracted | 5 to 13 | 9.503 | 7.904 | 7.504 | 10.3 | 7.302 |
+| under_ua_mismatch (uA) | extracted | 5 to 13 | 6.903 to 12.1 (16 samples) | | | | |
+| detect_kick_mv, clock's kick on out, dark (mV) | extracted | <= 0.05 | 0.03704 | 0.03082 | 0.02955 | 0.05006 | 0.04818 |
+| detect_power, detector alone (mW) | extracted | <= 0.12 | 0.07095 | | | | |
+| auto_down_ns, 2 to 150 uA, to low and settled (ns) | extracted | <= 300 | 171.4 | 191.6 | 191.8 | 171.0 | 171.4 |
+| auto_up_us, 150 to 2 uA, back to high (us) | extracted | 8 to 15 | 10.35 | 10.35 | 10.35 | 10.35 | 10.35 |
+| auto_extra, changes after the first on PRBS-7 light | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 
 pd_out is a limit of 0.1 V in the configuration, printed here in mV. At
 200 Mb/s NRZ over a PRBS-15 record, with the eye and the noise (1 MHz to 1 GHz)
 taken through a fourth-order Bessel-Thomson receiver filter at 150 MHz, the
-model needs 0.19 to 0.26 uA peak-to-peak of photocurrent for Q = 7
-(BER 1.3e-12) in the high range, and 0.36 to 0.49 uA in the mid range with the
-large photodiode, the most at ff_hot in both.
+model needs 0.20 to 0.27 uA peak-to-peak of photocurrent for Q = 7
+(BER 1.3e-12) in the high range, and 0.37 to 0.52 uA in the mid range with the
+large photodiode, the most at ff_hot in both, with the clock's measured kick
+taken off the eye.
 
 Every drawn block is also judged on its own layout, in a configuration of
 kind analog with one locked row, and each of these runs ended SIGNOFF PASS on
@@ -153,9 +181,10 @@ the same sources. DRC is clean and LVS matches in all four.
 | configuration | block | LVS | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|---|---|
 | `signoff/tia_core.toml` | `tia_core` | 52 devices, 10 ports | 76.5 x 59.2 | 4525 | 324.3 |
-| `signoff/tia_bias.toml` | `tia_bias` | 8 devices, 5 ports | 38.2 x 57.4 | 2194 | 61.8 |
+| `signoff/tia_bias.toml` | `tia_bias` | 10 devices, 6 ports | 38.2 x 57.4 | 2194 | 61.8 |
 | `signoff/tia_ref.toml` | `tia_ref` | 77 devices, 4 ports | 108.8 x 54.7 | 5950 | 811.8 |
-| `signoff/macro.toml` | `hogback_tia`, with its LEF | 137 devices, 8 ports | 117.7 x 121.0 | 14233 (budget 15000) | 1227.7 |
+| `signoff/hogback_tia.toml` | `tia_detect` | 93 devices, 10 ports | 60.8 x 52.8 | 3210 | see pex |
+| `signoff/macro.toml` | `hogback_tia_analog`, with its LEF | 139 devices, 8 ports | 117.7 x 121.0 | 14233 (budget 15000) | 1235.7 |
 
 | row | block | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -165,7 +194,7 @@ the same sources. DRC is clean and LVS matches in all four.
 | bias_hi_bw, high range around the drawn bias (MHz) | `tia_bias` | extracted | >= 150 | 188.2 | 177.5 | 162.5 | 207.9 | 198.2 |
 | bias_tail_ma, tail current it sets (mA) | `tia_bias` | extracted | 1.8 to 2.2 | 1.954 | 1.814 | 1.886 | 2.007 | 2.029 |
 | ref_corner_drawn, the drawn divider alone (kHz) | `tia_ref` | extracted | <= 100 | 26.18 | 16.44 | 21.89 | 33.14 | 44.16 |
-| macro_hi_bw, high range of the whole macro (MHz) | `hogback_tia` | extracted | >= 150 | 196.3 | 184.3 | 167.3 | 219.6 | 207.9 |
+| macro_hi_bw, high range of the whole macro (MHz) | `hogback_tia_analog` | extracted | >= 150 | 196.3 | 184.3 | 167.3 | 219.6 | 207.9 |
 
 The core's two wiring rows hold the same at every corner. In the bias's
 configuration the core and reference stay schematic, and the tail current is
@@ -208,14 +237,25 @@ macro's LVS finds the two nets wired differently. With the range controller's
 hold compared one sample short (`tests/faults/short_hold.patch`), its
 testbench finds the outputs differing from the reference model.
 
-Automatic range selection is being built. Its controller, `range_ctrl` in
-`rtl/range_ctrl.sv`, is synthesisable SystemVerilog and lints clean with
-Verilator. Its self-checking testbench compares it with a reference model of
-the ladder over directed cases and 200,000 cycles of seeded random light in
-Icarus, and the rows ctrl_failures and ctrl_unknown hold it at 0. The
-detector, the new ports and the whole circuit ranging itself are not built
-yet. They stand in `signoff/pending`, which CI prints, and every sign-off run
-of this commit ends SIGNOFF PASS with them listed there.
+## Automatic range
+
+With `auto` high the pins name the most sensitive range allowed (high, mid,
+low for the standard photodiode, mid, low for the large one) and the IP
+chooses within it. The detector samples `over` and `under` on each rising
+edge of `clk`. The controller steps one range down when `over` is seen on 2
+of the last 8 samples, and one range up when `under` has held on every one
+of the last 256. It ignores the 4 samples after each change and the 128
+after `pd` falls, while the IP wakes, and `pd` resets it to the top and stops
+`clk` at the IP's input. `sel1`, `sel0` repeat the code in use for the
+receiver's gain. The controller, `range_ctrl` in `rtl/range_ctrl.sv`, is
+synthesisable SystemVerilog and lints clean with Verilator. Its self-checking
+testbench compares it with a reference model of the ladder over directed
+cases and 200,000 cycles of seeded random light in Icarus. The datasheet's
+section Automatic range gives the thresholds at every corner and the step
+times, and the design note's section Automatic ranging the hand
+calculations. The controller's OpenROAD flow and the macro with the detector
+and the controller are not built yet, and the kick on `out` misses its row
+by 0.1% at ff_cold; all three stand in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -229,6 +269,7 @@ of this commit ends SIGNOFF PASS with them listed there.
     make rtl         # the range controller's testbench, compiled by Icarus
     make lint        # Verilator's lint of the controller
     make ctrl-bench  # the compiled testbench, printing ctrl_failures and ctrl_unknown
+    make step-check  # outside CI: detect_ramp_hi at a 10 ps step beside its 0.5 ns cap
 
 The first two set up a Python virtual environment in `.venv` from
 `requirements.txt` (numpy, scipy, matplotlib, pytest) on first use. They need
@@ -244,11 +285,11 @@ means that everything that failed is on the pending list.
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: `tia_core`, `tia_bias`, `tia_ref`, and the top `hogback_tia` |
+| `cells/` | one SPICE subcircuit a block: `tia_core`, `tia_bias`, `tia_ref`, `tia_detect`, the drawn macro `hogback_tia_analog`, and the top `hogback_tia` (with `hogback_tia_fixed`, the same circuit with the pins on the decoder) |
 | `rtl/` | the range controller (`range_ctrl.sv`) and its self-checking testbench (`range_ctrl_tb.sv`) |
-| `benches/` | plain ngspice decks, one a bench, with shared fixtures in `benches/include/` (supply, reference sink and load; the static pins; both photodiodes) |
-| `layout/` | one klayout.db script a drawn block (`tia_core.py`, `tia_bias.py`, `tia_ref.py`), the macro's assembly and LEF (`hogback_tia.py`), the drawing steps they share (`draw.py`), and `plot_layout.py`, which renders a layout |
-| `model/` | the small-signal model (`tia.py`), the link budget (`link.py`), the `model` bench (`bench.py`), the plots (`plots.py`) and the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring and what the macro adds to it) |
+| `benches/` | plain ngspice decks, one a bench, with shared fixtures in `benches/include/` (supply, reference sink, load and clock; the static pins; both photodiodes; the PRBS-7 light, written by `prbs.py`), and `step_check.py` |
+| `layout/` | one klayout.db script a drawn block (`tia_core.py`, `tia_bias.py`, `tia_ref.py`, `tia_detect.py`), the macro's assembly and LEF (`hogback_tia_analog.py`), the drawing steps they share (`draw.py`), and `plot_layout.py`, which renders a layout |
+| `model/` | the small-signal model (`tia.py`), the link budget (`link.py`), the `model` bench (`bench.py`), the plots (`plots.py`) and the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring and what the macro adds to it; `ranging.py`: thresholds, kick, wake-up per clock period, step times and range changes) |
 | `signoff/` | the sign-off configurations (`hogback_tia` for the whole circuit with every leaf extracted, `tia_core`, `tia_bias` and `tia_ref` for each drawn leaf, `macro` for the whole drawn IP and its LEF), each including its locked limits copy, and the pending list |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | `datasheet.md`, `design.md` (hand calculations, model and layout), `design_review.rst` (design-review table), `failures.md`, `crossings.md`, `plots/` |

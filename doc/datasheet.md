@@ -360,11 +360,13 @@ Bessel-Thomson low-pass with its -3 dB point at 0.75 times the bit rate
 
     H(s) = 105 / (s^4 + 10 s^3 + 45 s^2 + 105 s + 105),  s = j 2.1139 f / 150 MHz
     sigma_out^2 = integral from 1 MHz to 1 GHz of S_out(f) |H(f)|^2 df
-    I_pp = 2 Q sigma_out / (eye opening of Z_T(f) H(f), per ampere)
+    I_pp = 2 (Q sigma_out + kick) / (eye opening of Z_T(f) H(f), per ampere)
 
 S_out is the model's output noise density (R_H's 4kT/R and the amplifier's
-e_n shaped by the input node). The table gives, from the `model` bench of the
-run named above, the filtered eye's vertical opening per ampere of
+e_n shaped by the input node), and the kick is the clock's peak kick on `out`
+that detect_kick measures at the same corner, which can move either level
+towards the threshold. The table gives, from the `model` bench of the CI run
+of commit d060450 (extracted leaves, the detector included), the filtered eye's vertical opening per ampere of
 peak-to-peak photocurrent, its intersymbol interference, the filtered output
 noise, and the peak-to-peak photocurrent for Q = 7 (BER 1.3e-12). The noise
 and link figures are estimates from .noise. The transistor noise comes from
@@ -373,17 +375,19 @@ that noise as Gaussian and stationary, with no large-signal or supply noise.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| high: eye opening (kOhm x I_pp) | 10.221 | 11.192 | 10.904 | 9.337 | 9.296 |
-| high: ISI (%) | 2.07 | 2.57 | 3.42 | 1.36 | 1.63 |
-| high: filtered output noise (uV rms) | 166.1 | 153.2 | 185.6 | 139.3 | 172.4 |
-| high: photocurrent for Q = 7 (uA pp), row hi_sensitivity | 0.228 | 0.192 | 0.238 | 0.209 | 0.260 |
-| mid: eye opening (kOhm x I_pp) | 4.061 | 4.491 | 4.399 | 3.662 | 3.656 |
-| mid: ISI (%) | 0.17 | 0.44 | 0.93 | 0.16 | 0.13 |
-| mid: photocurrent for Q = 7 (uA pp) | 0.430 | 0.361 | 0.450 | 0.394 | 0.493 |
+| high: eye opening (kOhm x I_pp) | 10.226 | 11.198 | 10.912 | 9.340 | 9.301 |
+| high: ISI (%) | 2.04 | 2.54 | 3.39 | 1.34 | 1.61 |
+| high: filtered output noise (uV rms) | 166.2 | 153.3 | 185.8 | 139.3 | 172.5 |
+| clock's kick on `out` (uV) | 37.0 | 30.8 | 29.5 | 50.1 | 48.2 |
+| high: photocurrent for Q = 7 (uA pp), row hi_sensitivity | 0.235 | 0.197 | 0.244 | 0.220 | 0.270 |
+| mid: eye opening (kOhm x I_pp) | 4.063 | 4.493 | 4.402 | 3.662 | 3.658 |
+| mid: ISI (%) | 0.15 | 0.42 | 0.90 | 0.17 | 0.11 |
+| mid: photocurrent for Q = 7 (uA pp) | 0.449 | 0.375 | 0.464 | 0.422 | 0.520 |
 
 The least sensitivity is at ff_hot in both ranges, where the resistors are
-lowest and the temperature highest: 0.26 uA peak-to-peak in the high range and
-0.49 uA in the mid range. Before R_H grew, the same definition gave 0.287 uA
+lowest and the temperature highest: 0.27 uA peak-to-peak in the high range and
+0.52 uA in the mid range. The kick costs 4% of it there; without it the same
+budget gave 0.260 uA and 0.493 uA (commit 7a4fa91, before the detector). Before R_H grew, the same definition gave 0.287 uA
 at tt and 0.330 uA at ff_hot in the high range (`signoff sim` of the model
 bench at commit 878a8ce with the filtered budget, model). `make model` runs
 the model at tt from fresh block simulations and prints these figures.
@@ -488,7 +492,7 @@ The whole IP is one macro, `hogback_tia`, 117.66 um x 120.97 um
 the GDS and a LEF abstract (CLASS BLOCK, each pin on its own metal, and
 obstructions over the rest of every metal up to TopMetal1). `signoff run
 signoff/macro.toml` at commit 7a4fa91 finds it DRC-clean,
-LVS-matched (137 devices, 8 ports) and its LEF true of the layout. Its own
+LVS-matched (139 devices, 8 ports) and its LEF true of the layout. Its own
 row, macro_hi_bw, is the high range of the whole extracted macro with the
 photodiode, the 100 fF load and the 50 uA sink: 167.3 MHz at ss_hot, the
 least of the five corners, against 150 MHz.
