@@ -181,9 +181,9 @@ the same sources. DRC is clean and LVS matches in all four.
 | configuration | block | LVS | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|---|---|
 | `signoff/tia_core.toml` | `tia_core` | 52 devices, 10 ports | 76.5 x 59.2 | 4525 | 324.3 |
-| `signoff/tia_bias.toml` | `tia_bias` | 10 devices, 6 ports | 38.2 x 57.4 | 2194 | 61.8 |
+| `signoff/tia_bias.toml` | `tia_bias` | 10 devices, 6 ports | 38.2 x 57.4 | 2194 | 70.4 |
 | `signoff/tia_ref.toml` | `tia_ref` | 77 devices, 4 ports | 108.8 x 54.7 | 5950 | 811.8 |
-| `signoff/hogback_tia.toml` | `tia_detect` | 93 devices, 10 ports | 60.8 x 52.8 | 3210 | see pex |
+| `signoff/hogback_tia.toml` | `tia_detect` | 93 devices, 10 ports | 60.8 x 52.8 | 3210 | 336.4 |
 | `signoff/macro.toml` | `hogback_tia_analog`, with its LEF | 139 devices, 8 ports | 117.7 x 121.0 | 14233 (budget 15000) | 1235.7 |
 
 | row | block | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
