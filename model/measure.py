@@ -458,16 +458,21 @@ def parser():
     return top
 
 
-def main(argv=None):
-    """Run one subcommand; figures to stdout, errors to stderr with exit 2."""
-    args = parser().parse_args(argv)
+def run_subcommand(top, argv, prefix):
+    """Run the subcommand that top parses; figures to stdout, errors to stderr with exit 2."""
+    args = top.parse_args(argv)
     try:
         lines = args.run(args)
     except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
+        message = " ".join(str(error).split())
+        print(f"{prefix} {message}", file=sys.stderr)
         return 2
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    return run_subcommand(parser(), argv, "measure:")
 
 
 if __name__ == "__main__":

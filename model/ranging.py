@@ -9,7 +9,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.measure import MeasureError, read_table  # noqa: E402
+from model.measure import MeasureError, read_table, run_subcommand  # noqa: E402
 
 READ_FRACTION = 0.9
 RANGES = {0: "the low range", 1: "the mid range", 2: "the high range", 3: "code 3"}
@@ -355,16 +355,7 @@ def parser():
 
 
 def main(argv=None):
-    """Run one subcommand; figures to stdout, errors to stderr with exit 2."""
-    args = parser().parse_args(argv)
-    try:
-        lines = args.run(args)
-    except MeasureError as error:
-        message = " ".join(str(error).split())
-        print(f"ranging_error: {message}", file=sys.stderr)
-        return 2
-    print("\n".join(lines))
-    return 0
+    return run_subcommand(parser(), argv, "ranging_error:")
 
 
 if __name__ == "__main__":
