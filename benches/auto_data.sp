@@ -4,6 +4,10 @@
 * KLU solves these transients several times faster than the default solver;
 * it has no noise analysis, so it is set deck by deck
 .option klu
+* XSPICE sets trtol to 1 once the controller's a-devices are in, a half more
+* timepoints than the default 7. 7 stopped auto_data at ff_hot on a step too
+* small; 5 ran it in 70% of the time
+.option xtrtol=5
 .param supplyac=0
 
 * the pins name the top of the ladder: high, for the standard photodiode

@@ -4,6 +4,10 @@
 * KLU solves these transients several times faster than the default solver;
 * it has no noise analysis, so it is set deck by deck
 .option klu
+* XSPICE sets trtol to 1 once the controller's a-devices are in, a half more
+* timepoints than the default 7. 7 stopped auto_data at ff_hot on a step too
+* small; 5 ran it in 70% of the time
+.option xtrtol=5
 .param supplyac=0
 
 * the pins name the top of the ladder: high, for the standard photodiode
@@ -28,9 +32,10 @@ xpd in 0 photodiode
 
 .control
 save v(out) v(sel1) v(sel0)
-* 0.5 ns cap; the sources' edges are breakpoints. The run ends 13 us after
-* the fall, so a climb slower than that fails the row, under its 15 us limit
-tran 0.5n 16.3u
+* 0.5 ns cap; the sources' edges are breakpoints. The run ends 11 us after
+* the fall, so a climb slower than that fails the row, under its 15 us limit;
+* the ladder's two steps up take 10.35 us by count
+tran 0.5n 14.3u
 if $sim_status gt 0
   echo "auto_error: the transient failed"
   quit 1

@@ -1,4 +1,4 @@
-* detect_ramp_mid: both thresholds as photocurrent, mid range, on a slow ramp
+* detect_ramp_mid: under's threshold as photocurrent, mid range, on a slow ramp
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
 .include include/pins.sp
@@ -8,9 +8,9 @@
 .param range1=0 range0=1 pdown=0 supplyac=0
 
 * light in uA on a node, so the post-script reads it beside the decisions
-* 0 to 15 uA over 1.5 us from 100 ns, 0.2 uA a clock period, 2% of under,
-* then on to 75 uA over 1.2 us, 1 uA a period
-vlight light 0 pwl(0 0 100n 0 1.6u 15 2.8u 75)
+* 0 to 15 uA over 1.5 us from 100 ns, 0.2 uA a clock period, 2% of under.
+* over, near 50 uA, is for the datasheet alone: detect_ramp_mid_over
+vlight light 0 pwl(0 0 100n 0 1.6u 15)
 bpd in 0 i=1e-6*v(light)
 
 * the pins' variant: with auto low the controller only passes the pins on,
@@ -20,7 +20,7 @@ xpd in 0 photodiode
 
 .control
 save v(light) v(out) v(xdut.clkg) v(xdut.over) v(xdut.under)
-tran 0.5n 2.8u
+tran 0.5n 1.6u
 if $sim_status gt 0
   echo "detect_error: the transient failed"
   quit 1

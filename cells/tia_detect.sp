@@ -1,16 +1,26 @@
 * tia_detect: light-level detector for automatic ranging, two decisions on clk
 .subckt tia_detect vdd vss out ref iref_th clk pd over under clkg
 
-* power-down inverter
+* the logic's own supply: vdd through one 927 ohm unit of the string's rppd,
+* held by a 0.4 pF NMOS gate. The clock's edge currents come from the gate
+* and return through the unit over some 0.4 ns, instead of reaching the
+* core through the package's 0.5 ohm; at 50 MHz the logic draws a few uA,
+* a few mV of drop. The logic's PMOS keep their bodies on vdd
+xrlogic vdd vddl vss rppd w=2u l=6.9u b=0
+* 8u x 4u: the width of the free space beside the logic band
+xdecap vss vddl vss vss sg13_lv_nmos w=8u l=4u
+
+* power-down inverter, on vdd: pdb holds the bias and comparator switches
+* off, and on vddl the clock's ripple would reach pbias through them
 xpdinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpdinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * clock gate: pd stops clk here, ahead of the flops and the controller
-xgatep1 clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-xgatep2 clkb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgatep1 clkb clk vddl vdd sg13_lv_pmos w=1u l=0.13u
+xgatep2 clkb pdb vddl vdd sg13_lv_pmos w=1u l=0.13u
 xgaten1 clkb clk gatemid vss sg13_lv_nmos w=1u l=0.13u
 xgaten2 gatemid pdb vss vss sg13_lv_nmos w=1u l=0.13u
-xclkp clkg clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xclkp clkg clkb vddl vdd sg13_lv_pmos w=2u l=0.13u
 xclkn clkg clkb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * bias from the 10 uA of iref_th
@@ -75,8 +85,8 @@ xcmpover vdd vss top outc iref_th pd pdb overraw tia_detect_cmp
 xcmpunder vdd vss outc tapu iref_th pd pdb underraw tia_detect_cmp
 
 * decisions sampled on the rising edge, held until the next
-xflopover vdd vss overraw clkg clkb pd over tia_detect_flop
-xflopunder vdd vss underraw clkg clkb pd under tia_detect_flop
+xflopover vdd vddl vss overraw clkg clkb pd over tia_detect_flop
+xflopunder vdd vddl vss underraw clkg clkb pd under tia_detect_flop
 .ends tia_detect
 
 * continuous-time comparator: high when plus is above minus
@@ -100,30 +110,31 @@ xinvn decision rail vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends tia_detect_cmp
 
 * positive-edge static flop, transmission gates; pd clears q to low
+* its PMOS sources on the logic's supply vddl, their bodies on vdd
 * d arrives inverted from the comparator, so q is the decision itself
-.subckt tia_detect_flop vdd vss d clk clkb pd q
+.subckt tia_detect_flop vdd vddl vss d clk clkb pd q
 * master, open while clk is low
 xm1n d clkb m1 vss sg13_lv_nmos w=0.5u l=0.13u
 xm1p d clk m1 vdd sg13_lv_pmos w=1u l=0.13u
-xm2p m2 m1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm2p m2 m1 vddl vdd sg13_lv_pmos w=1u l=0.13u
 xm2n m2 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm3p m3 m2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm3p m3 m2 vddl vdd sg13_lv_pmos w=1u l=0.13u
 xm3n m3 m2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm4n m3 clk m1 vss sg13_lv_nmos w=0.5u l=0.13u
 xm4p m3 clkb m1 vdd sg13_lv_pmos w=1u l=0.13u
 * slave, open while clk is high
 xs1n m2 clk s1 vss sg13_lv_nmos w=0.5u l=0.13u
 xs1p m2 clkb s1 vdd sg13_lv_pmos w=1u l=0.13u
-xs2p hold s1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xs2p hold s1 vddl vdd sg13_lv_pmos w=1u l=0.13u
 xs2n hold s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * feedback NOR with pd: in power-down the clock is low, so s1 is cleared
-xs3p1 norm hold vdd vdd sg13_lv_pmos w=2u l=0.13u
+xs3p1 norm hold vddl vdd sg13_lv_pmos w=2u l=0.13u
 xs3p2 s3 pd norm vdd sg13_lv_pmos w=2u l=0.13u
 xs3n1 s3 hold vss vss sg13_lv_nmos w=0.5u l=0.13u
 xs3n2 s3 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xs4n s3 clkb s1 vss sg13_lv_nmos w=0.5u l=0.13u
 xs4p s3 clk s1 vdd sg13_lv_pmos w=1u l=0.13u
 * output inverter
-xqp q hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+xqp q hold vddl vdd sg13_lv_pmos w=1u l=0.13u
 xqn q hold vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends tia_detect_flop

@@ -10,7 +10,7 @@ sheet = Drawing("tia_detect")
 rect, place, label, hwire, vwire = sheet.rect, sheet.place, sheet.label, sheet.hwire, sheet.vwire
 via, via1, via2, stack = sheet.via, sheet.via1, sheet.via2, sheet.stack
 
-SUPPLIES = ("vdd", "vss")
+SUPPLIES = ("vdd", "vss", "vddl")
 TRACK_PITCH = 0.52
 TRUNK_SPACE = 0.6
 PART_GAP = 0.3
@@ -135,29 +135,32 @@ EDGE_BOTTOM = ("clk", "pd", "clkg", "over", "under")
 
 
 # band A, the logic: NMOS under PMOS in columns, both facing one channel.
+# Its PMOS sources are on vddl, the logic's own supply, on a rail of their
+# own under the n-well tie; their bodies stay on the tie's vdd. The
+# power-down inverter, first from the left, stays on vdd past the rail's end.
 # In the transmission gates the PMOS gate is contacted on the right, so that
 # clkg and clkb never meet head on
 def flop(d, q, name):
     m1, m2, m3, s1, s3, hold, norm = (f"{name}_{node}" for node in ("m1", "m2", "m3", "s1", "s3", "hold", "norm"))
     return [
         (nmos(0.5, 0.13, d, "clkb", m1), pmos(1, 0.13, d, "clkg", m1, "R")),
-        (nmos(0.5, 0.13, "vss", m1, m2), pmos(1, 0.13, "vdd", m1, m2)),
-        (nmos(0.5, 0.13, "vss", m2, m3), pmos(1, 0.13, "vdd", m2, m3)),
+        (nmos(0.5, 0.13, "vss", m1, m2), pmos(1, 0.13, "vddl", m1, m2)),
+        (nmos(0.5, 0.13, "vss", m2, m3), pmos(1, 0.13, "vddl", m2, m3)),
         (nmos(0.5, 0.13, m3, "clkg", m1), pmos(1, 0.13, m3, "clkb", m1, "R")),
         (nmos(0.5, 0.13, m2, "clkg", s1), pmos(1, 0.13, m2, "clkb", s1, "R")),
-        (nmos(0.5, 0.13, "vss", s1, hold), pmos(1, 0.13, "vdd", s1, hold)),
-        (nmos(0.5, 0.13, "vss", hold, s3), pmos(2, 0.13, "vdd", hold, norm)),
+        (nmos(0.5, 0.13, "vss", s1, hold), pmos(1, 0.13, "vddl", s1, hold)),
+        (nmos(0.5, 0.13, "vss", hold, s3), pmos(2, 0.13, "vddl", hold, norm)),
         (nmos(0.5, 0.13, "vss", "pd", s3), pmos(2, 0.13, norm, "pd", s3)),
         (nmos(0.5, 0.13, s3, "clkb", s1), pmos(1, 0.13, s3, "clkg", s1, "R")),
-        (nmos(0.5, 0.13, "vss", hold, q), pmos(1, 0.13, "vdd", hold, q)),
+        (nmos(0.5, 0.13, "vss", hold, q), pmos(1, 0.13, "vddl", hold, q)),
     ]
 
 
 logic = [
     (nmos(0.5, 0.13, "vss", "pd", "pdb"), pmos(1, 0.13, "vdd", "pd", "pdb")),
-    (nmos(1, 0.13, "gatemid", "clk", "clkb"), pmos(1, 0.13, "vdd", "clk", "clkb")),
-    (nmos(1, 0.13, "vss", "pdb", "gatemid"), pmos(1, 0.13, "vdd", "pdb", "clkb")),
-    (nmos(1, 0.13, "vss", "clkb", "clkg"), pmos(2, 0.13, "vdd", "clkb", "clkg")),
+    (nmos(1, 0.13, "gatemid", "clk", "clkb"), pmos(1, 0.13, "vddl", "clk", "clkb")),
+    (nmos(1, 0.13, "vss", "pdb", "gatemid"), pmos(1, 0.13, "vddl", "pdb", "clkb")),
+    (nmos(1, 0.13, "vss", "clkb", "clkg"), pmos(2, 0.13, "vddl", "clkb", "clkg")),
 ] + flop("overraw", "over", "flopover") + flop("underraw", "under", "flopunder")
 
 
@@ -242,7 +245,8 @@ TIE_A = 0.0
 N_A = TIE_A + 1.0 + RAIL_GAP
 channel_a.first = N_A + tallest(nmos_a) + 0.40 + 0.5
 P_A_TOP = channel_a.last + 0.5 + 0.40 + tallest(pmos_a)
-TIE_AB = P_A_TOP + RAIL_GAP
+VDDL_Y = P_A_TOP + 0.5
+TIE_AB = VDDL_Y + 0.2 + RAIL_GAP
 P_B = TIE_AB + 1.0 + RAIL_GAP
 channel_b.first = P_B + tallest(pmos_b) + 0.40 + 0.5
 N_B_TOP = channel_b.last + 0.5 + 0.40 + tallest(nmos_b)
@@ -256,7 +260,8 @@ def cont(x, y):
 
 
 # one device with its gate bar, stripe vias and supply strips; a device facing
-# up has its channel above and its tie, whose Metal1 edge is at rail, below
+# up has its channel above and its tie, whose Metal1 edge is at rail, below;
+# rail may map each supply net to its own edge
 def draw_part(part, x, y, up, channel, rail):
     place(part.kind, {"w": f"{part.w}u", "l": f"{part.l}u", "ng": 1}, x, y)
     top = y + part.w
@@ -270,10 +275,11 @@ def draw_part(part, x, y, up, channel, rail):
             via1(tx, gate_y)
             stubs.append((net, tx, gate_y, channel))
         elif net in SUPPLIES:
+            edge = rail[net] if isinstance(rail, dict) else rail
             if up:
-                rect("Metal1", tx - 0.08, rail - 0.05, tx + 0.08, y + 0.1)
+                rect("Metal1", tx - 0.08, edge - 0.05, tx + 0.08, y + 0.1)
             else:
-                rect("Metal1", tx - 0.08, top - 0.1, tx + 0.08, rail + 0.05)
+                rect("Metal1", tx - 0.08, top - 0.1, tx + 0.08, edge + 0.05)
         else:
             stripe_y = top - 0.145 if up else y + 0.145
             via1(tx, stripe_y)
@@ -286,7 +292,7 @@ def draw_row(parts, up, base, channel, rail):
 
 
 draw_row(nmos_a, True, N_A, channel_a, TIE_A + 0.84)
-draw_row(pmos_a, False, P_A_TOP, channel_a, TIE_AB + 0.16)
+draw_row(pmos_a, False, P_A_TOP, channel_a, {"vdd": TIE_AB + 0.16, "vddl": VDDL_Y - 0.2})
 draw_row(pmos_b, True, P_B, channel_b, TIE_AB + 0.84)
 draw_row(nmos_b, False, N_B_TOP, channel_b, TIE_BC + 0.16)
 
@@ -294,7 +300,9 @@ draw_row(nmos_b, False, N_B_TOP, channel_b, TIE_BC + 0.16)
 logic_right = row_span(nmos_a)[1]
 band_right = max(logic_right, row_span(pmos_b)[1], row_span(nmos_b)[1])
 TIE_LEFT = LEFT - 0.9
-place("ptap1", {"w": f"{logic_right + 0.5 - TIE_LEFT:.2f}u", "l": "1u"}, TIE_LEFT, TIE_A)
+DECAP_X = band_right + 1.7
+DECAP_L, DECAP_W = 4.0, 8.0
+place("ptap1", {"w": f"{DECAP_X + DECAP_L + 0.9 - TIE_LEFT:.2f}u", "l": "1u"}, TIE_LEFT, TIE_A)
 place("ntap1", {"w": f"{band_right + 0.5 - TIE_LEFT:.2f}u", "l": "1u"}, TIE_LEFT, TIE_AB)
 place("ptap1", {"w": f"{string_x[-1] + 2.0 - STRING_X:.2f}u", "l": "1u"}, STRING_X, TIE_BC)
 p_low = min(P_A_TOP - part.w for part, _ in pmos_a)
@@ -442,5 +450,30 @@ for y, start in ((TIE_A + 0.5, logic_right), (TIE_BC + 0.5, string_x[-1] + 1.5),
 hwire("Metal1", VDD_X - 0.2, TIE_LEFT + 0.5, TIE_AB + 0.5, 0.6)
 via1(VDD_X, TIE_AB + 0.5, STACK_PAD)
 label("Metal3", "iref_th", WIDTH - 0.2, channel_b.y("iref_th"))
+
+# the logic's supply, right of bands A and B: the 8u x 4u NMOS gate on the
+# bottom tie, and one rppd unit standing on the n-well tie's vdd. vddl joins
+# the gate, the unit's top pad and the logic's rail
+place("nmos", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u", "ng": 1}, DECAP_X, N_A)
+for x in (DECAP_X + 0.15, DECAP_X + 0.53 + DECAP_L):
+    rect("Metal1", x - 0.08, TIE_A + 0.79, x + 0.08, N_A + 0.1)
+DECAP_BAR = N_A + DECAP_W + 0.4
+rect("GatPoly", DECAP_X + 0.34, DECAP_BAR - 0.22, DECAP_X + 0.34 + DECAP_L, DECAP_BAR + 0.22)
+rect("Metal1", DECAP_X + 0.34, DECAP_BAR - 0.2, DECAP_X + 0.34 + DECAP_L, DECAP_BAR + 0.2)
+for k in range(8):
+    cont(DECAP_X + 0.74 + 0.46 * k, DECAP_BAR)
+LINK_X = DECAP_X + 0.8
+VDDL_LEFT = min(tx for part, x in pmos_a for net, tx, _ in part.terminals(x) if net == "vddl")
+hwire("Metal1", VDDL_LEFT - 0.1, LINK_X + 0.1, VDDL_Y, 0.4)
+vwire("Metal1", LINK_X, DECAP_BAR, VDDL_Y, 0.2)
+R_X = DECAP_X + 0.7
+R_Y = TIE_AB + 0.5 + 0.28
+place("rppd", {"w": "2u", "l": "6.9u", "b": 0}, R_X, R_Y)
+hwire("Metal1", band_right + 0.2, R_X + 1.0, TIE_AB + 0.5, 0.3)
+UP_X = R_X + 2.9
+hwire("Metal1", R_X + 1.0, UP_X + 0.1, R_Y + 7.18, 0.3)
+via1(UP_X, R_Y + 7.18)
+via1(UP_X, DECAP_BAR)
+vwire("Metal2", UP_X, DECAP_BAR, R_Y + 7.18, 0.2)
 
 sheet.write()

@@ -23,11 +23,12 @@ DECKS = {"ports_hi": ("model_ports.sp", "ports.txt"),
          "closed_mid": ("model_closed_mid.sp", "ac.txt"),
          "ports_lo": ("model_ports_lo.sp", "ports.txt"),
          "closed_lo": ("model_closed_lo.sp", "ac.txt"),
-         "kick": ("detect_kick.sp", "kick.txt")}
+         "kick": ("model_kick.sp", "kick.txt")}
 
-# the clock's kick on out, high range and dark, over five clock periods
-# after the detector's flops have taken their first edges
-KICK_WINDOW_S = (100e-9, 200e-9)
+# the clock's kick on out, high range and dark, over the last two clock
+# periods of model_kick, after the detector's flops have taken their first
+# edges; the detect_kick row reads five, to the same figure
+KICK_WINDOW_S = (60e-9, 100e-9)
 
 
 class Range(NamedTuple):

@@ -62,7 +62,7 @@ PRINTED_SPREADS = (("wakeup", "wake_us"), ("range_change", "settle_ns"),
                    ("overload_hi", "recover_ns"))
 
 # auto_step: 2 uA of light, 150 uA from the rise to the fall
-AUTO_END_S = 16.3e-6
+AUTO_END_S = 14.3e-6
 AUTO_RISE_S = 2.8e-6
 AUTO_FALL_S = 3.3e-6
 AUTO_A = (2e-6, 150e-6)

@@ -110,7 +110,7 @@ def test_missing_file(tmp_path, capsys, name):
     ("wakeup/tt/wakeup.txt", 4e-6, "12 us needed"),
     ("range_change/tt/range.txt", 250e-9, "400 ns needed"),
     ("overload_hi/tt/overload.txt", 40e-9, "130 ns needed"),
-    ("auto_step/tt/step.txt", 10e-6, "16.3 us needed"),
+    ("auto_step/tt/step.txt", 10e-6, "14.3 us needed"),
 ])
 def test_short_transient(tmp_path, capsys, name, end, needed):
     run, out = tmp_path / "spec", tmp_path / "plots"

@@ -1,0 +1,36 @@
+* detect_ramp_mid_over: over's threshold as photocurrent, mid range, on a slow ramp
+.include ../cells/hogback_tia.sp
+.include include/fixtures.sp
+.include include/pins.sp
+* KLU solves these transients several times faster than the default solver;
+* it has no noise analysis, so it is set deck by deck
+.option klu
+.param range1=0 range0=1 pdown=0 supplyac=0
+
+* light in uA on a node, so the post-script reads it beside the decisions
+* 0 to 35 uA in 200 ns from 100 ns, below over's least (47 uA at ss_hot),
+* then on to 75 uA over 1.3 us, 0.6 uA a clock period
+vlight light 0 pwl(0 0 100n 0 300n 35 1.6u 75)
+bpd in 0 i=1e-6*v(light)
+
+* the pins' variant: with auto low the controller only passes the pins on,
+* and the decisions are read at the detector itself
+xdut vdd 0 in out rng1 rng0 pd iref clk hogback_tia_fixed
+xpd in 0 photodiode
+
+.control
+save v(light) v(out) v(xdut.clkg) v(xdut.over) v(xdut.under)
+tran 0.5n 1.6u
+if $sim_status gt 0
+  echo "detect_error: the transient failed"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+let light_ua = v(light)
+let clkg = v(xdut.clkg)
+let over = v(xdut.over)
+let under = v(xdut.under)
+wrdata ramp.txt light_ua v(out) clkg over under
+.endc
+.end

@@ -478,7 +478,7 @@ kick is inside every row measured in transient (review A-1). wake_us is
 judged on the supply current averaged over each clock period, with `auto`
 high, and the bench prints the range code from the fall of `pd` (review A-4).
 
-The long decks, auto_step (16.3 us) and auto_data (8.8 us), cap their step at
+The long decks, auto_step (14.3 us) and auto_data (8.8 us), cap their step at
 0.5 ns, with the sources' edges as breakpoints. A 10 ps run of detect_ramp_hi
 at tt (`make step-check`) gave the same thresholds to five figures; the auto
 decks themselves at 10 ps would take many hours and were not run. Every
