@@ -2,9 +2,9 @@
 .include ../cells/hogback_tia.sp
 .include include/fixtures.sp
 .include include/pins.sp
-* KLU solves these transients several times faster than the default solver;
-* it has no noise analysis, so it is set deck by deck
-.option klu
+* the default solver, not KLU: with the detector's logic on vddl, KLU found no
+* operating point for this deck at ss_cold, in any of its steppings, where the
+* default solver finds it at once. It is a datasheet deck, so the time is spent
 .param range1=0 range0=0 pdown=0 supplyac=0
 
 * light in uA on a node, so the post-script reads it beside the decisions
