@@ -297,8 +297,9 @@ Review of automatic range selection (before the work)
 
 The findings of the review of the detector, the controller and the whole
 circuit's automatic ranging (A-1 to A-5). States come from the whole-circuit
-runs at commit f42a3d7, with every leaf extracted, the detector included;
-they are the ``signoff run signoff/hogback_tia.toml`` of the clean-clone CI runs at commit f42a3d7 and at the commit after it, which set KLU deck by deck (the first run's noise and model rows failed on KLU, and every other row is the same circuit).
+run at commit 457a28c, with every leaf extracted, the detector included: the
+``signoff run signoff/hogback_tia.toml`` of its clean-clone CI run, which
+ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -322,10 +323,13 @@ they are the ``signoff run signoff/hogback_tia.toml`` of the clean-clone CI runs
      - detect_kick (detect_kick_mv); every transient bench with ``clk``
        running; model (hi_sensitivity, the kick taken off the eye);
        test_link.py
-     - Open at one corner. 0.037 mV at tt and 0.030 to 0.050 mV over the
-       corners, with 0.05006 mV at ff_cold against 0.05 mV; in the pending
-       list, with the diagnosis in the design failures note. The schematic
-       detector gave 0.025 mV at tt. The model bench takes the measured kick off the eye at each corner (hi_sensitivity).
+     - Met. 0.027 mV at tt and 0.025 to 0.033 mV over the corners, the most
+       at ff_cold, against 0.05 mV. The drawn detector first read 0.050 mV
+       at ff_cold, half of it the clock's current through the package; the
+       detector's logic now runs on its own supply, ``vddl``, one rppd unit
+       and a 0.4 pF gate from ``vdd`` (three attempts in the design failures
+       note). The schematic detector gave 0.025 mV at tt. The model bench
+       takes the measured kick off the eye at each corner (hi_sensitivity).
    * - A-2
      - In power-down with ``clk`` running the controller's flops draw about
        1 uA each even in reset, and d_cosim draws no supply current, so no
@@ -335,7 +339,7 @@ they are the ``signoff run signoff/hogback_tia.toml`` of the clean-clone CI runs
        controller runs on that gated clock; ``powerdown`` and ``power`` run
        with ``clk`` toggling; the controller's power from the flow's report.
      - powerdown (pd_current); ctrl_flow (ctrl_power_uw)
-     - Met for the transistors: pd_current reads 1.37 to 4.96 uA over the corners with ``clk`` running, against 10 uA. Of it, about 2 uA at tt is the detector's lift resistor, which still conducts from ``vdd`` through the follower while ``out`` is held at ``vss``; a ``pd`` switch in series would remove it. power reads 2.478 mW at tt with the detector and the clock, power_budget 2.406 mW without the detector, and detect_power 0.071 mW. The flow and its power report
+     - Met for the transistors: pd_current reads 1.37 to 5.09 uA over the corners with ``clk`` running, against 10 uA. Of it, about 2 uA at tt is the detector's lift resistor, which still conducts from ``vdd`` through the follower while ``out`` is held at ``vss``; a ``pd`` switch in series would remove it. power reads 2.478 mW at tt with the detector and the clock, power_budget 2.406 mW without the detector, and detect_power 0.071 mW. The flow and its power report
        are not built yet (ctrl_flow in the pending list).
    * - A-3
      - Thresholds divided by R_M rather than the measured Z_T, a tap on
@@ -352,7 +356,7 @@ they are the ``signoff run signoff/hogback_tia.toml`` of the clean-clone CI runs
      - detect_ramp_hi, detect_ramp_mid (over_ua, under_ua and their 16-seed
        rows)
      - Met. over_ua 18.2 to 21.8 uA (12 to 24) and under_ua 7.3 to 10.3 uA
-       (5 to 13) over the corners. The 16-seed rows read 17.4 to 20.6 uA and 6.9 to 12.1 uA.
+       (5 to 13) over the corners. The 16-seed rows read 17.8 to 20.6 uA and 6.5 to 10.9 uA.
    * - A-4
      - With ``clk`` running the detector's current pulses at every edge keep
        the instantaneous supply current outside its 1% band, so wake_us reads
@@ -373,4 +377,4 @@ they are the ``signoff run signoff/hogback_tia.toml`` of the clean-clone CI runs
        once against a 10 ps run at tt; ``auto_data`` cut to 6 us; CI time
        recounted.
      - auto_step, auto_data, the ramps; ``make step-check``; the CI time
-     - Met for the check that ran. ``make step-check`` ran detect_ramp_hi at tt at a 10 ps step beside its 0.5 ns cap: under_ua 4.20553 against 4.20554 uA, over_ua 19.8055 uA in both, on the same 50 samples. The auto decks themselves were not run at 10 ps: with the controller in them they take some 3 ms an iteration, and at 10 ps auto_step alone would be over 1.6 million points, many hours. auto_data runs 6 us of light. The CI time is in the README.
+     - Met for the check that ran. ``make step-check`` ran detect_ramp_hi at tt at a 10 ps step beside its 0.5 ns cap: under_ua 4.20553 against 4.20554 uA, over_ua 19.8055 uA in both, on the same 50 samples. The auto decks themselves were not run at 10 ps: with the controller in them they take some 3 ms an iteration, and at 10 ps auto_step alone would be over 1.6 million points, many hours. auto_data runs 6 us of light. The whole clean-clone CI run of commit 457a28c took 30.3 minutes on 8 cores, over the 30 by a third of a minute, against 38.8 minutes before it: XSPICE's truncation tolerance at 5 in the decks with the controller, auto_step 2 us shorter, the mid range's ramp cut to its ``under`` threshold and the model's kick run to two clock periods. The rows of the longest runs now come first in the configuration, since signoff starts runs in the order of the rows, so that they no longer run alone at the end; the README gives the latest CI time.

@@ -80,9 +80,10 @@ figure simulates all four leaves (`tia_core`, `tia_bias`, `tia_ref` and
 `clk` running at 50 MHz. The wiring between the leaves is
 judged on the whole macro in its own row below. The figures come from one
 run, the `signoff run signoff/hogback_tia.toml` of the clean-clone CI run of
-commit d060450 on 2026-12-23, which ended SIGNOFF OPEN: every row is met but
-detect_kick_mv, which reads 0.05006 mV at ff_cold against 0.05 mV and stands
-in the pending list with the two items not built yet. Transient rows run
+commit 457a28c on 2026-12-23, which ended SIGNOFF PASS: every row is met at
+every corner and seed, and the four planted faults are caught. The two items
+not built yet, the controller's flow and the macro with the detector and the
+controller, stand in the pending list. Transient rows run
 with `clk` at 50 MHz, so the detector's kick is inside them. The model rows compare the Python
 model, with its parameters from that corner's simulations of the extracted
 leaves, against the transistors. Mismatch rows take 16 fixed-seed samples at
@@ -141,10 +142,10 @@ and the step times.
 | mid_pm_small_mismatch (deg) | extracted | >= 55 | 83.16 (worst of 16, sample 5) | | | | |
 | mid_overshoot, step (%) | extracted | <= 15 | 0.2806 | 0.1638 | 0.1705 | 0.5591 | 0.2824 |
 | mid_overshoot_mismatch (%) | extracted | <= 15 | 0.2965 (worst of 16, sample 5) | | | | |
-| pd_current, powered down (uA) | extracted | <= 10 | 2.546 | 1.374 | 2.022 | 3.331 | 4.962 |
-| pd_out, powered down (mV) | extracted | <= 100 | 0.02244 | 0.01893 | 0.04305 | 0.02237 | 0.1616 |
+| pd_current, powered down (uA) | extracted | <= 10 | 2.556 | 1.375 | 2.022 | 3.381 | 5.090 |
+| pd_out, powered down (mV) | extracted | <= 100 | 0.02249 | 0.01878 | 0.04291 | 0.02241 | 0.1618 |
 | wake_us, wake-up (us) | extracted | <= 2 | 0.8 | 0.94 | 0.92 | 0.7 | 0.68 |
-| range_settle_ns, range change (ns) | extracted | <= 20 | 1.608 | 1.612 | 1.695 | 1.523 | 1.596 |
+| range_settle_ns, range change (ns) | extracted | <= 20 | 1.607 | 1.615 | 1.695 | 1.516 | 1.598 |
 | hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 6.353 | 6.907 | 6.848 | 5.912 | 5.893 |
 | model_mid_bw, model against transistors (%) | model | <= 10 | 2.517 | 2.296 | 2.275 | 2.456 | 2.714 |
 | model_bw, the model's own high-range bandwidth (MHz) | model | >= 150 | 201.7 | 188.9 | 171.8 | 225.2 | 214.1 |
@@ -152,15 +153,15 @@ and the step times.
 | hi_bw_margin, high range (MHz) | extracted | >= 155 | 201.1 | 188.5 | 171.2 | 224.8 | 213.2 |
 | hi_noise_low, input noise 1-200 MHz (nA rms) | extracted | <= 21 | 17.7 | 14.76 | 18.04 | 16.46 | 20.35 |
 | hi_noise_density, average over 1-200 MHz (pA/rtHz) | extracted | <= 1.70 | 1.445 | 1.226 | 1.54 | 1.309 | 1.638 |
-| hi_sensitivity, filtered link (uA pp) | model | <= 0.28 | 0.2348 | 0.1971 | 0.2437 | 0.2195 | 0.27 |
+| hi_sensitivity, filtered link (uA pp) | model | <= 0.28 | 0.2328 | 0.1961 | 0.2429 | 0.2159 | 0.2663 |
 | power_budget, at rest without the detector (mW) | extracted | <= 2.45 | 2.406 |  |  |  |  |
 | ctrl_failures, controller against its reference model (cycles) | RTL | 0 | 0 (no corner) |  |  |  |  |
 | ctrl_unknown, unknown outputs after reset (cycles) | RTL | 0 | 0 (no corner) |  |  |  |  |
 | over_ua, high range's over threshold (uA) | extracted | 12 to 24 | 19.81 | 19.01 | 18.21 | 21.8 | 20.2 |
-| over_ua_mismatch (uA) | extracted | 12 to 24 | 17.41 to 20.61 (16 samples) | | | | |
+| over_ua_mismatch (uA) | extracted | 12 to 24 | 17.81 to 20.61 (16 samples) | | | | |
 | under_ua, mid range's under threshold (uA) | extracted | 5 to 13 | 9.503 | 7.904 | 7.504 | 10.3 | 7.302 |
-| under_ua_mismatch (uA) | extracted | 5 to 13 | 6.903 to 12.1 (16 samples) | | | | |
-| detect_kick_mv, clock's kick on out, dark (mV) | extracted | <= 0.05 | 0.03704 | 0.03082 | 0.02955 | 0.05006 | 0.04818 |
+| under_ua_mismatch (uA) | extracted | 5 to 13 | 6.503 to 10.90 (16 samples) | | | | |
+| detect_kick_mv, clock's kick on out, dark (mV) | extracted | <= 0.05 | 0.02680 | 0.02507 | 0.02486 | 0.03290 | 0.03097 |
 | detect_power, detector alone (mW) | extracted | <= 0.12 | 0.07095 | | | | |
 | auto_down_ns, 2 to 150 uA, to low and settled (ns) | extracted | <= 300 | 171.4 | 191.6 | 191.8 | 171.0 | 171.4 |
 | auto_up_us, 150 to 2 uA, back to high (us) | extracted | 8 to 15 | 10.35 | 10.35 | 10.35 | 10.35 | 10.35 |
@@ -170,20 +171,24 @@ pd_out is a limit of 0.1 V in the configuration, printed here in mV. At
 200 Mb/s NRZ over a PRBS-15 record, with the eye and the noise (1 MHz to 1 GHz)
 taken through a fourth-order Bessel-Thomson receiver filter at 150 MHz, the
 model needs 0.20 to 0.27 uA peak-to-peak of photocurrent for Q = 7
-(BER 1.3e-12) in the high range, and 0.37 to 0.52 uA in the mid range with the
+(BER 1.3e-12) in the high range, and 0.37 to 0.51 uA in the mid range with the
 large photodiode, the most at ff_hot in both, with the clock's measured kick
 taken off the eye.
 
 Every drawn block is also judged on its own layout, in a configuration of
-kind analog with one locked row, and each of these runs ended SIGNOFF PASS on
-the same sources. DRC is clean and LVS matches in all four.
+kind analog, and each of these runs ended SIGNOFF PASS on the same sources
+but the detector's, whose configuration carried a stray copy of the bias
+leaf's row in that run and passes without it (`signoff run
+signoff/tia_detect.toml` at the commit after). DRC is clean and LVS matches
+in all five. The core, bias and reference each hold one locked row; the
+detector's holds the project's own row on its logic supply.
 
 | configuration | block | LVS | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|---|---|
 | `signoff/tia_core.toml` | `tia_core` | 52 devices, 10 ports | 76.5 x 59.2 | 4525 | 324.3 |
 | `signoff/tia_bias.toml` | `tia_bias` | 10 devices, 6 ports | 38.2 x 57.4 | 2194 | 70.4 |
 | `signoff/tia_ref.toml` | `tia_ref` | 77 devices, 4 ports | 108.8 x 54.7 | 5950 | 811.8 |
-| `signoff/hogback_tia.toml` | `tia_detect` | 93 devices, 10 ports | 60.8 x 52.8 | 3210 | 336.4 |
+| `signoff/tia_detect.toml` | `tia_detect` | 107 devices, 10 ports | 60.8 x 53.5 | 3252 | 350.7 |
 | `signoff/macro.toml` | `hogback_tia_analog`, with its LEF | 139 devices, 8 ports | 117.7 x 121.0 | 14233 (budget 15000) | 1235.7 |
 
 | row | block | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -194,6 +199,7 @@ the same sources. DRC is clean and LVS matches in all four.
 | bias_hi_bw, high range around the drawn bias (MHz) | `tia_bias` | extracted | >= 150 | 188.2 | 177.5 | 162.5 | 207.9 | 198.2 |
 | bias_tail_ma, tail current it sets (mA) | `tia_bias` | extracted | 1.8 to 2.2 | 1.954 | 1.814 | 1.886 | 2.007 | 2.029 |
 | ref_corner_drawn, the drawn divider alone (kHz) | `tia_ref` | extracted | <= 100 | 26.18 | 16.44 | 21.89 | 33.14 | 44.16 |
+| logic_dip_mv, the detector's logic supply at the clock's edges (mV) | `tia_detect` | extracted | <= 100 | 67.60 | 55.25 | 55.23 | 78.07 | 77.35 |
 | macro_hi_bw, high range of the whole macro (MHz) | `hogback_tia_analog` | extracted | >= 150 | 196.3 | 184.3 | 167.3 | 219.6 | 207.9 |
 
 The core's two wiring rows hold the same at every corner. In the bias's
@@ -254,8 +260,8 @@ cases and 200,000 cycles of seeded random light in Icarus. The datasheet's
 section Automatic range gives the thresholds at every corner and the step
 times, and the design note's section Automatic ranging the hand
 calculations. The controller's OpenROAD flow and the macro with the detector
-and the controller are not built yet, and the kick on `out` misses its row
-by 0.1% at ff_cold; all three stand in `signoff/pending`, which CI prints.
+and the controller are not built yet; both stand in `signoff/pending`, which
+CI prints.
 
 ## Use
 
@@ -270,6 +276,9 @@ by 0.1% at ff_cold; all three stand in `signoff/pending`, which CI prints.
     make lint        # Verilator's lint of the controller
     make ctrl-bench  # the compiled testbench, printing ctrl_failures and ctrl_unknown
     make step-check  # outside CI: detect_ramp_hi at a 10 ps step beside its 0.5 ns cap
+
+A clean-clone CI run (`.ci/run`, empty HOME) took 30.3 minutes on 8 cores at
+commit 457a28c, most of it the whole circuit's sign-off.
 
 The first two set up a Python virtual environment in `.venv` from
 `requirements.txt` (numpy, scipy, matplotlib, pytest) on first use. They need
@@ -290,6 +299,6 @@ means that everything that failed is on the pending list.
 | `benches/` | plain ngspice decks, one a bench, with shared fixtures in `benches/include/` (supply, reference sink, load and clock; the static pins; both photodiodes; the PRBS-7 light, written by `prbs.py`), and `step_check.py` |
 | `layout/` | one klayout.db script a drawn block (`tia_core.py`, `tia_bias.py`, `tia_ref.py`, `tia_detect.py`), the macro's assembly and LEF (`hogback_tia_analog.py`), the drawing steps they share (`draw.py`), and `plot_layout.py`, which renders a layout |
 | `model/` | the small-signal model (`tia.py`), the link budget (`link.py`), the `model` bench (`bench.py`), the plots (`plots.py`) and the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring and what the macro adds to it; `ranging.py`: thresholds, kick, wake-up per clock period, step times and range changes) |
-| `signoff/` | the sign-off configurations (`hogback_tia` for the whole circuit with every leaf extracted, `tia_core`, `tia_bias` and `tia_ref` for each drawn leaf, `macro` for the whole drawn IP and its LEF), each including its locked limits copy, and the pending list |
+| `signoff/` | the sign-off configurations (`hogback_tia` for the whole circuit with every leaf extracted, `tia_core`, `tia_bias`, `tia_ref` and `tia_detect` for each drawn leaf, `macro` for the whole drawn IP and its LEF), each but `tia_detect`'s including its locked limits copy, and the pending list |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | `datasheet.md`, `design.md` (hand calculations, model and layout), `design_review.rst` (design-review table), `failures.md`, `crossings.md`, `plots/` |

@@ -8,8 +8,8 @@ select the feedback branch: the high range (at least 79 dBohm, 155 MHz and
 1.64 pA/rtHz of input noise at worst, for weak light), the mid range (at least 70 dBohm and 150 MHz on
 a photodiode 2.6 times the standard one) or the low range (at least 62 dBohm
 and 300 MHz, for strong light). The block takes a 50 uA reference current,
-makes its own input bias from the supply, and powers down to under a
-microampere from one pin.
+makes its own input bias from the supply, and powers down to a few
+microamperes from one pin (pd_current, at most 10 uA).
 
 ```
                  vdd ------------+----------------+-----------------+
@@ -247,21 +247,22 @@ The thresholds are a current from `iref` in units of the feedback's own
 resistor, so as photocurrent they hold over the resistor's corners. Measured
 on the whole circuit on slow ramps of light, with the detector and all the
 leaves extracted (`signoff sim signoff/hogback_tia.toml detect_ramp_hi
-detect_ramp_mid detect_ramp_lo detect_kick --samples 0` at commit f42a3d7),
-in uA:
+detect_ramp_mid detect_ramp_mid_over detect_ramp_lo detect_kick --samples 0`
+at commit f22852b, and detect_ramp_lo again at commit 457a28c, whose default
+solver found the operating point at ss_cold), in uA:
 
 | threshold | range | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | `over`, row over_ua (12 to 24) | high | 19.8 | 19.0 | 18.2 | 21.8 | 20.2 |
 | `under` | high | 4.2 | 3.4 | 3.4 | 4.6 | 3.4 |
-| `over` | mid | 51.5 | 49.5 | 47.5 | 57.5 | 53.5 |
+| `over` | mid | 50.7 | 48.2 | 47.0 | 56.9 | 52.5 |
 | `under`, row under_ua (5 to 13) | mid | 9.5 | 7.9 | 7.5 | 10.3 | 7.3 |
 | `over` | low | 131 | 127 | 123 | 147 | 137 |
 | `under` | low | 25.2 | 20.4 | 20.4 | 27.6 | 19.6 |
 
 The ramps rise 0.4 uA a clock period through the high range's `over`, 0.2 uA
-through the mid range's `under` and 1 to 2 uA elsewhere, which is the
-resolution of each figure. Every `over` lies above the `under` of the range
+through the mid range's `under`, 0.6 uA through its `over` and 1 to 2 uA in
+the low range, which is the resolution of each figure. Every `over` lies above the `under` of the range
 below it, so a step down is never undone by the next: after a step up the
 light is under 7.3 uA, which the high range reads as some 80 mV, and after a
 step down it is over 18 uA, which the mid range reads well above its `under`.
@@ -275,24 +276,29 @@ corner (auto_up_us, 8 to 15 us), the counts and the blanking at 50 MHz. On
 6 us of PRBS-7 light at 100 Mb/s, ones 40 uA and zeros dark, from the top of
 the ladder, it steps down once, to mid, and makes no other change
 (auto_extra, limit 0). From the CI run's `signoff run
-signoff/hogback_tia.toml` at commit f42a3d7, extracted:
+signoff/hogback_tia.toml` at commit 457a28c, extracted:
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | auto_down_ns, to low and settled (ns) | 171.4 | 191.6 | 191.9 | 171.0 | 171.4 |
-| first step up, to mid (us) | 5.151 | 5.151 | 5.151 | 5.150 | 5.150 |
+| first step up, to mid (us) | 5.150 | 5.150 | 5.151 | 5.151 | 5.151 |
 | auto_up_us, back to high (us) | 10.35 | 10.35 | 10.35 | 10.35 | 10.35 |
 | auto_extra on PRBS-7 light (changes) | 0 | 0 | 0 | 0 | 0 |
 
-The curves below are the same run's auto_step at each corner.
+The curves below are auto_step at each corner from the CI run of commit
+d060450, before the detector's logic had its own supply, when the run went
+on to 16.3 us; that run's auto_down_ns, first step and auto_up_us agree with
+the table's to 0.1 ns and 0.1 us.
 
 ![automatic ranging](plots/auto.png)
 
-The clock's kick on `out` with no light, high range (detect_kick, same run),
-is 0.037 mV at tt and 0.030 to 0.050 mV over the corners, against a row of
-0.05 mV. At ff_cold it reads 0.05006 mV and misses the row by 0.1%; the row is
-open in the pending list. The link budget takes the measured kick off the eye
-at every corner, so the sensitivity figures include it.
+The clock's kick on `out` with no light, high range (detect_kick, the CI run
+of commit 457a28c), is 0.027 mV at tt and 0.025 to 0.033 mV over the corners,
+the most at ff_cold, against a row of 0.05 mV. The detector's logic runs on
+its own supply behind one rppd unit and a 0.4 pF gate, which dips 55 to
+78 mV at the clock's edges (logic_dip_mv, at most 100 mV) and keeps the
+edges' current off the package. The link budget takes the measured kick off
+the eye at every corner, so the sensitivity figures include it.
 
 ## Supply rejection
 
@@ -366,7 +372,7 @@ S_out is the model's output noise density (R_H's 4kT/R and the amplifier's
 e_n shaped by the input node), and the kick is the clock's peak kick on `out`
 that detect_kick measures at the same corner, which can move either level
 towards the threshold. The table gives, from the `model` bench of the CI run
-of commit d060450 (extracted leaves, the detector included), the filtered eye's vertical opening per ampere of
+of commit 457a28c (extracted leaves, the detector included), the filtered eye's vertical opening per ampere of
 peak-to-peak photocurrent, its intersymbol interference, the filtered output
 noise, and the peak-to-peak photocurrent for Q = 7 (BER 1.3e-12). The noise
 and link figures are estimates from .noise. The transistor noise comes from
@@ -378,15 +384,16 @@ that noise as Gaussian and stationary, with no large-signal or supply noise.
 | high: eye opening (kOhm x I_pp) | 10.226 | 11.198 | 10.912 | 9.340 | 9.301 |
 | high: ISI (%) | 2.04 | 2.54 | 3.39 | 1.34 | 1.61 |
 | high: filtered output noise (uV rms) | 166.2 | 153.3 | 185.8 | 139.3 | 172.5 |
-| clock's kick on `out` (uV) | 37.0 | 30.8 | 29.5 | 50.1 | 48.2 |
-| high: photocurrent for Q = 7 (uA pp), row hi_sensitivity | 0.235 | 0.197 | 0.244 | 0.220 | 0.270 |
+| clock's kick on `out` (uV) | 26.8 | 25.1 | 24.9 | 32.9 | 31.0 |
+| high: photocurrent for Q = 7 (uA pp), row hi_sensitivity | 0.233 | 0.196 | 0.243 | 0.216 | 0.266 |
 | mid: eye opening (kOhm x I_pp) | 4.063 | 4.493 | 4.402 | 3.662 | 3.658 |
 | mid: ISI (%) | 0.15 | 0.42 | 0.90 | 0.17 | 0.11 |
-| mid: photocurrent for Q = 7 (uA pp) | 0.449 | 0.375 | 0.464 | 0.422 | 0.520 |
+| mid: photocurrent for Q = 7 (uA pp) | 0.444 | 0.372 | 0.462 | 0.412 | 0.511 |
 
 The least sensitivity is at ff_hot in both ranges, where the resistors are
 lowest and the temperature highest: 0.27 uA peak-to-peak in the high range and
-0.52 uA in the mid range. The kick costs 4% of it there; without it the same
+0.51 uA in the mid range. The kick costs 2% of it there in the high range and
+4% in the mid range; without it the same
 budget gave 0.260 uA and 0.493 uA (commit 7a4fa91, before the detector). Before R_H grew, the same definition gave 0.287 uA
 at tt and 0.330 uA at ff_hot in the high range (`signoff sim` of the model
 bench at commit 878a8ce with the filtered budget, model). `make model` runs

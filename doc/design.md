@@ -387,19 +387,38 @@ ramps on the schematic spread under_ua from 5.3 to 12.9 uA.
 ### Kick
 
 With no light neither comparator moves, so nothing on the decision side
-swings. The clock reaches `out` only through the supply: each edge charges
-some 15 fF of clock gates and flop nodes, 18 fC from `vdd` in about 50 ps,
-0.36 mA through the package's 0.5 Ohm, so `vdd` dips about 0.18 mV for
-50 ps. `out` sees that through the core's supply rejection at GHz, and by
-hand the kick is some tens of microvolts. detect_kick measures it over five
-clock periods, solving to a relative tolerance of 1e-6 because 0.05 mV is
-2e-4 of out's level. It reads 0.025 mV at tt on the schematic detector, and
-0.037 mV at tt and 0.030 to 0.050 mV over the corners drawn and extracted.
-At ff_cold, 0.05006 mV misses the row by 0.1%. Half of it comes through the
-package's 0.5 Ohm and most of the rest back through the follower on `out`
-(design failures note, "The kick on out with the detector drawn"), so the
-hand estimate of tens of microvolts holds, with little margin. The link budget takes the measured kick off each half of
-the eye, I_pp = 2 (Q sigma + kick) / eye, so hi_sensitivity holds it.
+swings. The clock reaches `out` through the supply and back through the
+follower on `out`. Each edge charges some 15 to 25 fF of clock gates and
+flop nodes, 18 to 30 fC. Drawn straight from `vdd` in about 50 ps, that is
+0.36 to 0.6 mA through the package's 0.5 Ohm, so `vdd` dips 0.2 to 0.3 mV
+for 50 ps; `out` sees that through the core's supply rejection at GHz, and
+by hand the kick is some tens of microvolts. On the drawn detector it read
+0.050 mV at ff_cold, half of it through the package (design failures note,
+"The kick on out with the detector drawn").
+
+The logic therefore runs on a supply of its own, `vddl`: one 927 Ohm rppd
+unit from `vdd` and an 8u x 4u NMOS gate of about 0.4 pF to `vss`. The edge's
+charge now comes from the gate, which dips by Q / C = 18 fC / 0.4 pF = 45 mV
+(detect_supply reads 55 to 78 mV over the corners), and the unit refills it
+with a time constant of 927 Ohm x 0.4 pF = 0.4 ns, so the package sees at
+most the dip over the unit, 78 mV / 927 Ohm = 84 uA, for some 0.4 ns,
+instead of 0.4 to 0.6 mA for 50 ps. The
+logic's mean current at 50 MHz, some 5 uA, drops 4.3 to 4.5 mV across the
+unit. The `pd` inverter stays on `vdd`: `pdb` holds the PMOS switches of the
+bias and the comparators off, and on `vddl` it carried the dips into the
+sources' gate `pbias`. The logic's PMOS keep their bodies on the n-well tie's
+`vdd`, a few millivolts reverse.
+
+detect_kick measures the kick over five clock periods, solving to a relative
+tolerance of 1e-6 because 0.05 mV is 2e-4 of out's level. It reads 0.027 mV
+at tt and 0.025 to 0.033 mV over the corners, drawn and extracted, the most
+at ff_cold (`signoff sim` of detect_kick at commit f22852b), against the
+row's 0.05 mV. What is left comes back through the out follower, near the
+0.024 mV that an ideal supply left. The link budget takes the measured kick
+off each half of the eye, I_pp = 2 (Q sigma + kick) / eye, so hi_sensitivity
+holds it; the model bench reads it from its own 100 ns run of the same
+circuit over the last two clock periods, which agrees with detect_kick's five
+to 0.1% (32.91 against 32.90 uV at ff_cold).
 
 ### Range controller
 
@@ -482,9 +501,23 @@ The long decks, auto_step (14.3 us) and auto_data (8.8 us), cap their step at
 0.5 ns, with the sources' edges as breakpoints. A 10 ps run of detect_ramp_hi
 at tt (`make step-check`) gave the same thresholds to five figures; the auto
 decks themselves at 10 ps would take many hours and were not run. Every
-transient deck sets ngspice's KLU solver, which runs them three to four
-times faster with the same figures; the AC and noise decks keep the default
-solver, because KLU has no noise analysis.
+transient deck but detect_ramp_lo sets ngspice's KLU solver, which runs them
+three to four times faster with the same figures; the AC and noise decks keep
+the default solver, because KLU has no noise analysis, and so does
+detect_ramp_lo, whose operating point KLU missed at ss_cold (design failures
+note).
+
+The decks with the controller in them (auto_step, auto_data, wakeup,
+range_change, powerdown) set XSPICE's truncation tolerance to 5. Its code
+models cut trtol from ngspice's 7 to 1, which takes half as many timepoints
+again; 7 stopped auto_data at ff_hot on a step too small, and 5 runs the
+three long decks in some 70% of the time, with auto_step's figures at tt
+equal to the trtol-1 run's to four figures (auto_down_ns 171.43 against
+171.40 ns, auto_up_us 10.3506 both). The mid range's ramp reads `under`
+alone, up to 15 uA; its `over` threshold, near 50 uA and held by no row, has
+its own datasheet deck, detect_ramp_mid_over, which signoff run does not
+run. The configuration lists the longest runs first, so that the short ones
+fill the cores at the end.
 
 ## Reference and bias
 
@@ -779,11 +812,15 @@ gate, reads 26.2 kHz at tt (26.25 kHz as a schematic) and 44.2 kHz at ff_hot.
 
 ### Detector leaf
 
-`layout/tia_detect.py` draws the detector in 60.8 um x 52.8 um (3210 um2), in
+`layout/tia_detect.py` draws the detector in 60.8 um x 53.5 um (3252 um2), in
 bands from the bottom up. The logic (the `pd` inverter, the clock gate and
 both flops) sits along the bottom edge, as far from the followers as the leaf
-allows, with its rows facing one routing channel. A shared n-well tie on
-`vdd` separates it from the analog band: the two 10 uA sources and the bias
+allows, with its rows facing one routing channel. Its PMOS sources meet on a
+`vddl` rail of their own under the n-well tie, the `pd` inverter's passing
+the rail's left end to the tie. Right of the logic stand the 8u x 4u NMOS
+gate on the bottom substrate tie and the rppd unit on the n-well tie's
+`vdd`, their `vddl` ends joined on Metal2. A shared n-well tie on
+`vdd` separates the logic from the analog band: the two 10 uA sources and the bias
 diode in one well in the order string, follower, diode, follower, string,
 the seven 2u x 2u NMOS mirror units in one run with a common gate, and each
 comparator's pair side by side. Above them the threshold string is one row of
@@ -793,7 +830,9 @@ stand at the top edge in wells of their own, side by side and drawn alike, so
 1 fF of wiring. The 324 kOhm lift resistor is folded once down the left edge
 (two legs of 49.66 um, which the kit's model reads as 100.0 um). `over`,
 `under`, `clkg`, `clk` and `pd` leave together at the bottom edge, and
-`iref_th` on the right. The leaf is not in the macro yet.
+`iref_th` on the right. The leaf is not in the macro yet; its own
+configuration, `signoff/tia_detect.toml`, holds it to the kit's DRC deck, to
+its schematic, and to the dip of `vddl` (logic_dip_mv).
 
 ### The macro
 

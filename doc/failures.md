@@ -291,19 +291,36 @@ controller acts.
 
 ## The kick on out with the detector drawn
 detect_kick_mv read 0.037 mV at tt and 0.05006 mV at ff_cold with the drawn
-detector, against 0.05 mV; the schematic detector gave 0.025 mV at tt. Four
-scratch changes to the extracted netlist at ff_cold, each rerun alone, moved
-it by under 5%: the clock inverter a quarter of its width (0.0521 mV), the
-flops' transmission gates half their width (0.0500 mV), 50 fF on the
-comparators' copy of out (0.0492 mV), and 50 fF on the out follower's
-source (0.0488 mV). The paths were then taken apart. With an ideal supply
-the kick halves (0.0240 mV), so about half of it is the clock's current
-through the package's 0.5 Ohm; with an ideal supply and the detector's
-`out` input tied to a source, 0.0076 mV is left, so most of the rest comes
-back through the follower on `out`. `ref`, `pd`, `iref_th` and `clk`'s own
-source each moved it by 6% at most. The row stays in the pending list at
-0.05006 mV; the next attempt is a detector supply of its own, decoupled
-from the core's, and a follower with less coupling to the logic.
+detector, against 0.05 mV; the schematic detector gave 0.025 mV at tt. It
+took three attempts, each run on the extracted netlist at ff_cold.
+
+1. Four scratch changes, each rerun alone, moved it by under 5%: the clock
+   inverter a quarter of its width (0.0521 mV), the flops' transmission gates
+   half their width (0.0500 mV), 50 fF on the comparators' copy of out
+   (0.0492 mV), and 50 fF on the out follower's source (0.0488 mV). The paths
+   were then taken apart. With an ideal supply the kick halves (0.0240 mV),
+   so about half of it was the clock's current through the package's
+   0.5 Ohm; with an ideal supply and the detector's `out` input tied to a
+   source, 0.0076 mV is left, so most of the rest comes back through the
+   follower on `out`. `ref`, `pd`, `iref_th` and `clk`'s own source each
+   moved it by 6% at most.
+2. The logic on a supply of its own, `vddl`, fed from `vdd` through one
+   927 Ohm rppd unit and held by an 8u x 4u NMOS gate (0.4 pF), drawn: the
+   kick did not move (0.0501 mV). The `pd` inverter had gone onto `vddl` with
+   the rest of the logic, so `pdb` rode the 55 to 78 mV dips that `vddl` takes
+   at each clock edge, and the PMOS switches it holds off in the bias and the
+   comparators coupled them into `pbias`, the gate of the 10 uA sources under
+   the out follower. A scratch run with the logic's n-well bodies on `vddl`
+   too read 0.0516 mV, so the bodies were not the cause.
+3. The `pd` inverter back on `vdd`, past the end of the logic's `vddl` rail:
+   0.0329 mV at ff_cold, and 0.025 to 0.033 mV over the corners
+   (`signoff sim` of detect_kick at commit f22852b). What is left is the path
+   through the follower; with the supply's share gone it sits near the ideal
+   supply's 0.024 mV.
+
+The logic's own supply costs 4.3 to 4.5 mV of mean drop, and the drawn leaf's
+configuration holds its dip at the clock's edges to 100 mV
+(logic_dip_mv, 55 to 78 mV).
 
 ## KLU has no noise analysis
 With the drawn detector's 618 extracted capacitors a 5 ps transient deck ran
@@ -314,3 +331,27 @@ next CI run failed every noise row and the model bench: "Noise simulation is
 not (yet) supported with 'option KLU'". KLU is now set in each transient deck
 by its own `.option klu` line, and the AC and noise decks keep the default
 solver.
+
+## KLU's operating point for detect_ramp_lo at ss_cold
+With the logic on `vddl`, detect_ramp_lo at ss_cold stopped before its
+transient: KLU's Newton steps went to NaN in dynamic gmin, true gmin and
+source stepping and in the transient operating point. The same netlist with
+the default solver finds the operating point at once, and every row deck at
+ss_cold still finds it with KLU (the CI run of commit 457a28c). detect_ramp_lo is a datasheet deck
+that no row reads, so it now runs on the default solver, about four times
+slower, with the same thresholds at the other four corners to five figures.
+
+## CI over its 30 minutes
+The clean-clone CI run of commit d060450 took 38.8 minutes on 8 cores. The
+decks with the controller in them ran at XSPICE's trtol of 1, half as many
+timepoints again as ngspice's 7; the mid range's ramp ran on to 75 uA for a
+threshold no row holds, 16 seeds and five corners of it; the model bench's
+kick run, five clock periods at 10 ps, was most of the planted circuit
+fault's five minutes; and signoff starts the runs in the order of the rows,
+so the auto decks, whose rows came last, ran alone at the end for some four
+minutes. The decks with the controller now set xtrtol to 5, auto_step ends
+11 us after the light falls (the climb takes 10.35 us by count), the mid
+ramp stops at 15 uA with its over threshold in a datasheet deck, and the
+model reads its kick from a 100 ns run. The run of commit 457a28c took
+30.3 minutes; the rows of the longest runs were then moved to the front of
+the configuration.
