@@ -11,7 +11,7 @@ noise at worst, beyond the specification's 74 dBohm and 150 MHz. The mid range
 gives 70 dBohm and 150 MHz with a photodiode 2.6 times larger, and the low
 (wide-input) range 62 dBohm and 300 MHz, each with a cap_cmim across its
 resistor. A mirror bias from a 50 uA reference and a filtered vdd/6
-divider complete it, and `pd` powers it down to under a microampere. With
+divider complete it, and `pd` powers it down to a few microamperes. With
 `auto` high it picks its own range: a clocked detector on `out` compares it
 with two thresholds made in units of the feedback's own resistor, and a small
 synthesisable controller steps the range down on strong light and back up

@@ -34,7 +34,7 @@ microamperes from one pin (pd_current, at most 10 uA).
 
 | pin | direction | function |
 |---|---|---|
-| `vdd` | supply | 1.08 to 1.32 V, 2.0 mA at rest, 0.16 uA powered down (tt) |
+| `vdd` | supply | 1.08 to 1.32 V, 2.1 mA at rest, 2.6 uA powered down with `clk` running (tt) |
 | `vss` | supply | ground |
 | `in` | input | photodiode cathode. It rests about 21 mV above vdd/6, and the photocurrent is drawn out of it. |
 | `out` | output | rests near 0.22 V and rises by the photocurrent times Z_T. It drives the next stage directly, and is held at `vss` while powered down. |
@@ -81,9 +81,13 @@ Every transistor figure is extracted. All three leaves (`tia_core`,
 `tia_bias` and `tia_ref`) are simulated from their drawn layouts with
 capacitance extraction, and the wiring between them is judged on the whole
 macro (section Layout). The figures come from one run, `signoff run
-signoff/hogback_tia.toml` at commit 7a4fa91, untrimmed. The model rows come
-from the `model` bench of the same run. Mismatch rows take 16 fixed-seed
-samples at tt and give the worst sample.
+signoff/hogback_tia.toml` at commit 7a4fa91, untrimmed, before the detector
+and the controller were in the circuit. The model rows come from the `model`
+bench of the same run. Mismatch rows take 16 fixed-seed samples at tt and
+give the worst sample. The README's results table gives every row again from
+the CI run of commit 457a28c, with the detector drawn and `clk` running: there
+pd_current reads 1.37 to 5.09 uA, most of it the detector's lift resistor,
+and power 2.478 mW at tt.
 
 | corner | process | vdd | temp | rppd, cap_cmim |
 |---|---|---|---|---|

@@ -273,9 +273,13 @@ corner moved by less than 0.01% (1.2085 MHz against 1.2086 MHz at tt, scratch
 AC run). In the core a 0.5u/0.13u NMOS on `pd` holds `out` at `vss`, since with
 the tail off nothing else defines it. It adds about 1 fF to `out`.
 
-The reference divider stays on (0.15 uA at tt). The powerdown bench reads
-0.16 uA at tt and 0.47 uA at ff_hot, where leakage doubles it, against 10 uA,
-with `out` within a millivolt of ground.
+The reference divider stays on (0.15 uA at tt). Before the detector the
+powerdown bench read 0.16 uA at tt and 0.47 uA at ff_hot, where leakage
+doubles it, against 10 uA, with `out` within a millivolt of ground. With the
+detector drawn and `clk` running it reads 2.56 uA at tt and 1.37 to 5.09 uA
+over the corners (CI run of commit 457a28c): the detector's lift resistor
+still conducts from `vdd` through the follower while `out` is held low,
+about 2 uA at tt, which a `pd` switch in series would remove.
 
 ### Wake-up
 
