@@ -9,7 +9,8 @@
 
 * light in uA on a node, so the post-script reads it beside the decisions
 * 0 to 35 uA in 200 ns from 100 ns, below over's least (47 uA at ss_hot),
-* then on to 75 uA over 1.3 us, 0.6 uA a clock period
+* then on to 75 uA over 1.3 us, 0.6 uA a clock period. The post-script reads
+* from 300 ns on, so an over already high at 35 uA fails it
 vlight light 0 pwl(0 0 100n 0 300n 35 1.6u 75)
 bpd in 0 i=1e-6*v(light)
 

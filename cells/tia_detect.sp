@@ -7,7 +7,9 @@
 * core through the package's 0.5 ohm; at 50 MHz the logic draws a few uA,
 * a few mV of drop. The logic's PMOS keep their bodies on vdd
 xrlogic vdd vddl vss rppd w=2u l=6.9u b=0
-* 8u x 4u: the width of the free space beside the logic band
+* 8u x 4u, 0.4 pF: 0.4 ns with the unit, four edge times of the clock. A
+* 0.33 pF gate already took the kick at ff_cold from 0.050 to 0.034 mV in a
+* scratch run, and 8u x 4u fills the free space beside the logic band
 xdecap vss vddl vss vss sg13_lv_nmos w=8u l=4u
 
 * power-down inverter, on vdd: pdb holds the bias and comparator switches

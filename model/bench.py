@@ -23,11 +23,16 @@ DECKS = {"ports_hi": ("model_ports.sp", "ports.txt"),
          "closed_mid": ("model_closed_mid.sp", "ac.txt"),
          "ports_lo": ("model_ports_lo.sp", "ports.txt"),
          "closed_lo": ("model_closed_lo.sp", "ac.txt"),
-         "kick": ("model_kick.sp", "kick.txt")}
+         "kick": ("detect_kick.sp", "kick.txt")}
+
+# the model runs detect_kick itself, cut from 200 ns to 100 ns: from the second
+# clock period on each period's kick repeats to 0.1%, so the last two periods
+# give detect_kick's five-period figure (32.91 against 32.90 uV at ff_cold)
+SHORTENED = {"kick": ("tran 10p 200n", "tran 10p 100n")}
 
 # the clock's kick on out, high range and dark, over the last two clock
-# periods of model_kick, after the detector's flops have taken their first
-# edges; the detect_kick row reads five, to the same figure
+# periods of the shortened detect_kick, after the detector's flops have taken
+# their first edges; the detect_kick row reads five, to the same figure
 KICK_WINDOW_S = (60e-9, 100e-9)
 
 
@@ -88,6 +93,11 @@ def simulate(run, name, header, netlist):
     title, _, body = (ROOT / "benches" / deck_name).read_text().partition("\n")
     if not title.startswith("*"):
         raise BenchError(f"{deck_name}: first line is not a title")
+    if name in SHORTENED:
+        old, new = SHORTENED[name]
+        if body.count(old) != 1:
+            raise BenchError(f"{deck_name}: '{old}' is not there once, so it cannot be cut to '{new}'")
+        body = body.replace(old, new)
     deck = run / deck_name
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     output = run / result

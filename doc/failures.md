@@ -355,3 +355,10 @@ ramp stops at 15 uA with its over threshold in a datasheet deck, and the
 model reads its kick from a 100 ns run. The run of commit 457a28c took
 30.3 minutes; the rows of the longest runs were then moved to the front of
 the configuration.
+
+## A stray row in the detector's configuration
+The first CI run of `signoff/tia_detect.toml` failed on bias_hi_bw: "there
+is no [[bench]] named bias_ac_hi". The corners had been copied from the bias
+leaf's limits file by taking everything after its first corner, which took
+its one row too. The row is gone; the configuration holds the detector's own
+row alone.
