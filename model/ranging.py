@@ -305,6 +305,73 @@ def run_extra(args):
                     ("auto_start_code", start)])
 
 
+def phase_samples(time, values, edges, after, end, half):
+    """Decisions made at rising edges of clkg after `after` that the controller takes by `end`.
+
+    A decision is read at READ_FRACTION of the period after its own edge,
+    just before the next edge, where the controller takes it.
+    """
+    made = (edges[:-1] > after) & (edges[1:] <= end)
+    reads = edges[:-1] + READ_FRACTION * np.diff(edges)
+    return np.interp(reads[made], time, values) > half
+
+
+def run_phase(args):
+    """Light in phases against the clock: the time to the low range in each, and its hold."""
+    table = read_table(args.file, ["time", "v(sel1)", "v(sel0)", "under", "clkg"])
+    time = table["time"]
+    half = check_vdd(args.vdd)
+    if not args.length > 0:
+        raise MeasureError(f"--length must be positive, not {args.length:g} s")
+    if len(args.starts) > 26:
+        raise MeasureError(f"{len(args.starts)} phases, at most 26")
+    names = [chr(ord("a") + index) for index in range(len(args.starts))]
+    phases = [(name, start, start + args.length) for name, start in zip(names, args.starts)]
+    for name, start, end in phases:
+        if not (time[0] < start and end < time[-1]):
+            raise MeasureError(f"{args.file}: phase {name}, {start:g} to {end:g} s, is not inside"
+                               f" the run ({time[0]:g} to {time[-1]:g} s)")
+    ordered = sorted(phases, key=lambda phase: phase[1])
+    for first, second in zip(ordered, ordered[1:]):
+        if second[1] < first[2]:
+            raise MeasureError(f"phases {first[0]} and {second[0]} overlap")
+
+    code = codes(table, args.vdd)
+    events = code_changes(time, table, code, args.vdd, args.dwell)
+    edges = crossings(time, table["clkg"], half, "rise")
+
+    # each phase from the top of the ladder
+    pairs = []
+    worst_ns, extra, under = 0.0, 0, 0
+    for name, start, end in phases:
+        held = code_at(events, int(code[0]), start)
+        if held != 2:
+            raise MeasureError(f"{args.file}: {RANGES[held]} is in at the start of phase {name}"
+                               f" ({start:g} s), not the high range")
+        inside = edges[(edges >= start) & (edges <= end)]
+        gaps = np.diff(np.concatenate(([start], inside, [end])))
+        if inside.size < 2 or gaps.max() > 1.5 * np.median(np.diff(inside)):
+            raise MeasureError(f"{args.file}: clkg does not run through phase {name}"
+                               f" ({inside.size} rising edges, the longest gap {gaps.max():g} s)")
+
+        low = [when for when, new in events if start < when <= end and new == 0]
+        if low:
+            phase_ns = (low[0] - start) * 1e9
+            phase_extra = sum(1 for when, _ in events if low[0] < when <= end)
+            phase_under = int(np.count_nonzero(
+                phase_samples(time, table["under"], edges, low[0], end, half)))
+        else:
+            phase_ns, phase_extra, phase_under = args.length * 1e9, 0, 0
+        pairs += [(f"auto_phase_{name}_ns", phase_ns), (f"auto_phase_{name}_extra", phase_extra),
+                  (f"auto_phase_{name}_under", phase_under),
+                  (f"auto_phase_{name}_code", code_at(events, int(code[0]), end))]
+        worst_ns = max(worst_ns, phase_ns)
+        extra += phase_extra
+        under += phase_under
+    return figures([("auto_phase_ns", worst_ns), ("auto_phase_extra", extra),
+                    ("auto_phase_under", under)] + pairs)
+
+
 def parser():
     """Command line of the ranging tool."""
     top = Parser(prog="ranging", description=__doc__)
@@ -351,6 +418,15 @@ def parser():
     extra.add_argument("--start-code", dest="start_code", type=int, choices=[0, 1, 2],
                        help="the code that must be in force at --after")
     dwell(extra)
+    phase = command("phase", run_phase,
+                    "ranging down on light in phases against the clock; a phase that never"
+                    " reaches the low range reads its whole length")
+    phase.add_argument("--starts", type=float, nargs="+", required=True,
+                       help="each phase's light starts, s; the high range must be in")
+    phase.add_argument("--length", type=float, required=True,
+                       help="each phase's light, s; a phase that never reaches the low range"
+                       " reads this as its time")
+    dwell(phase)
     return top
 
 

@@ -505,6 +505,97 @@ def test_extra_bad_vdd(tmp_path, capsys, vdd):
     assert_fails(run(capsys, "extra", path, "--vdd", vdd), "--vdd must be a positive supply")
 
 
+# light in phases against the clock
+
+PHASES = (1e-6, 4e-6)
+PHASE_LENGTH = 2e-6
+PHASE_END = 7.5e-6
+
+
+def phase_file(path, codes, under=(), end=PHASE_END, clock_end=None, skip=()):
+    """sel lines for (instant, code), under high over each (from, to), clkg from FIRST_EDGE."""
+    sel1, sel0 = sel_lines(codes, 2)
+    clock = clock_line(clock_end or end)
+    flop = logic([change for span in under for change in ((span[0], 1), (span[1], 0))], 0)
+    time = on_grid(end, 5e-9, sel1, sel0, clock, flop, dense=(around(codes),))
+    columns = {"time": time, "v(sel1)": sample(time, sel1), "v(sel0)": sample(time, sel0),
+               "under": sample(time, flop), "clkg": sample(time, clock)}
+    kept = {name: values for name, values in columns.items() if name not in skip}
+    return write_wrdata(path, kept)
+
+
+def phase(capsys, path, starts=PHASES, length=PHASE_LENGTH):
+    return run(capsys, "phase", path, "--vdd", VDD, "--starts", *starts, "--length", length)
+
+
+def test_phase_known_answer(tmp_path, capsys):
+    """Phase a reaches low in 250 ns and changes twice more; phase b stops at mid."""
+    codes = [(1.1e-6, 1), (1.25e-6, 0), (2.0e-6, 1), (2.2e-6, 0), (3.5e-6, 2), (4.3e-6, 1)]
+    # three decisions in the low range, one in the mid range of b, one between the phases
+    under = [(1.5e-6, 1.56e-6), (3.1e-6, 3.2e-6), (4.5e-6, 4.6e-6)]
+    code, out, err, figures = phase(capsys, phase_file(tmp_path / "phase.txt", codes, under))
+    assert code == 0, err
+    assert figures == pytest.approx({
+        "auto_phase_ns": 2000, "auto_phase_extra": 2, "auto_phase_under": 3,
+        "auto_phase_a_ns": 250, "auto_phase_a_extra": 2, "auto_phase_a_under": 3,
+        "auto_phase_a_code": 0, "auto_phase_b_ns": 2000, "auto_phase_b_extra": 0,
+        "auto_phase_b_under": 0, "auto_phase_b_code": 1})
+    assert out.splitlines()[:3] == ["auto_phase_ns = 2000", "auto_phase_extra = 2",
+                                    "auto_phase_under = 3"]
+
+
+@pytest.mark.parametrize("first, second", [(0.25e-6, 0.13e-6), (0.13e-6, 0.25e-6)])
+def test_phase_worst_of_both(tmp_path, capsys, first, second):
+    codes = [(1.1e-6, 1), (1e-6 + first, 0), (3.5e-6, 2), (4.1e-6, 1), (4e-6 + second, 0)]
+    under = [(1.8e-6, 1.82e-6), (5.8e-6, 5.84e-6)]
+    code, _, err, figures = phase(capsys, phase_file(tmp_path / "phase.txt", codes, under))
+    assert code == 0, err
+    assert figures["auto_phase_a_ns"] == pytest.approx(first * 1e9)
+    assert figures["auto_phase_b_ns"] == pytest.approx(second * 1e9)
+    assert figures["auto_phase_ns"] == pytest.approx(250)
+    assert figures["auto_phase_a_under"] == 1 and figures["auto_phase_b_under"] == 2
+    assert figures["auto_phase_under"] == 3 and figures["auto_phase_extra"] == 0
+
+
+def test_phase_under_read_where_the_controller_takes_it(tmp_path, capsys):
+    """The decision made before the change, and the last one taken after the light, are left out."""
+    edge = FIRST_EDGE + 62 * PERIOD
+    codes = [(1.1e-6, 1), (edge + 0.2e-9, 0), (3.5e-6, 2), (4.1e-6, 1), (4.2e-6, 0)]
+    # the flop turns 0.5 ns after its edge, and holds until 0.5 ns after the next
+    under = [(edge + 0.5e-9, edge + 2 * PERIOD + 0.5e-9),
+             (FIRST_EDGE + 148 * PERIOD + 0.5e-9, FIRST_EDGE + 150 * PERIOD + 0.5e-9)]
+    assert FIRST_EDGE + 149 * PERIOD < PHASES[0] + PHASE_LENGTH < FIRST_EDGE + 150 * PERIOD
+    code, _, err, figures = phase(capsys, phase_file(tmp_path / "phase.txt", codes, under))
+    assert code == 0, err
+    assert figures["auto_phase_a_under"] == 2 and figures["auto_phase_under"] == 2
+
+
+def test_phase_missing_column(tmp_path, capsys):
+    path = phase_file(tmp_path / "phase.txt", [], skip=("under",))
+    assert_fails(phase(capsys, path), "no column 'under'")
+
+
+@pytest.mark.parametrize("starts, length, text", [
+    ((1e-6, 6e-6), PHASE_LENGTH, "phase b, 6e-06 to 8e-06 s, is not inside the run"),
+    ((0.0, 4e-6), PHASE_LENGTH, "phase a, 0 to 2e-06 s, is not inside the run"),
+    ((1e-6, 2e-6), PHASE_LENGTH, "phases a and b overlap"),
+    ((4e-6, 1e-6), 0, "--length must be positive"),
+])
+def test_phase_bad_phases(tmp_path, capsys, starts, length, text):
+    path = phase_file(tmp_path / "phase.txt", [])
+    assert_fails(phase(capsys, path, starts, length), text)
+
+
+def test_phase_must_start_high(tmp_path, capsys):
+    path = phase_file(tmp_path / "phase.txt", [(1.1e-6, 1), (3.5e-6, 2), (3.9e-6, 1)])
+    assert_fails(phase(capsys, path), "the mid range is in at the start of phase b")
+
+
+def test_phase_clock_must_run(tmp_path, capsys):
+    path = phase_file(tmp_path / "phase.txt", [], clock_end=5e-6)
+    assert_fails(phase(capsys, path), "clkg does not run through phase b")
+
+
 # as the benches' post-scripts run it
 
 def test_script_prints_figures(tmp_path):
