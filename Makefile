@@ -5,7 +5,8 @@ CONFIG := signoff/hogback_tia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac_hi ac_lo noise_hi dc_hi dc_lo pulse_hi pulse_lo step_hi step_lo loop_hi loop_lo power ref \
 	ac_mid noise_mid dc_mid loop_mid loop_mid_small step_mid powerdown wakeup range_change overload_hi psrr \
-	power_analog detect_ramp_hi detect_ramp_mid detect_ramp_mid_over detect_ramp_lo detect_kick detect_power auto_step auto_data
+	power_analog detect_ramp_hi detect_ramp_mid detect_ramp_mid_over detect_ramp_lo detect_kick detect_power auto_step auto_data \
+	auto_phase
 
 # KLayout's Python holds the kit's PCell library
 PYTHON_EXE ?= /opt/eda/bin/python3
