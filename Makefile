@@ -37,7 +37,7 @@ layout:
 	done
 
 typical: setup layout rtl
-	signoff sim $(CONFIG) $(BENCHES) model --corner tt --samples 0
+	signoff sim $(CONFIG) $(BENCHES) model detect_catch --corner tt --samples 0
 
 # the Python model at typical from fresh block simulations, with its link budget
 model: setup layout rtl

@@ -100,6 +100,14 @@ def simulate(run, name, header, netlist):
         body = body.replace(old, new)
     deck = run / deck_name
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    output = ngspice(run, deck, name, result)
+    kept = run / f"{name}.txt"
+    output.replace(kept)
+    return kept
+
+
+def ngspice(run, deck, name, result):
+    """Run a deck in the run folder, logged to NAME.log; the file it must write afresh."""
     output = run / result
     output.unlink(missing_ok=True)
     with open(run / f"{name}.log", "w") as log:
@@ -112,9 +120,7 @@ def simulate(run, name, header, netlist):
         raise BenchError(f"{deck.name}: ngspice failed ({detail}); see {name}.log")
     if not output.is_file():
         raise BenchError(f"{deck.name}: no {result} written; see {name}.log")
-    kept = run / f"{name}.txt"
-    output.replace(kept)
-    return kept
+    return output
 
 
 def require_sweep(path, freq, low=SWEEP_HZ[0], high=SWEEP_HZ[1]):

@@ -263,6 +263,15 @@ calculations. The controller's OpenROAD flow and the macro with the detector
 and the controller are not built yet; both stand in `signoff/pending`, which
 CI prints.
 
+The `detect_catch` bench (`model/catch.py`) drives the drawn detector alone
+through the core's 0.77 kOhm and 100 fF. It finds each threshold's lower
+bound on a staircase of `out`, then sends excursions of 0.5 to 2 ns to 20 mV
+above it, midway between the edges of `clkg` and on them, and counts those
+that the controller's samples see. Its two rows hold the shortest excursion
+caught to 2 ns. Today's detector misses every one of them, since it reads
+each comparator at one instant a period and its comparators take longer than
+the excursions to leave their rail, so both rows stand in the pending list.
+
 ## Use
 
     make             # the whole circuit at typical: every bench at tt, figures printed
@@ -298,7 +307,7 @@ means that everything that failed is on the pending list.
 | `rtl/` | the range controller (`range_ctrl.sv`) and its self-checking testbench (`range_ctrl_tb.sv`) |
 | `benches/` | plain ngspice decks, one a bench, with shared fixtures in `benches/include/` (supply, reference sink, load and clock; the static pins; both photodiodes; the PRBS-7 light, written by `prbs.py`), and `step_check.py` |
 | `layout/` | one klayout.db script a drawn block (`tia_core.py`, `tia_bias.py`, `tia_ref.py`, `tia_detect.py`), the macro's assembly and LEF (`hogback_tia_analog.py`), the drawing steps they share (`draw.py`), and `plot_layout.py`, which renders a layout |
-| `model/` | the small-signal model (`tia.py`), the link budget (`link.py`), the `model` bench (`bench.py`), the plots (`plots.py`) and the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring and what the macro adds to it; `ranging.py`: thresholds, kick, wake-up per clock period, step times and range changes) |
+| `model/` | the small-signal model (`tia.py`), the link budget (`link.py`), the `model` bench (`bench.py`), the plots (`plots.py`) and the project's own measurements (`measure.py`: bandwidth, noise integration, linear range, switch share, extracted wiring and what the macro adds to it; `ranging.py`: thresholds, kick, wake-up per clock period, step times and range changes; `catch.py`: the `detect_catch` bench, short excursions on the detector alone) |
 | `signoff/` | the sign-off configurations (`hogback_tia` for the whole circuit with every leaf extracted, `tia_core`, `tia_bias`, `tia_ref` and `tia_detect` for each drawn leaf, `macro` for the whole drawn IP and its LEF), each but `tia_detect`'s including its locked limits copy, and the pending list |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | `datasheet.md`, `design.md` (hand calculations, model and layout), `design_review.rst` (design-review table), `failures.md`, `crossings.md`, `plots/` |
