@@ -304,6 +304,23 @@ its own supply behind one rppd unit and a 0.4 pF gate, which dips 55 to
 edges' current off the package. The link budget takes the measured kick off
 the eye at every corner, so the sensitivity figures include it.
 
+### Light synchronous with the clock
+
+Each decision is taken at one instant of the clock period, so light that
+repeats with `clk` is seen at one phase only. On a 1010 pattern at 100 Mb/s
+synchronous with `clk`, ones of 80 uA from dark and the pins at high, the IP
+does not range down when the ones fall on the rising edges of `clk`: `out`
+swings from 0.22 to 0.74 V in the overloaded high range for as long as the
+pattern lasts. With the ones between the edges it reaches the low range in
+176 ns at tt, ff_cold and ff_hot, stops at mid at ss_hot and stays high at
+ss_cold (auto_phase, `signoff sim signoff/hogback_tia.toml auto_phase
+--samples 0` at commit c69cf05, every leaf extracted). Light from a
+transmitter on the same reference as `clk` sending an idle or training
+pattern can hold such a phase. Until the detector's decisions cover the
+whole period, the receiver should not rely on automatic ranging for such
+light, and should select the range with `auto` low. The row auto_phase_ns
+(at most 300 ns) stands in the pending list.
+
 ## Supply rejection
 
 The reference divider makes `ref` a sixth of `vdd` on purpose, so that the

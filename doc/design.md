@@ -523,6 +523,76 @@ its own datasheet deck, detect_ramp_mid_over, which signoff run does not
 run. The configuration lists the longest runs first, so that the short ones
 fill the cores at the end.
 
+### Light that repeats with the clock
+
+Each decision is the comparator's output at one instant a period, the rising
+edge of `clkg`, so light that repeats with the clock is seen at one phase
+only. The auto_phase bench shows it on the whole circuit: a 1010 pattern at
+100 Mb/s, synchronous with `clk`, ones of 80 uA from dark, from the top of
+the ladder. In phase A each one is centred on a rising edge of `clk`, and in
+phase B between two. Between the phases `auto` is held low for five periods,
+which sends the controller back to the top with only its 4-sample blank, so
+both phases share one wake blank (review E-4). With every leaf extracted
+(`signoff sim signoff/hogback_tia.toml auto_phase --samples 0` at commit
+c69cf05):
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| phase A, time to the low range (ns) | never | never | never | never | never |
+| phase A, range at its end | high | high | high | high | high |
+| phase B, time to the low range (ns) | 175.6 | never | never | 175.5 | 175.5 |
+| phase B, range at its end | low | high | mid | low | low |
+
+In phase A `out` swings from 0.22 to 0.74 V in the overloaded high range for
+the whole 2 us. The comparators answer some 5 ns after `out` crosses, so the
+flops take what `out` did about a bit earlier. In phase A that is always a
+zero, and in phase B the tail of a one, which at ss_hot the mid range no
+longer lifts above its `over`. auto_phase_ns reads 2000 ns at every corner
+against 300 ns and stands in the pending list; auto_phase_extra and
+auto_phase_under read 0.
+
+The cure is a decision that describes the whole period: `over` when `out`
+rose above V_over at any time in it, `under` when it stayed below V_under for
+all of it. We chose event catchers over a peak detector. Each comparator sets
+a set-dominant latch at once; the latch is read on the falling edge of
+`clkg` and cleared just after, and because the set dominates, an event that
+is still present at the clear is kept for the next period. A peak detector
+would need a decay slow enough for PRBS-7's zeros and a discharge at every
+change of range (review E-2), and the leaf does not see the range code.
+Reading on the falling edge also puts the crossing to the controller, which
+samples on the rising edge, half a period away.
+
+The catchers are not built yet. Scratch runs on the schematic bound what the
+path from `out` must do (review E-3), and show that the comparators are the
+hard part:
+
+- A 0.22 V step on `out`, through the core's 0.77 kOhm and 100 fF, must reach
+  the comparators' input within 0.2 ns. With two 2u/0.5u comparator gates
+  on it, today's 8u/0.5u follower comes within 20 mV of its final level
+  0.45 ns after `out` does at 10 uA, 0.26 ns at 20 uA and 0.19 ns at 30 uA.
+  At 30 uA its Vsg rises by 0.09 V, which the supply cannot spare (below),
+  so the follower must widen: 16u/0.2u at 30 uA has today's Vsg (0.47 V at
+  tt, 0.55 V at ss_cold), and at 26 uA it lagged 0.23 ns at tt. The well's
+  own capacitance comes on top once drawn.
+- At ss_cold `outc` stands near 0.98 V when `out` is at V_over, on a 1.08 V
+  supply. The follower's source is left about 0.1 V, and a comparator with a
+  PMOS mirror load puts its pair's drains below their sources there.
+- Today's comparator (5 uA pair, mirror load, a common-source stage) answers
+  a 20 mV overdrive held for 20 ns after 6.3 ns at tt, 4.4 ns with a 10 uA
+  tail. A symmetrical OTA into an inverter and a preamp with a
+  cross-coupled decision stage did no better than 2 ns.
+- The best so far spends 20 uA: a preamp with 50 kOhm rhigh loads, which keeps
+  the pair's drains near the supply, a five-transistor stage whose output
+  is held within some 0.2 V of its mirror's gate by rhigh, so it never
+  rests at a rail, and a common-source stage into an inverter. It answers
+  20 mV in 1.6 to 2.5 ns and sets a latch on a 2 ns excursion at tt,
+  ss_cold and ff_cold, but not from the over comparator's 200 mV start at
+  ff_hot, where rhigh is low and the preamp's gain falls to about 2.7.
+
+Two such comparators and a 30 uA follower would take the detector to some
+0.10 mW of its 0.12 mW budget. Feeding the threshold string straight from
+`iref_th`, which today ends in a diode, would give back 10 uA.
+
 ## Reference and bias
 
 `tia_ref` divides vdd by 6 with 24 equal rhigh units (0.5u x 100u, 324 kOhm

@@ -362,3 +362,27 @@ is no [[bench]] named bias_ac_hi". The corners had been copied from the bias
 leaf's limits file by taking everything after its first corner, which took
 its one row too. The row is gone; the configuration holds the detector's own
 row alone.
+
+## Ranging blind to light that repeats with the clock
+On 1010 light at 100 Mb/s synchronous with `clk`, with its ones on the
+rising edges of `clk`, the controller never left the high range at any
+corner, and with the ones between the edges it stopped at mid at ss_hot and
+never moved at ss_cold (auto_phase at commit c69cf05). Each decision is the
+comparator's output at one instant, and the comparators answer some 5 ns
+late, so the flops see one phase of the pattern only. The fix is a detector
+whose decisions cover the whole period. It is not built yet, and
+auto_phase_ns stands in the pending list.
+
+## Comparators too slow for a 2 ns excursion
+Catching an excursion of 20 mV over a threshold that lasts 2 ns takes a
+comparator that answers in well under 2 ns. Three designs were tried on the
+schematic in scratch runs. Today's five-transistor stage with a
+common-source stage answered a held 20 mV step after 6.3 ns (4.4 ns with a
+10 uA tail); at ss_cold its PMOS mirror also held the pair's drains below
+their sources. A symmetrical OTA into an inverter had its output at a rail,
+from which 1.5 to 3 uA could not bring it to the inverter's threshold in
+2 ns. A preamp with a cross-coupled decision stage latched so hard that a
+300 mV overdrive took over 2 ns to turn it. A fourth, a preamp with rhigh
+loads into a stage held near its mirror's gate, answers in 1.6 to 2.5 ns and
+still misses at ff_hot. Not fixed yet; detect_catch stands in the pending
+list.
