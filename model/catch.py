@@ -369,8 +369,9 @@ def read_run(path):
 
 
 def run_bench(run, header, netlist, vdd, step):
-    # without ngspice's progress lines, which fill the logs of these long runs
-    (run / ".spiceinit").write_text(spiceinit(header) + "set norefvalue\n")
+    # wrdata at full precision, since a step after a clock edge can be shorter
+    # than its default digits resolve at 1 us; no progress lines in the logs
+    (run / ".spiceinit").write_text(spiceinit(header) + "set numdgt=15\nset norefvalue\n")
     dark = dark_level(vdd)
 
     # thresholds on the staircase
@@ -397,7 +398,8 @@ def parser():
         prog="python3 -m model.catch", description=__doc__ + (
             " Run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and"
             " SIGNOFF_VDD. catch_ns is the shortest excursion such that every one as long or"
-            f" longer was caught; with a 2 ns excursion missed it reads {MISSED_NS:g}."))
+            f" longer was caught; with a 2 ns excursion missed it reads {MISSED_NS:g}, which fails"
+            " the rows' 2 ns limit."))
     top.add_argument("--step", type=float, default=STEP, help="transient step cap, s")
     return top
 
