@@ -81,9 +81,14 @@ figure simulates all four leaves (`tia_core`, `tia_bias`, `tia_ref` and
 judged on the whole macro in its own row below. The figures come from one
 run, the `signoff run signoff/hogback_tia.toml` of the clean-clone CI run of
 commit 457a28c on 2026-12-23, which ended SIGNOFF PASS: every row is met at
-every corner and seed, and the four planted faults are caught. The two items
-not built yet, the controller's flow and the macro with the detector and the
-controller, stand in the pending list. Transient rows run
+every corner and seed, and the four planted faults are caught. Since then two
+benches judge the detector on light that repeats with the clock and on short
+excursions (auto_phase and detect_catch, rows at the end of the second
+table). Today's detector reads each comparator at one instant of the clock
+period and misses both, so auto_phase_ns and the two detect_catch rows stand
+in the pending list, with the detector that sees the whole period, and the
+whole-circuit run now ends SIGNOFF OPEN. The controller's flow and the macro
+with the detector and the controller are not built yet either. Transient rows run
 with `clk` at 50 MHz, so the detector's kick is inside them. The model rows compare the Python
 model, with its parameters from that corner's simulations of the extracted
 leaves, against the transistors. Mismatch rows take 16 fixed-seed samples at
@@ -127,7 +132,12 @@ filtered link's definitions. The two ctrl rows are neither model, schematic nor 
 They judge the range controller's RTL in Icarus, and no corner bears on
 them. The rows from over_ua on hold automatic ranging on the whole circuit;
 the datasheet's section Automatic range gives the thresholds of every range
-and the step times.
+and the step times. The auto_phase, auto_phase_extra, auto_phase_under and
+detect_catch figures come from the CI run of commit 0316595 on 2026-12-23.
+auto_phase_ns reads a phase's whole 2 us when the low range never comes, and
+detect_catch_ns reads 1000 when a 2 ns excursion is missed: with today's
+detector every excursion of 0.5 to 2 ns is missed, and with the ones on the
+rising edges of `clk` the range never leaves high.
 
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -166,6 +176,11 @@ and the step times.
 | auto_down_ns, 2 to 150 uA, to low and settled (ns) | extracted | <= 300 | 171.4 | 191.6 | 191.8 | 171.0 | 171.4 |
 | auto_up_us, 150 to 2 uA, back to high (us) | extracted | 8 to 15 | 10.35 | 10.35 | 10.35 | 10.35 | 10.35 |
 | auto_extra, changes after the first on PRBS-7 light | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+| auto_phase_ns, synchronous 1010 light, to low (ns) | extracted | <= 300 | 2000, missed | 2000, missed | 2000, missed | 2000, missed | 2000, missed |
+| auto_phase_extra, changes once low | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+| auto_phase_under, under samples once low | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+| detect_catch_ns, shortest excursion caught (ns) | extracted | <= 2 | 1000, missed | 1000, missed | 1000, missed | 1000, missed | 1000, missed |
+| detect_catch_ns_mismatch (ns) | extracted | <= 2 | 1000, missed (16 of 16) | | | | |
 
 pd_out is a limit of 0.1 V in the configuration, printed here in mV. At
 200 Mb/s NRZ over a PRBS-15 record, with the eye and the noise (1 MHz to 1 GHz)
@@ -286,8 +301,10 @@ the excursions to leave their rail, so both rows stand in the pending list.
     make ctrl-bench  # the compiled testbench, printing ctrl_failures and ctrl_unknown
     make step-check  # outside CI: detect_ramp_hi at a 10 ps step beside its 0.5 ns cap
 
-A clean-clone CI run (`.ci/run`, empty HOME) took 30.3 minutes on 8 cores at
-commit 457a28c, most of it the whole circuit's sign-off.
+A clean-clone CI run (`.ci/run`, empty HOME) took 73.1 minutes on 8 cores at
+commit 0316595 (531 CPU-minutes), most of it the whole circuit's sign-off;
+at commit 457a28c it took 30.3 minutes. auto_phase adds about 8
+CPU-minutes a corner and detect_catch about 1.3 a run, 21 runs.
 
 The first two set up a Python virtual environment in `.venv` from
 `requirements.txt` (numpy, scipy, matplotlib, pytest) on first use. They need
