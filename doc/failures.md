@@ -386,3 +386,9 @@ from which 1.5 to 3 uA could not bring it to the inverter's threshold in
 loads into a stage held near its mirror's gate, answers in 1.6 to 2.5 ns and
 still misses at ff_hot. Not fixed yet; detect_catch stands in the pending
 list.
+
+## A repeated time in detect_catch's tables
+One mismatch sample of detect_catch failed on a table whose time column
+repeated a value. A step just after a clock edge is shorter than wrdata's
+default digits resolve near 1 us, so two rows printed the same time. The
+bench now sets `numdgt=15` in its own start-up file, and every sample reads.
