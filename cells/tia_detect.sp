@@ -1,16 +1,17 @@
-* tia_detect: light-level detector for automatic ranging, two decisions on clk
+* tia_detect: light-level detector for automatic ranging, two decisions a clock period
 .subckt tia_detect vdd vss out ref iref_th clk pd over under clkg
 
 * the logic's own supply: vdd through one 927 ohm unit of the string's rppd,
-* held by a 0.4 pF NMOS gate. The clock's edge currents come from the gate
-* and return through the unit over some 0.4 ns, instead of reaching the
+* held by a 0.8 pF NMOS gate. The clock's edge currents come from the gate
+* and return through the unit over some 0.7 ns, instead of reaching the
 * core through the package's 0.5 ohm; at 50 MHz the logic draws a few uA,
 * a few mV of drop. The logic's PMOS keep their bodies on vdd
 xrlogic vdd vddl vss rppd w=2u l=6.9u b=0
-* 8u x 4u, 0.4 pF: 0.4 ns with the unit, four edge times of the clock. A
-* 0.33 pF gate already took the kick at ff_cold from 0.050 to 0.034 mV in a
-* scratch run, and 8u x 4u fills the free space beside the logic band
-xdecap vss vddl vss vss sg13_lv_nmos w=8u l=4u
+* 8u x 8u, 0.8 pF: the catchers' clear and the read clock switch at each
+* falling edge of clkg, on top of the clock gate and the flops, so the gate
+* is twice the 0.4 pF that held vddl's dip to 78 mV at ff_cold with the
+* flops alone
+xdecap vss vddl vss vss sg13_lv_nmos w=8u l=8u
 
 * power-down inverter, on vdd: pdb holds the bias and comparator switches
 * off, and on vddl the clock's ripple would reach pbias through them
@@ -86,12 +87,61 @@ xover15 o14 top vss rppd w=2u l=6.9u b=0
 xcmpover vdd vss top outc iref_th pd pdb overraw tia_detect_cmp
 xcmpunder vdd vss outc tapu iref_th pd pdb underraw tia_detect_cmp
 
-* decisions sampled on the rising edge, held until the next
-xflopover vdd vddl vss overraw clkg clkb pd over tia_detect_flop
-xflopunder vdd vddl vss underraw clkg clkb pd under tia_detect_flop
+* Each decision describes a whole period of clkg. Each comparator sets its
+* catcher at once, and the catchers are read on the falling edge of clkg,
+* half a period before the controller samples on the rising edge. A catcher
+* is cleared just after the read; set dominates the clear, so a crossing
+* that is still on at the clear's end is kept for the next read.
+* over catches out above V_over; the second catches out above V_under, and
+* under is its complement: out stayed below V_under all period
+
+* the read clock rd: high from clkg's fall to its rise, held low in
+* power-down, when the flops' feedback NOR clears them
+xrdp1 rdmid clkg vddl vdd sg13_lv_pmos w=1u l=0.13u
+xrdp2 rd pd rdmid vdd sg13_lv_pmos w=1u l=0.13u
+xrdn1 rd clkg vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrdn2 rd pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrdbp rdb rd vddl vdd sg13_lv_pmos w=1u l=0.13u
+xrdbn rdb rd vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* the clear: rd2 rises two gates after rd, once the flops' masters have
+* shut; clr is high while rd2 is high and the three slow inverters behind it
+* have not turned, some 0.2 ns, and through power-down. L = 0.5u in the
+* chain sets that width: shorter than the shortest set a caught crossing
+* gives (0.3 ns), long enough to pull a catcher's node over
+xrd2p rd2 rdb vddl vdd sg13_lv_pmos w=0.5u l=0.13u
+xrd2n rd2 rdb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdly1p dly1 rd2 vddl vdd sg13_lv_pmos w=0.5u l=0.5u
+xdly1n dly1 rd2 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xdly2p dly2 dly1 vddl vdd sg13_lv_pmos w=0.5u l=0.5u
+xdly2n dly2 dly1 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xdly3p dly3 dly2 vddl vdd sg13_lv_pmos w=0.5u l=0.5u
+xdly3n dly3 dly2 vss vss sg13_lv_nmos w=0.5u l=0.5u
+* clrb = not (rd2 and dly3, or pd), then clr
+xclrbp1 clrbmid rd2 vddl vdd sg13_lv_pmos w=1u l=0.13u
+xclrbp2 clrbmid dly3 vddl vdd sg13_lv_pmos w=1u l=0.13u
+xclrbp3 clrb pd clrbmid vdd sg13_lv_pmos w=1u l=0.13u
+xclrbn1 clrb rd2 clrbn vss sg13_lv_nmos w=0.5u l=0.13u
+xclrbn2 clrbn dly3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xclrbn3 clrb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xclrp clr clrb vddl vdd sg13_lv_pmos w=1u l=0.13u
+xclrn clr clrb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* catchers; their set is active low. overraw is low while outc is above
+* top; underraw is high while outc is above tapu, so it is inverted first,
+* on vdd as the comparators' own inverters are
+xaboveinvp aboven underraw vdd vdd sg13_lv_pmos w=1u l=0.13u
+xaboveinvn aboven underraw vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcatchover vddl vdd vss overraw clr overseen overseenb tia_detect_catch
+xcatchabove vddl vdd vss aboven clr aboveseen aboveseenb tia_detect_catch
+
+* read on rd's rise, the fall of clkg; the flops invert, so over is
+* overseen and under is the complement of aboveseen
+xflopover vdd vddl vss overseenb rd rdb pd over tia_detect_flop
+xflopunder vdd vddl vss aboveseen rd rdb pd under tia_detect_flop
 .ends tia_detect
 
-* continuous-time comparator: high when plus is above minus
+* continuous-time comparator: decision low while plus is above minus
 * 5 uA tail, mirror load, then a common-source stage to the rails
 .subckt tia_detect_cmp vdd vss minus plus iref_th pd pdb decision
 * 4u x 1u pair: some 1.5 mV of offset, a sixth of a unit
@@ -110,6 +160,22 @@ xoffrail rail pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xinvp decision rail vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinvn decision rail vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends tia_detect_cmp
+
+* event catcher: setn low sets q high at once, and holds the pull-down off,
+* so a set dominates the clear; clr high clears q once setn is high again.
+* The PMOS bodies on vdd, the sources on the logic's vddl
+.subckt tia_detect_catch vddl vdd vss setn clr q qb
+xsetp q setn vddl vdd sg13_lv_pmos w=1u l=0.13u
+xsetn q setn hold vss sg13_lv_nmos w=0.5u l=0.13u
+* the keeper holds q low through qb, or the clear pulls it low
+xkeepn hold qb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xclearn hold clr vss vss sg13_lv_nmos w=0.5u l=0.13u
+* the keeper holds q high through qb, until the clear
+xkeepp1 q qb keep vdd sg13_lv_pmos w=1u l=0.13u
+xkeepp2 keep clr vddl vdd sg13_lv_pmos w=1u l=0.13u
+xinvp qb q vddl vdd sg13_lv_pmos w=1u l=0.13u
+xinvn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends tia_detect_catch
 
 * positive-edge static flop, transmission gates; pd clears q to low
 * its PMOS sources on the logic's supply vddl, their bodies on vdd

@@ -1,4 +1,4 @@
-# Writes build/gds/tia_detect.gds: the detector's followers, threshold string, comparators, bias and flops
+# Writes build/gds/tia_detect.gds: the detector's followers, threshold string, comparators, bias, catchers and flops
 import os
 import sys
 
@@ -140,28 +140,61 @@ EDGE_BOTTOM = ("clk", "pd", "clkg", "over", "under")
 # power-down inverter, first from the left, stays on vdd past the rail's end.
 # In the transmission gates the PMOS gate is contacted on the right, so that
 # clkg and clkb never meet head on
-def flop(d, q, name):
+def flop(d, q, name, clk="rd", clkb="rdb"):
     m1, m2, m3, s1, s3, hold, norm = (f"{name}_{node}" for node in ("m1", "m2", "m3", "s1", "s3", "hold", "norm"))
     return [
-        (nmos(0.5, 0.13, d, "clkb", m1), pmos(1, 0.13, d, "clkg", m1, "R")),
+        (nmos(0.5, 0.13, d, clkb, m1), pmos(1, 0.13, d, clk, m1, "R")),
         (nmos(0.5, 0.13, "vss", m1, m2), pmos(1, 0.13, "vddl", m1, m2)),
         (nmos(0.5, 0.13, "vss", m2, m3), pmos(1, 0.13, "vddl", m2, m3)),
-        (nmos(0.5, 0.13, m3, "clkg", m1), pmos(1, 0.13, m3, "clkb", m1, "R")),
-        (nmos(0.5, 0.13, m2, "clkg", s1), pmos(1, 0.13, m2, "clkb", s1, "R")),
+        (nmos(0.5, 0.13, m3, clk, m1), pmos(1, 0.13, m3, clkb, m1, "R")),
+        (nmos(0.5, 0.13, m2, clk, s1), pmos(1, 0.13, m2, clkb, s1, "R")),
         (nmos(0.5, 0.13, "vss", s1, hold), pmos(1, 0.13, "vddl", s1, hold)),
         (nmos(0.5, 0.13, "vss", hold, s3), pmos(2, 0.13, "vddl", hold, norm)),
         (nmos(0.5, 0.13, "vss", "pd", s3), pmos(2, 0.13, norm, "pd", s3)),
-        (nmos(0.5, 0.13, s3, "clkb", s1), pmos(1, 0.13, s3, "clkg", s1, "R")),
+        (nmos(0.5, 0.13, s3, clkb, s1), pmos(1, 0.13, s3, clk, s1, "R")),
         (nmos(0.5, 0.13, "vss", hold, q), pmos(1, 0.13, "vddl", hold, q)),
     ]
 
 
+# event catcher: setn low sets q; clr clears it once setn is high
+def catcher(setn, q, qb, name):
+    hold, keep = f"{name}_hold", f"{name}_keep"
+    return [
+        (nmos(0.5, 0.13, hold, setn, q), pmos(1, 0.13, "vddl", setn, q)),
+        (nmos(0.5, 0.13, "vss", qb, hold), pmos(1, 0.13, keep, qb, q)),
+        (nmos(0.5, 0.13, "vss", "clr", hold), pmos(1, 0.13, "vddl", "clr", keep)),
+        (nmos(0.5, 0.13, "vss", q, qb), pmos(1, 0.13, "vddl", q, qb)),
+    ]
+
+
+def inverter(a, y, wn=0.5, wp=1, l=0.13, supply="vddl"):
+    return (nmos(wn, l, "vss", a, y), pmos(wp, l, supply, a, y))
+
+
+# the read clock rd, its complement, the clear pulse and clr
+clear = [
+    (nmos(0.5, 0.13, "vss", "clkg", "rd"), pmos(1, 0.13, "vddl", "clkg", "rdmid")),
+    (nmos(0.5, 0.13, "vss", "pd", "rd"), pmos(1, 0.13, "rdmid", "pd", "rd")),
+    inverter("rd", "rdb"),
+    inverter("rdb", "rd2", wp=0.5),
+    inverter("rd2", "dly1", wn=0.5, wp=0.5, l=0.5),
+    inverter("dly1", "dly2", wn=0.5, wp=0.5, l=0.5),
+    inverter("dly2", "dly3", wn=0.5, wp=0.5, l=0.5),
+    (nmos(0.5, 0.13, "clrbn", "rd2", "clrb"), pmos(1, 0.13, "vddl", "rd2", "clrbmid")),
+    (nmos(0.5, 0.13, "vss", "dly3", "clrbn"), pmos(1, 0.13, "vddl", "dly3", "clrbmid")),
+    (nmos(0.5, 0.13, "vss", "pd", "clrb"), pmos(1, 0.13, "clrbmid", "pd", "clrb")),
+    inverter("clrb", "clr"),
+]
+
 logic = [
     (nmos(0.5, 0.13, "vss", "pd", "pdb"), pmos(1, 0.13, "vdd", "pd", "pdb")),
+    inverter("underraw", "aboven", supply="vdd"),
     (nmos(1, 0.13, "gatemid", "clk", "clkb"), pmos(1, 0.13, "vddl", "clk", "clkb")),
     (nmos(1, 0.13, "vss", "pdb", "gatemid"), pmos(1, 0.13, "vddl", "pdb", "clkb")),
     (nmos(1, 0.13, "vss", "clkb", "clkg"), pmos(2, 0.13, "vddl", "clkb", "clkg")),
-] + flop("overraw", "over", "flopover") + flop("underraw", "under", "flopunder")
+] + clear + catcher("overraw", "overseen", "overseenb", "catchover") \
+    + catcher("aboven", "aboveseen", "aboveseenb", "catchabove") \
+    + flop("overseenb", "over", "flopover") + flop("aboveseen", "under", "flopunder")
 
 
 # band B: PMOS under NMOS, both facing one channel
@@ -207,8 +240,6 @@ LEFT = 4.2
 VDD_X = 0.4
 STRING_X, R_PITCH = 3.2, 2.18
 string_x = [STRING_X + R_PITCH * k for k in range(26)]
-WIDTH = string_x[-1] + 2.0 + 1.3
-VSS_X = WIDTH - 0.4
 LIFT_X, SHIFT_X = 2.3, 3.3
 FOLLOW_OUT_X = 6.64
 FOLLOW_REF_X = FOLLOW_OUT_X + 5.43
@@ -218,6 +249,14 @@ nmos_b = row(pack(analog_nmos, LEFT), 0)
 pmos_b = row(pack(analog_pmos, LEFT, [(net, tx) for part, x in nmos_b for net, tx, _ in part.terminals(x)]), 0)
 nmos_a, pmos_a = row(logic_placed, 0), row(logic_placed, 1)
 channel_a, channel_b = Channel(nmos_a, pmos_a), Channel(pmos_b, nmos_b)
+
+# the outline: the string row, or the logic band with the gate and the unit
+# on vddl right of it, whichever is wider; then the vss line
+band_right = max(row_span(nmos_a)[1], row_span(pmos_b)[1], row_span(nmos_b)[1])
+DECAP_X = band_right + 1.7
+DECAP_L, DECAP_W = 8.0, 8.0
+WIDTH = max(string_x[-1] + 2.0 + 1.3, DECAP_X + max(DECAP_L + 0.9, 3.4) + 1.3)
+VSS_X = WIDTH - 0.4
 
 # trunks: Metal4 columns from band C down to channel B, between the channels,
 # and to the bottom edge
@@ -298,10 +337,7 @@ draw_row(nmos_b, False, N_B_TOP, channel_b, TIE_BC + 0.16)
 
 # ties and the n-well over both PMOS rows
 logic_right = row_span(nmos_a)[1]
-band_right = max(logic_right, row_span(pmos_b)[1], row_span(nmos_b)[1])
 TIE_LEFT = LEFT - 0.9
-DECAP_X = band_right + 1.7
-DECAP_L, DECAP_W = 4.0, 8.0
 place("ptap1", {"w": f"{DECAP_X + DECAP_L + 0.9 - TIE_LEFT:.2f}u", "l": "1u"}, TIE_LEFT, TIE_A)
 place("ntap1", {"w": f"{band_right + 0.5 - TIE_LEFT:.2f}u", "l": "1u"}, TIE_LEFT, TIE_AB)
 place("ptap1", {"w": f"{string_x[-1] + 2.0 - STRING_X:.2f}u", "l": "1u"}, STRING_X, TIE_BC)
@@ -460,7 +496,7 @@ for x in (DECAP_X + 0.15, DECAP_X + 0.53 + DECAP_L):
 DECAP_BAR = N_A + DECAP_W + 0.4
 rect("GatPoly", DECAP_X + 0.34, DECAP_BAR - 0.22, DECAP_X + 0.34 + DECAP_L, DECAP_BAR + 0.22)
 rect("Metal1", DECAP_X + 0.34, DECAP_BAR - 0.2, DECAP_X + 0.34 + DECAP_L, DECAP_BAR + 0.2)
-for k in range(8):
+for k in range(int((DECAP_L - 0.8) / 0.46)):
     cont(DECAP_X + 0.74 + 0.46 * k, DECAP_BAR)
 LINK_X = DECAP_X + 0.8
 VDDL_LEFT = min(tx for part, x in pmos_a for net, tx, _ in part.terminals(x) if net == "vddl")
