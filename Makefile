@@ -47,7 +47,7 @@ model: setup layout rtl
 # the datasheet's curves at every corner, and the layout
 plots: setup layout rtl
 	signoff sim $(CONFIG) ac_hi ac_lo ac_mid noise_hi noise_mid pulse_hi pulse_lo \
-		loop_hi loop_lo loop_mid psrr wakeup range_change overload_hi auto_step model \
+		loop_hi loop_lo loop_mid psrr wakeup range_change overload_hi auto_step auto_phase model \
 		--samples 0 -j 4 --out build/plots
 	python3 model/plots.py build/plots/spec doc/plots
 	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/plot_layout.py tia_core tia_detect hogback_tia_analog

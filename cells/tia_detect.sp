@@ -95,37 +95,21 @@ xcmpunder vdd vss outc tapu iref_th pd pdb underraw tia_detect_cmp
 * over catches out above V_over; the second catches out above V_under, and
 * under is its complement: out stayed below V_under all period
 
-* the read clock rd: high from clkg's fall to its rise, held low in
-* power-down, when the flops' feedback NOR clears them
-xrdp1 rdmid clkg vddl vdd sg13_lv_pmos w=1u l=0.13u
-xrdp2 rd pd rdmid vdd sg13_lv_pmos w=1u l=0.13u
-xrdn1 rd clkg vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrdn2 rd pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrdbp rdb rd vddl vdd sg13_lv_pmos w=1u l=0.13u
-xrdbn rdb rd vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* the clear: rd2 rises two gates after rd, once the flops' masters have
-* shut; clr is high while rd2 is high and the three slow inverters behind it
-* have not turned, some 0.2 ns, and through power-down. L = 0.5u in the
-* chain sets that width: shorter than the shortest set a caught crossing
-* gives (0.3 ns), long enough to pull a catcher's node over
-xrd2p rd2 rdb vddl vdd sg13_lv_pmos w=0.5u l=0.13u
-xrd2n rd2 rdb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdly1p dly1 rd2 vddl vdd sg13_lv_pmos w=0.5u l=0.5u
-xdly1n dly1 rd2 vss vss sg13_lv_nmos w=0.5u l=0.5u
-xdly2p dly2 dly1 vddl vdd sg13_lv_pmos w=0.5u l=0.5u
-xdly2n dly2 dly1 vss vss sg13_lv_nmos w=0.5u l=0.5u
-xdly3p dly3 dly2 vddl vdd sg13_lv_pmos w=0.5u l=0.5u
-xdly3n dly3 dly2 vss vss sg13_lv_nmos w=0.5u l=0.5u
-* clrb = not (rd2 and dly3, or pd), then clr
-xclrbp1 clrbmid rd2 vddl vdd sg13_lv_pmos w=1u l=0.13u
-xclrbp2 clrbmid dly3 vddl vdd sg13_lv_pmos w=1u l=0.13u
-xclrbp3 clrb pd clrbmid vdd sg13_lv_pmos w=1u l=0.13u
-xclrbn1 clrb rd2 clrbn vss sg13_lv_nmos w=0.5u l=0.13u
-xclrbn2 clrbn dly3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xclrbn3 clrb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xclrp clr clrb vddl vdd sg13_lv_pmos w=1u l=0.13u
-xclrn clr clrb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* the clear: clr = nor(clkg, dlyc), where dlyc = nor(clkg, pd) is slow. At
+* the fall of clkg the flops' masters have shut, clkb having risen a gate
+* before; clr is then high until dlyc follows, and low through the rest of
+* the period. In power-down clkg is gated low and dlyc held low, so clr
+* stays high. L = 1u in dlyc's NOR sets the width, several times what a
+* catcher's node needs to turn; a set that outlasts the clear is kept for
+* the next read
+xdlyp1 dlymid pd vddl vdd sg13_lv_pmos w=0.5u l=1u
+xdlyp2 dlyc clkg dlymid vdd sg13_lv_pmos w=0.5u l=1u
+xdlyn1 dlyc clkg vss vss sg13_lv_nmos w=0.5u l=1u
+xdlyn2 dlyc pd vss vss sg13_lv_nmos w=0.5u l=1u
+xclrp1 clrmid clkg vddl vdd sg13_lv_pmos w=1u l=0.13u
+xclrp2 clr dlyc clrmid vdd sg13_lv_pmos w=1u l=0.13u
+xclrn1 clr clkg vss vss sg13_lv_nmos w=0.5u l=0.13u
+xclrn2 clr dlyc vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * catchers; their set is active low. overraw is low while outc is above
 * top; underraw is high while outc is above tapu, so it is inverted first,
@@ -135,10 +119,10 @@ xaboveinvn aboven underraw vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcatchover vddl vdd vss overraw clr overseen overseenb tia_detect_catch
 xcatchabove vddl vdd vss aboven clr aboveseen aboveseenb tia_detect_catch
 
-* read on rd's rise, the fall of clkg; the flops invert, so over is
-* overseen and under is the complement of aboveseen
-xflopover vdd vddl vss overseenb rd rdb pd over tia_detect_flop
-xflopunder vdd vddl vss aboveseen rd rdb pd under tia_detect_flop
+* read on the fall of clkg: the flops take clkb as their clock; they
+* invert, so over is overseen and under is the complement of aboveseen
+xflopover vdd vddl vss overseenb clkb clkg pdb over tia_detect_flop
+xflopunder vdd vddl vss aboveseen clkb clkg pdb under tia_detect_flop
 .ends tia_detect
 
 * continuous-time comparator: decision low while plus is above minus
@@ -177,17 +161,22 @@ xinvp qb q vddl vdd sg13_lv_pmos w=1u l=0.13u
 xinvn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends tia_detect_catch
 
-* positive-edge static flop, transmission gates; pd clears q to low
+* positive-edge static flop, transmission gates; pdb low clears q to low
 * its PMOS sources on the logic's supply vddl, their bodies on vdd
-* d arrives inverted from the comparator, so q is the decision itself
-.subckt tia_detect_flop vdd vddl vss d clk clkb pd q
+* d arrives inverted from the catcher, so q is the decision itself.
+* In power-down clk is held high, so the master holds: its feedback NAND
+* with pdb sets m1 high, which takes q low through the open slave
+.subckt tia_detect_flop vdd vddl vss d clk clkb pdb q
 * master, open while clk is low
 xm1n d clkb m1 vss sg13_lv_nmos w=0.5u l=0.13u
 xm1p d clk m1 vdd sg13_lv_pmos w=1u l=0.13u
 xm2p m2 m1 vddl vdd sg13_lv_pmos w=1u l=0.13u
 xm2n m2 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm3p m3 m2 vddl vdd sg13_lv_pmos w=1u l=0.13u
-xm3n m3 m2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* feedback NAND with pdb
+xm3p1 m3 m2 vddl vdd sg13_lv_pmos w=1u l=0.13u
+xm3p2 m3 pdb vddl vdd sg13_lv_pmos w=1u l=0.13u
+xm3n1 m3 m2 m3mid vss sg13_lv_nmos w=1u l=0.13u
+xm3n2 m3mid pdb vss vss sg13_lv_nmos w=1u l=0.13u
 xm4n m3 clk m1 vss sg13_lv_nmos w=0.5u l=0.13u
 xm4p m3 clkb m1 vdd sg13_lv_pmos w=1u l=0.13u
 * slave, open while clk is high
@@ -195,11 +184,8 @@ xs1n m2 clk s1 vss sg13_lv_nmos w=0.5u l=0.13u
 xs1p m2 clkb s1 vdd sg13_lv_pmos w=1u l=0.13u
 xs2p hold s1 vddl vdd sg13_lv_pmos w=1u l=0.13u
 xs2n hold s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-* feedback NOR with pd: in power-down the clock is low, so s1 is cleared
-xs3p1 norm hold vddl vdd sg13_lv_pmos w=2u l=0.13u
-xs3p2 s3 pd norm vdd sg13_lv_pmos w=2u l=0.13u
-xs3n1 s3 hold vss vss sg13_lv_nmos w=0.5u l=0.13u
-xs3n2 s3 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs3p s3 hold vddl vdd sg13_lv_pmos w=1u l=0.13u
+xs3n s3 hold vss vss sg13_lv_nmos w=0.5u l=0.13u
 xs4n s3 clkb s1 vss sg13_lv_nmos w=0.5u l=0.13u
 xs4p s3 clk s1 vdd sg13_lv_pmos w=1u l=0.13u
 * output inverter

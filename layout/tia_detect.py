@@ -140,17 +140,19 @@ EDGE_BOTTOM = ("clk", "pd", "clkg", "over", "under")
 # power-down inverter, first from the left, stays on vdd past the rail's end.
 # In the transmission gates the PMOS gate is contacted on the right, so that
 # clkg and clkb never meet head on
-def flop(d, q, name, clk="rd", clkb="rdb"):
-    m1, m2, m3, s1, s3, hold, norm = (f"{name}_{node}" for node in ("m1", "m2", "m3", "s1", "s3", "hold", "norm"))
+# The flops read on the fall of clkg: their clock is clkb, and the master's
+# feedback is a NAND with pdb, which clears them in power-down
+def flop(d, q, name, clk="clkb", clkb="clkg"):
+    m1, m2, m3, m3mid, s1, s3, hold = (f"{name}_{node}" for node in ("m1", "m2", "m3", "m3mid", "s1", "s3", "hold"))
     return [
         (nmos(0.5, 0.13, d, clkb, m1), pmos(1, 0.13, d, clk, m1, "R")),
         (nmos(0.5, 0.13, "vss", m1, m2), pmos(1, 0.13, "vddl", m1, m2)),
-        (nmos(0.5, 0.13, "vss", m2, m3), pmos(1, 0.13, "vddl", m2, m3)),
+        (nmos(1, 0.13, m3mid, m2, m3), pmos(1, 0.13, "vddl", m2, m3)),
+        (nmos(1, 0.13, "vss", "pdb", m3mid), pmos(1, 0.13, "vddl", "pdb", m3)),
         (nmos(0.5, 0.13, m3, clk, m1), pmos(1, 0.13, m3, clkb, m1, "R")),
         (nmos(0.5, 0.13, m2, clk, s1), pmos(1, 0.13, m2, clkb, s1, "R")),
         (nmos(0.5, 0.13, "vss", s1, hold), pmos(1, 0.13, "vddl", s1, hold)),
-        (nmos(0.5, 0.13, "vss", hold, s3), pmos(2, 0.13, "vddl", hold, norm)),
-        (nmos(0.5, 0.13, "vss", "pd", s3), pmos(2, 0.13, norm, "pd", s3)),
+        (nmos(0.5, 0.13, "vss", hold, s3), pmos(1, 0.13, "vddl", hold, s3)),
         (nmos(0.5, 0.13, s3, clkb, s1), pmos(1, 0.13, s3, clk, s1, "R")),
         (nmos(0.5, 0.13, "vss", hold, q), pmos(1, 0.13, "vddl", hold, q)),
     ]
@@ -171,19 +173,12 @@ def inverter(a, y, wn=0.5, wp=1, l=0.13, supply="vddl"):
     return (nmos(wn, l, "vss", a, y), pmos(wp, l, supply, a, y))
 
 
-# the read clock rd, its complement, the clear pulse and clr
+# the clear: clr = nor(clkg, dlyc), dlyc = nor(clkg, pd) on slow devices
 clear = [
-    (nmos(0.5, 0.13, "vss", "clkg", "rd"), pmos(1, 0.13, "vddl", "clkg", "rdmid")),
-    (nmos(0.5, 0.13, "vss", "pd", "rd"), pmos(1, 0.13, "rdmid", "pd", "rd")),
-    inverter("rd", "rdb"),
-    inverter("rdb", "rd2", wp=0.5),
-    inverter("rd2", "dly1", wn=0.5, wp=0.5, l=0.5),
-    inverter("dly1", "dly2", wn=0.5, wp=0.5, l=0.5),
-    inverter("dly2", "dly3", wn=0.5, wp=0.5, l=0.5),
-    (nmos(0.5, 0.13, "clrbn", "rd2", "clrb"), pmos(1, 0.13, "vddl", "rd2", "clrbmid")),
-    (nmos(0.5, 0.13, "vss", "dly3", "clrbn"), pmos(1, 0.13, "vddl", "dly3", "clrbmid")),
-    (nmos(0.5, 0.13, "vss", "pd", "clrb"), pmos(1, 0.13, "clrbmid", "pd", "clrb")),
-    inverter("clrb", "clr"),
+    (nmos(0.5, 1, "vss", "pd", "dlyc"), pmos(0.5, 1, "vddl", "pd", "dlymid")),
+    (nmos(0.5, 1, "vss", "clkg", "dlyc"), pmos(0.5, 1, "dlymid", "clkg", "dlyc")),
+    (nmos(0.5, 0.13, "vss", "clkg", "clr"), pmos(1, 0.13, "vddl", "clkg", "clrmid")),
+    (nmos(0.5, 0.13, "vss", "dlyc", "clr"), pmos(1, 0.13, "clrmid", "dlyc", "clr")),
 ]
 
 logic = [

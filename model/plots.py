@@ -71,6 +71,13 @@ AUTO_ZOOM_US = (2.75, 3.1)
 # the controller's code on sel1, sel0
 AUTO_CODES = {0: "low", 1: "mid", 2: "high"}
 
+# auto_phase: 1010 light synchronous with clk, ones 80 uA, in two phases of 2 us
+# from the top of the ladder; in A the ones are on the rising edges of clk,
+# in B between them
+PHASE_END_S = 7.05e-6
+PHASE_STARTS_S = {"A": 2.805e-6, "B": 5.015e-6}
+PHASE_VIEW_S = (-0.05e-6, 0.4e-6)
+
 WIDTH, HEIGHT, TALL, TALLEST, DPI = 6.4, 3.6, 5.0, 8.4, 100
 
 
@@ -156,8 +163,8 @@ def read_range_change(path):
     return table
 
 
-def read_auto(path):
-    table = read_transient(path, ["v(out)", "v(sel1)", "v(sel0)"], AUTO_END_S)
+def read_auto(path, end_s=AUTO_END_S):
+    table = read_transient(path, ["v(out)", "v(sel1)", "v(sel0)"], end_s)
     # sel1 is high while the high range is in, which it is until the light steps,
     # so its highest value stands for the corner's supply
     vdd = table["v(sel1)"].max()
@@ -198,7 +205,7 @@ def read_run(run):
     if not run.is_dir():
         raise PlotError(f"{run}: no such run folder")
     data = {"ac": {}, "noise": {}, "pulse": {}, "loop": {}, "model": {}, "psrr": {},
-            "wakeup": {}, "range": {}, "overload": {}, "auto": {}, "printed": {}}
+            "wakeup": {}, "range": {}, "overload": {}, "auto": {}, "phase": {}, "printed": {}}
     for corner in CORNERS:
         for key in RANGES:
             data["ac"][key, corner] = read_response(run / f"ac_{key}" / corner / "ac.txt", *AC_HZ)
@@ -216,6 +223,7 @@ def read_run(run):
         data["overload"][corner] = read_transient(run / "overload_hi" / corner / "overload.txt",
                                                   ["v(out)", "v(in)"], OVERLOAD_END_S)
         data["auto"][corner] = read_auto(run / "auto_step" / corner / "step.txt")
+        data["phase"][corner] = read_auto(run / "auto_phase" / corner / "phase.txt", PHASE_END_S)
 
         folder = run / "model" / corner
         try:
@@ -590,6 +598,39 @@ def plot_auto(data, out):
     return save(fig, out, "auto.png")
 
 
+def plot_phase(data, out):
+    fig, ((code_a, code_b), (level_a, level_b)) = figure(
+        tall=True, panels=2, widths=(1, 1), heights=(1, 2))
+    for (code, level), (name, start) in zip(((code_a, level_a), (code_b, level_b)),
+                                            PHASE_STARTS_S.items()):
+        for corner in CORNERS:
+            table = data["phase"][corner]
+            time_ns = (table["time"] - start) * 1e9
+            shown = within(time_ns, PHASE_VIEW_S[0] * 1e9, PHASE_VIEW_S[1] * 1e9)
+            code.plot(time_ns[shown], table["code"][shown], drawstyle="steps-post",
+                      **corner_line(corner))
+            level.plot(time_ns[shown], table["v(out)"][shown], **corner_line(corner))
+        level.set_xlim(PHASE_VIEW_S[0] * 1e9, PHASE_VIEW_S[1] * 1e9)
+        level.set_xlabel(f"time from the pattern's start (ns), phase {name}", fontsize=9)
+        codes = list(AUTO_CODES)
+        code.set_yticks(codes, list(AUTO_CODES.values()))
+        code.set_ylim(codes[0] - 0.4, codes[-1] + 0.4)
+    code_a.set_title("A: ones on the rising edges of clk", fontsize=9)
+    code_b.set_title("B: ones between them", fontsize=9)
+    bottom = min(axis.get_ylim()[0] for axis in (level_a, level_b))
+    top = max(axis.get_ylim()[1] for axis in (level_a, level_b))
+    for axis in (level_a, level_b):
+        axis.set_ylim(bottom, top)
+    for axis in (code_b, level_b):
+        axis.tick_params(labelleft=False)
+    code_a.set_ylabel("range in use", fontsize=9)
+    level_a.set_ylabel("v(out) (V)", fontsize=9)
+    level_b.legend(handles=corner_handles(), fontsize=7, loc="upper right", framealpha=0.9)
+    fig.suptitle("1010 light at 100 Mb/s synchronous with clk, ones 80 µA, extracted", fontsize=10)
+    fig.tight_layout()
+    return save(fig, out, "phase.png")
+
+
 def plot_eye(data, out):
     parameters, noise_freq, e_n = data["model"]["hi", "tt"]
     out_density = tia.output_noise(parameters, noise_freq, e_n)
@@ -650,7 +691,8 @@ def main(argv):
         out.mkdir(parents=True, exist_ok=True)
         written = [plot_zt(data, out), plot_noise(data, out), plot_pulse(data, out),
                    plot_loop(data, out), plot_modes(data, out),
-                   plot_psrr(data, out), plot_auto(data, out), plot_eye(data, out)]
+                   plot_psrr(data, out), plot_auto(data, out), plot_phase(data, out),
+                   plot_eye(data, out)]
     except (PlotError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

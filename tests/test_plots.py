@@ -36,6 +36,17 @@ def auto_step(path, vdd):
                  "v(sel1)": vdd * (code // 2), "v(sel0)": vdd * (code % 2)})
 
 
+def auto_phase(path, vdd):
+    """Both phases as auto_phase sees them: high at each start, low within 0.2 us."""
+    edges, codes = [0], [2]
+    for start in plots.PHASE_STARTS_S.values():
+        edges += [start + 100e-9, start + 180e-9, start + 2.1e-6]
+        codes += [1, 0, 2]
+    time, code = steps(edges, codes, plots.PHASE_END_S, points=4001)
+    write(path, {"time": time, "v(out)": 0.22 + 0.1 * code,
+                 "v(sel1)": vdd * (code // 2), "v(sel0)": vdd * (code % 2)})
+
+
 def good_typical(run):
     """Every file plots.py reads at tt before the model bench's, all well formed."""
     for key in plots.RANGES:
@@ -70,6 +81,7 @@ def good_typical(run):
           {"time": time, "v(out)": 0.22 + 2.6e3 * current, "v(in)": 0.22 - 2.9e3 * current})
 
     auto_step(run / "auto_step" / "tt" / "step.txt", 1.2)
+    auto_phase(run / "auto_phase" / "tt" / "phase.txt", 1.2)
 
 
 def run_plots(run, out, capsys):
@@ -95,7 +107,8 @@ def test_missing_run_folder(tmp_path, capsys):
 
 @pytest.mark.parametrize("name", ["ac_mid/tt/ac.txt", "loop_mid/tt/loop.txt", "psrr/tt/psrr.txt",
                                   "wakeup/tt/wakeup.txt", "range_change/tt/range.txt",
-                                  "overload_hi/tt/overload.txt", "auto_step/tt/step.txt"])
+                                  "overload_hi/tt/overload.txt", "auto_step/tt/step.txt",
+                                  "auto_phase/tt/phase.txt"])
 def test_missing_file(tmp_path, capsys, name):
     run, out = tmp_path / "spec", tmp_path / "plots"
     good_typical(run)
@@ -111,6 +124,7 @@ def test_missing_file(tmp_path, capsys, name):
     ("range_change/tt/range.txt", 250e-9, "400 ns needed"),
     ("overload_hi/tt/overload.txt", 40e-9, "130 ns needed"),
     ("auto_step/tt/step.txt", 10e-6, "14.3 us needed"),
+    ("auto_phase/tt/phase.txt", 5e-6, "7.05 us needed"),
 ])
 def test_short_transient(tmp_path, capsys, name, end, needed):
     run, out = tmp_path / "spec", tmp_path / "plots"
