@@ -379,14 +379,15 @@ ended SIGNOFF PASS.
      - auto_step, auto_data, the ramps; ``make step-check``; the CI time
      - Met for the check that ran. ``make step-check`` ran detect_ramp_hi at tt at a 10 ps step beside its 0.5 ns cap: under_ua 4.20553 against 4.20554 uA, over_ua 19.8055 uA in both, on the same 50 samples. The auto decks themselves were not run at 10 ps: with the controller in them they take some 3 ms an iteration, and at 10 ps auto_step alone would be over 1.6 million points, many hours. auto_data runs 6 us of light. The whole clean-clone CI run of commit 457a28c took 30.3 minutes on 8 cores, over the 30 by a third of a minute, against 38.8 minutes before it: XSPICE's truncation tolerance at 5 in the decks with the controller, auto_step 2 us shorter, the mid range's ramp cut to its ``under`` threshold and the model's kick run to two clock periods. The rows of the longest runs now come first in the configuration, since signoff starts runs in the order of the rows, so that they no longer run alone at the end; the README gives the latest CI time.
 
-Review of decisions that see every bit (before the work)
---------------------------------------------------------
+Review of decisions that see every bit
+--------------------------------------
 
 The findings of the review of decisions that describe the whole clock period
-(E-1 to E-5). The detector that answers them is not built yet, so most are
-open. States come from ``signoff sim signoff/hogback_tia.toml auto_phase
---samples 0`` at commit c69cf05, with every leaf extracted, and from scratch
-runs on the schematic where the state says so.
+(E-1 to E-5). States come from runs at commit 12addf4 with every leaf
+extracted (``signoff sim signoff/hogback_tia.toml auto_step auto_phase
+detect_kick detect_power --corner tt`` and ``signoff run
+signoff/tia_detect.toml``), and from scratch runs on the schematic where the
+state says so; the README gives every corner from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -406,19 +407,22 @@ runs on the schematic where the state says so.
      - auto_phase reads ``under`` at every sample once the low range is in
        (auto_phase_under); detect_catch places each excursion midway between
        edges and once across the read edge.
-     - auto_phase (auto_phase_under)
-     - Built. auto_phase_under reads 0 at every corner on today's detector,
-       which reaches the low range in phase B only. Open until the detector
-       catches events.
+     - auto_phase (auto_phase_under); the planted fault catch_bypass
+     - Met. Both decisions are caught: ``under`` is the complement of a
+       catcher of ``out`` above V_under. auto_phase_under reads 0 at every
+       corner of the CI run; at tt both phases are in the low range within
+       165.6 and 175.6 ns. The planted fault that samples ``over`` straight
+       from its comparator (tests/faults/catch_bypass.patch) is aimed at
+       auto_phase_ns.
    * - E-2
      - A peak detector slow enough for PRBS-7's zeros holds the high range's
        peak above the mid range's ``over`` for some 16 samples after a step
        down, and auto_data steps on to low.
      - medium
      - A peak detector is discharged at every change of range.
-     - the design note, section Light that repeats with the clock
-     - Event catchers were chosen, which hold nothing across a read, so no
-       discharge is needed. Not built yet.
+     - the design note, section Light that repeats with the clock; auto_data
+     - Met by the choice: event catchers hold nothing across a read, so no
+       discharge is needed. auto_extra is rerun in the CI run.
    * - E-3
      - ``outc`` behind a 10 uA follower and 16 kOhm of rhigh delays a 2 ns
        excursion by about 1 ns and eats most of its overdrive.
@@ -426,9 +430,12 @@ runs on the schematic where the state says so.
      - ``outc`` follows a 0.22 V step within 0.2 ns at every corner, with
        the follower's current in detect_power and detect_kick rerun.
      - detect_catch, detect_power, detect_kick
-     - Open. Scratch runs on the schematic: a 30 uA follower lags 0.19 ns at
-       tt; the fastest comparator so far answers 20 mV in 1.6 to 2.5 ns and
-       misses a 2 ns excursion at ff_hot.
+     - Open, in the pending list. The follower and comparators are today's,
+       so detect_catch misses every 0.5 to 2 ns excursion. Scratch runs on
+       the schematic: a 25 to 30 uA follower follows in 0.15 to 0.21 ns, but
+       the comparators fast enough to use it miss at ff_hot, spend the power
+       budget and spread the thresholds' mismatch two to four times (design
+       note, section Short excursions).
    * - E-4
      - Two phases at five corners, each with its own 2.56 us wake blank, are
        47 us of whole-circuit deck.
@@ -436,7 +443,7 @@ runs on the schematic where the state says so.
      - Both phases in one deck; ``auto`` held low between them returns the
        controller to the top with its 4-sample blank.
      - auto_phase
-     - Met. One 7.05 us deck a corner, about 8 CPU-minutes each.
+     - Met. One 7.05 us deck a corner.
    * - E-5
      - A clear of the catchers on ``vddl`` at each read edge takes the dip to
        about 111 mV against 100 mV at ff_cold.
@@ -444,4 +451,6 @@ runs on the schematic where the state says so.
      - The clear's charge is budgeted on ``vddl``: a larger gate or the clear
        off it.
      - detect_supply (logic_dip_mv), detect_kick
-     - Open with the catchers.
+     - Met. The gate on ``vddl`` doubles to 8u x 8u; logic_dip_mv reads
+       50 to 69 mV over the corners against 100 mV, and detect_kick
+       0.0179 mV at tt against 0.05 mV, with detect_power 0.0754 mW.

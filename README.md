@@ -84,10 +84,12 @@ commit 457a28c on 2026-12-23, which ended SIGNOFF PASS: every row is met at
 every corner and seed, and the four planted faults are caught. Since then two
 benches judge the detector on light that repeats with the clock and on short
 excursions (auto_phase and detect_catch, rows at the end of the second
-table). Today's detector reads each comparator at one instant of the clock
-period and misses both, so auto_phase_ns and the two detect_catch rows stand
-in the pending list, with the detector that sees the whole period, and the
-whole-circuit run now ends SIGNOFF OPEN. The controller's flow and the macro
+table), and the detector now latches each comparator's crossings and reads
+them once a period, so that each decision covers the whole period. The two
+detect_catch rows stand in the pending list: the comparators do not report
+a 2 ns excursion of 20 mV, and three recorded attempts found no faster
+detector within the power, load and mismatch rows (design note, section
+Short excursions). The whole-circuit run therefore ends SIGNOFF OPEN. The controller's flow and the macro
 with the detector and the controller are not built yet either. Transient rows run
 with `clk` at 50 MHz, so the detector's kick is inside them. The model rows compare the Python
 model, with its parameters from that corner's simulations of the extracted
@@ -256,7 +258,11 @@ LVS finds M4's drains open. With the macro's `vbp` and `ref` wires exchanged
 where they land on the core (`tests/faults/swapped_bias_wires.patch`), the
 macro's LVS finds the two nets wired differently. With the range controller's
 hold compared one sample short (`tests/faults/short_hold.patch`), its
-testbench finds the outputs differing from the reference model.
+testbench finds the outputs differing from the reference model. With the
+detector's `over` flop taking its comparator's output straight instead of
+its catcher, in the schematic and the drawn leaf
+(`tests/faults/catch_bypass.patch`), `over` is again one instant a period
+and auto_phase_ns is aimed to fail.
 
 ## Automatic range
 

@@ -41,7 +41,7 @@ microamperes from one pin (pd_current, at most 10 uA).
 | `rng1`, `rng0` | input, static | range code, in the table below. With `auto` high they name the most sensitive range the controller may use. |
 | `pd` | input, static | `vdd` powers the IP down, resets the range controller and stops `clk` at the input, 0 runs it |
 | `iref` | input | 50 uA reference current, drawn out of the pin. Powered down, the pin is clamped to `vss` and the reference is fed from there. |
-| `clk` | input | 50 MHz clock, CMOS levels. The detector samples on its rising edge, and the controller runs on it. |
+| `clk` | input | 50 MHz clock, CMOS levels. The detector reads its decisions over each period on the falling edge, and the controller samples them on the rising edge. |
 | `auto` | input, static | `vdd` lets the IP choose its own range (section Automatic range), 0 takes it from `rng1`, `rng0` |
 | `sel1`, `sel0` | output | the range code in use, coded as `rng1`, `rng0` (high reads 10), for the receiver's gain |
 
@@ -232,7 +232,7 @@ junctions and the pair clamp it. `out` is back within 10 mV of rest 5.9 to
 ## Automatic range
 
 With `auto` high the IP chooses its own range. A detector compares `out`
-with two thresholds above its dark level on each rising edge of `clk`, and
+with two thresholds above its dark level over each period of `clk`, and
 the range controller keeps the range on a ladder whose top the pins name:
 high, mid, low for the standard photodiode (`rng1` high), mid, low for the
 large one (`rng1` low, `rng0` high), and low alone (both low). `sel1`,
@@ -299,27 +299,33 @@ the table's to 0.1 ns and 0.1 us.
 The clock's kick on `out` with no light, high range (detect_kick, the CI run
 of commit 457a28c), is 0.027 mV at tt and 0.025 to 0.033 mV over the corners,
 the most at ff_cold, against a row of 0.05 mV. The detector's logic runs on
-its own supply behind one rppd unit and a 0.4 pF gate, which dips 55 to
-78 mV at the clock's edges (logic_dip_mv, at most 100 mV) and keeps the
-edges' current off the package. The link budget takes the measured kick off
+its own supply behind one rppd unit and a 0.8 pF gate, which dips 50 to
+69 mV at the clock's edges (logic_dip_mv, at most 100 mV, `signoff run
+signoff/tia_detect.toml` at commit 12addf4) and keeps the edges' current off
+the package. The link budget takes the measured kick off
 the eye at every corner, so the sensitivity figures include it.
 
 ### Light synchronous with the clock
 
-Each decision is taken at one instant of the clock period, so light that
-repeats with `clk` is seen at one phase only. On a 1010 pattern at 100 Mb/s
+Each decision describes a whole period of `clk`: `over` is read high when
+`out` rose above V_over at any time in the period, and `under` when it
+stayed below V_under for all of it. The detector latches each crossing as
+its comparator reports it and reads the latches as `clk` falls; the
+controller samples them on the rising edge. So light that repeats with
+`clk` is ranged whatever its phase. On a 1010 pattern at 100 Mb/s
 synchronous with `clk`, ones of 80 uA from dark and the pins at high, the IP
-does not range down when the ones fall on the rising edges of `clk`: `out`
-swings from 0.22 to 0.74 V in the overloaded high range for as long as the
-pattern lasts. With the ones between the edges it reaches the low range in
-176 ns at tt, ff_cold and ff_hot, stops at mid at ss_hot and stays high at
-ss_cold (auto_phase, `signoff sim signoff/hogback_tia.toml auto_phase
---samples 0` at commit c69cf05, every leaf extracted). Light from a
-transmitter on the same reference as `clk` sending an idle or training
-pattern can hold such a phase. Until the detector's decisions cover the
-whole period, the receiver should not rely on automatic ranging for such
-light, and should select the range with `auto` low. The row auto_phase_ns
-(at most 300 ns) stands in the pending list.
+reaches the low range in 165.6 ns with the ones on the rising edges of
+`clk` and in 175.6 ns with them between, and stays there for the rest of
+the 2 us pattern with `under` low at every sample (auto_phase, `signoff sim
+signoff/hogback_tia.toml auto_phase --corner tt` at commit 12addf4, every
+leaf extracted; the README gives every corner).
+
+The comparators take several nanoseconds to report a crossing of a few tens
+of millivolts: an excursion of `out` 20 mV over a threshold for 2 ns is not
+caught (detect_catch, a project row that stands unmet in the pending list),
+and in a scratch run on the schematic 20 mV over V_over for 10 ns was not
+caught either. Light well over a threshold, such as these 80 uA ones or the
+steps above, is caught within a bit.
 
 ## Supply rejection
 

@@ -323,7 +323,7 @@ mismatch, and the datasheet says so.
 ## Automatic ranging
 
 With `auto` high the IP picks its own range. The detector (`tia_detect`)
-compares `out` with two thresholds above its dark level on every rising edge
+compares `out` with two thresholds above its dark level over every period
 of `clk`, and the controller (`range_ctrl`, below) steps the range down on
 `over` and back up after a long run of `under`. The pins then name the top of
 the ladder, and `sel1`, `sel0` repeat the code in use.
@@ -336,17 +336,21 @@ is the threshold string's own current. The followers shift both by the same
 Vsg, about 0.47 V at tt, so the comparisons sit near 0.7 V, where an NMOS
 pair works from 1.08 V. Two continuous-time comparators (5 uA NMOS pair, 4u/1u,
 mirror load, a common-source stage and an inverter) compare the copy of
-`out` with two taps of the string, and two static transmission-gate flops
-sample them on the rising edge. `over` and `under` are the flops' outputs,
-held until the next edge.
+`out` with two taps of the string. Each comparator sets an event catcher, a
+set-dominant latch, the moment it trips, and two static transmission-gate
+flops read the catchers on the falling edge of `clkg`. `over` means that
+`out` rose above V_over at some time in the period, and `under` that it
+stayed below V_under for all of it (section Light that repeats with the
+clock). The flops hold them for a whole period, and the controller samples
+them on the rising edge, half a period after they change.
 
 `pd` stops `clk` in a NAND at the leaf's input, and the gated clock `clkg`
 is the controller's clock too, so nothing clocked toggles while powered
-down. `pd` also pulls the leaf's bias to the rails and clears both flops.
-Every bias comes from the 10 uA of `iref_th`, which the bias leaf mirrors
-from `vbp` and cuts in power-down. Inside the detector every mirror is built
-of one unit a type (NMOS 2u/2u, PMOS 8u/2u), because ratios of unlike widths
-moved by up to 40% (section Failures).
+down. `pd` also pulls the leaf's bias to the rails and clears both flops and
+both catchers. Every bias comes from the 10 uA of `iref_th`, which the bias
+leaf mirrors from `vbp` and cuts in power-down. Inside the detector every
+mirror is built of one unit a type (NMOS 2u/2u, PMOS 8u/2u), because ratios
+of unlike widths moved by up to 40% (section Failures).
 
 `tia_detect` has a tenth port beyond the nine of the plan, `clkg`: the clock
 gate is in the leaf, and the controller must run on the gated clock.
@@ -401,7 +405,9 @@ by hand the kick is some tens of microvolts. On the drawn detector it read
 "The kick on out with the detector drawn").
 
 The logic therefore runs on a supply of its own, `vddl`: one 927 Ohm rppd
-unit from `vdd` and an 8u x 4u NMOS gate of about 0.4 pF to `vss`. The edge's
+unit from `vdd` and an NMOS gate to `vss`, 8u x 4u (about 0.4 pF) until the
+catchers came and 8u x 8u (about 0.8 pF) since; the figures in this section
+are those of the 0.4 pF gate, before the catchers. The edge's
 charge now comes from the gate, which dips by Q / C = 18 fC / 0.4 pF = 45 mV
 (detect_supply reads 55 to 78 mV over the corners), and the unit refills it
 with a time constant of 927 Ohm x 0.4 pF = 0.4 ns, so the package sees at
@@ -525,73 +531,139 @@ fill the cores at the end.
 
 ### Light that repeats with the clock
 
-Each decision is the comparator's output at one instant a period, the rising
-edge of `clkg`, so light that repeats with the clock is seen at one phase
-only. The auto_phase bench shows it on the whole circuit: a 1010 pattern at
-100 Mb/s, synchronous with `clk`, ones of 80 uA from dark, from the top of
-the ladder. In phase A each one is centred on a rising edge of `clk`, and in
-phase B between two. Between the phases `auto` is held low for five periods,
-which sends the controller back to the top with only its 4-sample blank, so
-both phases share one wake blank (review E-4). With every leaf extracted
-(`signoff sim signoff/hogback_tia.toml auto_phase --samples 0` at commit
-c69cf05):
+Until commit ec7ebc4 each decision was the comparator's output at one
+instant a period, the rising edge of `clkg`, so light that repeats with the
+clock was seen at one phase only. The auto_phase bench shows it on the whole
+circuit: a 1010 pattern at 100 Mb/s, synchronous with `clk`, ones of 80 uA
+from dark, from the top of the ladder. In phase A each one is centred on a
+rising edge of `clk`, and in phase B between two. Between the phases `auto`
+is held low for five periods, which sends the controller back to the top
+with only its 4-sample blank, so both phases share one wake blank (review
+E-4). On that detector, with every leaf extracted (`signoff sim
+signoff/hogback_tia.toml auto_phase --samples 0` at commit c69cf05), phase A
+never left the high range at any corner, and phase B reached the low range
+in 175.6 ns at tt, ff_cold and ff_hot, stopped at mid at ss_hot and stayed
+high at ss_cold: the comparators answer some 5 ns after `out` crosses, so
+the flops took what `out` did about a bit earlier.
 
-| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| phase A, time to the low range (ns) | never | never | never | never | never |
-| phase A, range at its end | high | high | high | high | high |
-| phase B, time to the low range (ns) | 175.6 | never | never | 175.5 | 175.5 |
-| phase B, range at its end | low | high | mid | low | low |
+Each decision now describes the whole period: `over` when `out` rose above
+V_over at any time in it, `under` when it stayed below V_under for all of
+it. We chose event catchers over a peak detector. A peak detector would
+need a decay slow enough for PRBS-7's zeros and a discharge at every change
+of range (review E-2), and the leaf does not see the range code; a catcher
+holds nothing across a read, so it needs no discharge.
 
-In phase A `out` swings from 0.22 to 0.74 V in the overloaded high range for
-the whole 2 us. The comparators answer some 5 ns after `out` crosses, so the
-flops take what `out` did about a bit earlier. In phase A that is always a
-zero, and in phase B the tail of a one, which at ss_hot the mid range no
-longer lifts above its `over`. auto_phase_ns reads 2000 ns at every corner
-against 300 ns and stands in the pending list; auto_phase_extra and
-auto_phase_under read 0.
+- Each comparator's output sets a catcher, a set-dominant latch of eight
+  transistors: a PMOS pulls `q` high while the set is low, and the same set
+  holds the NMOS in `q`'s pull-down off, so a set always wins over the
+  clear. `overraw` is low while `outc` is above the top tap and sets the
+  first catcher straight; `underraw` is high while `outc` is above the
+  under tap, so an inverter on `vdd` turns it into the second catcher's
+  set. `under` is the complement of that catcher: `out` never rose above
+  V_under in the period.
+- The flops are today's transmission-gate flops with `clkb` as their clock,
+  so they read the catchers as `clkg` falls, and the controller samples
+  their outputs on the rising edge of `clkg`, half a period after they
+  change. In power-down the clock gate holds `clkb` high, so the flops'
+  masters hold, and each master's feedback is now a NAND with `pdb`, which
+  takes the output low.
+- The clear is `clr` = NOR(`clkg`, `dlyc`), where `dlyc` = NOR(`clkg`, `pd`)
+  is built of slow 0.5u/1u devices. As `clkg` falls, `clkb` has risen a
+  gate earlier and the masters have shut; `clr` rises 50 to 120 ps after
+  `clkg`'s fall and stays high until `dlyc` follows, 0.41 to 0.70 ns in a
+  scratch run on the schematic, the least at ff_cold and the most at
+  ss_cold. A crossing whose comparator output is still on when the clear
+  ends is kept for the next read. One that starts after the masters shut
+  and ends before the clear does is lost; today's comparators answer in
+  several ns and hold their output for as long after `out` falls back, so
+  they give no such short output.
+- `pd` holds `clr` high, so both catchers clear. The second catcher stays set through power-down, because its
+  comparator's output is parked high there, so the first read after a wake
+  gives `under` low, which the controller's blank ignores anyway.
+- The clear switches on `vddl` at each falling edge, on top of the clock
+  gate and the flops (review E-5). The gate on `vddl`
+  doubles to 8u x 8u, about 0.8 pF; logic_dip_mv reads 50 to 69 mV over
+  the corners against 100 mV, where the 0.4 pF gate had read 55 to 78 mV
+  without the clear (`signoff run signoff/tia_detect.toml` at commit
+  12addf4).
 
-The cure is a decision that describes the whole period: `over` when `out`
-rose above V_over at any time in it, `under` when it stayed below V_under for
-all of it. We chose event catchers over a peak detector. Each comparator sets
-a set-dominant latch at once; the latch is read on the falling edge of
-`clkg` and cleared just after, and because the set dominates, an event that
-is still present at the clear is kept for the next period. A peak detector
-would need a decay slow enough for PRBS-7's zeros and a discharge at every
-change of range (review E-2), and the leaf does not see the range code.
-Reading on the falling edge also puts the crossing to the controller, which
-samples on the rising edge, half a period away.
+With every leaf extracted, `signoff sim signoff/hogback_tia.toml auto_step
+auto_phase --corner tt` at commit 12addf4 gives:
 
-The catchers are not built yet. Scratch runs on the schematic bound what the
-path from `out` must do (review E-3), and show that the comparators are the
-hard part:
+| at tt | phase A | phase B |
+|---|---|---|
+| time to the low range (ns) | 165.6 | 175.6 |
+| changes once low (auto_phase_extra) | 0 | 0 |
+| samples of `under` once low (auto_phase_under) | 0 | 0 |
 
-- A 0.22 V step on `out`, through the core's 0.77 kOhm and 100 fF, must reach
-  the comparators' input within 0.2 ns. With two 2u/0.5u comparator gates
-  on it, today's 8u/0.5u follower comes within 20 mV of its final level
-  0.45 ns after `out` does at 10 uA, 0.26 ns at 20 uA and 0.19 ns at 30 uA.
-  At 30 uA its Vsg rises by 0.09 V, which the supply cannot spare (below),
-  so the follower must widen: 16u/0.2u at 30 uA has today's Vsg (0.47 V at
-  tt, 0.55 V at ss_cold), and at 26 uA it lagged 0.23 ns at tt. The well's
-  own capacitance comes on top once drawn.
-- At ss_cold `outc` stands near 0.98 V when `out` is at V_over, on a 1.08 V
-  supply. The follower's source is left about 0.1 V, and a comparator with a
-  PMOS mirror load puts its pair's drains below their sources there.
-- Today's comparator (5 uA pair, mirror load, a common-source stage) answers
-  a 20 mV overdrive held for 20 ns after 6.3 ns at tt, 4.4 ns with a 10 uA
-  tail. A symmetrical OTA into an inverter and a preamp with a
-  cross-coupled decision stage did no better than 2 ns.
-- The best so far spends 20 uA: a preamp with 50 kOhm rhigh loads, which keeps
-  the pair's drains near the supply, a five-transistor stage whose output
-  is held within some 0.2 V of its mirror's gate by rhigh, so it never
-  rests at a rail, and a common-source stage into an inverter. It answers
-  20 mV in 1.6 to 2.5 ns and sets a latch on a 2 ns excursion at tt,
-  ss_cold and ff_cold, but not from the over comparator's 200 mV start at
-  ff_hot, where rhigh is low and the preamp's gain falls to about 2.7.
+against the row's 300 ns, and auto_step's figures stand as before the
+catchers: auto_down_ns 171.5 ns and auto_up_us 10.35 us. The README gives
+every corner from the CI run. The two decks together took 26 CPU-minutes at
+tt, against some 23 before the catchers (section Failures, "The first
+catchers doubled the whole-circuit decks' time").
 
-Two such comparators and a 30 uA follower would take the detector to some
-0.10 mW of its 0.12 mW budget. Feeding the threshold string straight from
-`iref_th`, which today ends in a diode, would give back 10 uA.
+### Short excursions
+
+The shortest excursion the specification's light makes is one bit at
+200 Mb/s, 5 ns, of which the high range's response spends some 2 ns rising,
+so a 2 ns excursion 20 mV over a threshold should be caught (detect_catch,
+review E-3). The catchers now hold every crossing the comparators report,
+but the comparators do not report these. detect_catch misses all 24
+excursions of 0.5 to 2 ns at every corner and at each of the 16 mismatch
+samples, so catch_ns reads 1000 against 2 (the bench's own excursions on
+the schematic at tt, ss_cold and ff_hot in scratch runs; the README gives
+the CI run). In a scratch run of the same bench on the schematic with
+longer excursions, the over comparator missed even 10 ns at 20 mV at tt,
+ss_cold and ff_hot, and the under comparator caught 10 ns at ss_cold only:
+at 20 mV these 5 uA comparators take over 5 ns to start and some 13 ns to
+recover.
+
+A faster path was studied on the schematic in scratch runs; none of it is
+built:
+
+- The path from `out`. A 0.22 V step on `out` must reach the comparators
+  within 0.2 ns (review E-3). Today's 10 uA follower with its 16 kOhm lift
+  resistor in the path takes about 0.45 ns. A follower of five or six
+  2u/0.2u units at 25 or 30 uA, with its body on `vdd` so that no well
+  loads `outc`, its current sources cut to 2u/0.5u for their drains'
+  capacitance, and no resistor in the path, comes within 10% of the step in
+  0.15 to 0.21 ns (0.24 to 0.27 ns with the body on its source). With the
+  `ref` follower in two units, one with its body on `vdd` and one on its
+  source, the thresholds track the supply as the lift did: V_under 18 to
+  38 mV and V_over 164 to 187 mV above dark over the corners, against
+  today's 21 to 35 and 179 to 211 mV. It puts 8.0 fF of the detector on
+  `out` at 25 uA and 9.6 fF at 30 uA, against 6.6 fF today and 10 fF
+  allowed, before wiring.
+- The comparators. Five designs were tried (failures note "Comparators too
+  slow for a 2 ns excursion"). The best spends 20 uA: a preamp with 50 kOhm
+  rhigh loads, which keep the pair's drains near the supply at the 0.98 V
+  common mode of ss_cold, a five-transistor stage whose output is held near
+  its mirror's gate by rhigh, and a common-source stage into an inverter.
+  It answers 20 mV in 1.6 to 2.5 ns and sets a latch on a 2 ns excursion
+  at four corners, but not from the over comparator's 200 mV start at
+  ff_hot, where rhigh is low and 1.32 V leaves its second stage's pair
+  little drain-source voltage. rppd loads, a second preamp, a cross-coupled
+  load, PMOS triode loads and a more skewed output inverter were each
+  slower there.
+- The budgets. With that comparator and the 25 uA follower the detector
+  draws 0.114 mW at tt in a scratch run of detect_power (0.120 mW at
+  30 uA) against 0.12 mW. Its small devices (1.5u/0.4u pairs, 2u/0.2u
+  followers) leave the thresholds far more mismatch: over 16 fixed seeds
+  at tt, V_over spreads with a standard deviation of 10.1 mV (173 to
+  208 mV) and V_under 12.7 mV (15.8 to 60.1 mV), against today's 6.3 mV
+  (185 to 206 mV) and 3.3 mV (28 to 40 mV). At the mid range's 3.7 mV/uA
+  that spreads under_ua over some 4 to 16 uA against 5 to 13 uA. Devices
+  large enough for today's spread load `outc` and `out` with several times
+  the capacitance, which takes more follower current than 0.12 mW leaves.
+
+So, within detect_power, the 10 fF on `out` and the threshold mismatch
+rows, a detector that catches 2 ns at 20 mV was not found in three
+recorded attempts (today's comparators with catchers, the fast path above,
+and the comparator variants); detect_catch_ns and its mismatch row stay in
+the pending list with their figure, and so does the 0.2 ns path of review
+E-3. Light well over a threshold, such as auto_phase's 80 uA ones and
+auto_step's 150 uA, is caught within a bit; light that grazes a threshold
+by some 20 mV for less than about 10 ns may not be.
 
 ## Reference and bias
 
@@ -886,14 +958,18 @@ gate, reads 26.2 kHz at tt (26.25 kHz as a schematic) and 44.2 kHz at ff_hot.
 
 ### Detector leaf
 
-`layout/tia_detect.py` draws the detector in 60.8 um x 53.5 um (3252 um2), in
-bands from the bottom up. The logic (the `pd` inverter, the clock gate and
-both flops) sits along the bottom edge, as far from the followers as the leaf
-allows, with its rows facing one routing channel. Its PMOS sources meet on a
-`vddl` rail of their own under the n-well tie, the `pd` inverter's passing
-the rail's left end to the tie. Right of the logic stand the 8u x 4u NMOS
-gate on the bottom substrate tie and the rppd unit on the n-well tie's
-`vdd`, their `vddl` ends joined on Metal2. A shared n-well tie on
+`layout/tia_detect.py` draws the detector in 88.5 um x 55.6 um (4919 um2), in
+bands from the bottom up. The logic (the `pd` inverter, the inverter of
+`underraw`, the clock gate, the clear, both catchers and both flops, 37
+columns) sits along the bottom edge, as far from the followers as the leaf
+allows, with its rows facing one routing channel, and now sets the leaf's
+width: the upper bands fill only its left 60 um. Folding the logic into two
+rows would take the leaf back near 60 um x 63 um; that waits for the macro,
+where its outline is chosen. Its PMOS sources meet on a
+`vddl` rail of their own under the n-well tie, and the two inverters on
+`vdd` pass the rail's left end to the tie. Right of the logic stand the
+8u x 8u NMOS gate on the bottom substrate tie and the rppd unit on the
+n-well tie's `vdd`, their `vddl` ends joined on Metal2. A shared n-well tie on
 `vdd` separates the logic from the analog band: the two 10 uA sources and the bias
 diode in one well in the order string, follower, diode, follower, string,
 the seven 2u x 2u NMOS mirror units in one run with a common gate, and each

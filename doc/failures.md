@@ -367,28 +367,76 @@ row alone.
 On 1010 light at 100 Mb/s synchronous with `clk`, with its ones on the
 rising edges of `clk`, the controller never left the high range at any
 corner, and with the ones between the edges it stopped at mid at ss_hot and
-never moved at ss_cold (auto_phase at commit c69cf05). Each decision is the
+never moved at ss_cold (auto_phase at commit c69cf05). Each decision was the
 comparator's output at one instant, and the comparators answer some 5 ns
-late, so the flops see one phase of the pattern only. The fix is a detector
-whose decisions cover the whole period. It is not built yet, and
-auto_phase_ns stands in the pending list.
+late, so the flops saw one phase of the pattern only. Fixed: each comparator
+now sets an event catcher, read on the falling edge of `clkg` and cleared
+just after, so each decision covers the whole period. Both phases reach the
+low range in {phase_span} ns at every corner (auto_phase in the sign-off run
+of commit {commit}).
 
 ## Comparators too slow for a 2 ns excursion
 Catching an excursion of 20 mV over a threshold that lasts 2 ns takes a
-comparator that answers in well under 2 ns. Three designs were tried on the
-schematic in scratch runs. Today's five-transistor stage with a
-common-source stage answered a held 20 mV step after 6.3 ns (4.4 ns with a
-10 uA tail); at ss_cold its PMOS mirror also held the pair's drains below
-their sources. A symmetrical OTA into an inverter had its output at a rail,
-from which 1.5 to 3 uA could not bring it to the inverter's threshold in
-2 ns. A preamp with a cross-coupled decision stage latched so hard that a
-300 mV overdrive took over 2 ns to turn it. A fourth, a preamp with rhigh
-loads into a stage held near its mirror's gate, answers in 1.6 to 2.5 ns and
-still misses at ff_hot. Not fixed yet; detect_catch stands in the pending
-list.
+comparator that answers in well under 2 ns. Attempts, all on the schematic
+in scratch runs unless said otherwise:
+1. Today's comparators. The five-transistor stage with a common-source stage
+   answered a held 20 mV step after 6.3 ns (4.4 ns with a 10 uA tail); at
+   ss_cold a PMOS mirror also held the pair's drains below their sources.
+   With the catchers built and drawn, detect_catch misses all 24
+   excursions of 0.5 to 2 ns at every corner and sample (the sign-off run
+   of commit {commit}), and a scratch run with longer excursions missed
+   even 10 ns over V_over at tt, ss_cold and ff_hot.
+2. Other comparators. A symmetrical OTA into an inverter had its output at a
+   rail, from which 1.5 to 3 uA could not bring it to the inverter's
+   threshold in 2 ns. A preamp with a cross-coupled decision stage latched
+   so hard that a 300 mV overdrive took over 2 ns to turn it. A preamp with
+   rhigh loads into a stage held near its mirror's gate and a common-source
+   stage answers in 1.6 to 2.5 ns, but misses from the over comparator's
+   200 mV start at ff_hot. Its variants were slower there: rppd loads
+   (their capacitance), a second preamp, a cross-coupled load, PMOS triode
+   loads (low resistance at 1.32 V) and a more skewed output inverter.
+3. The fast path around it. A 25 to 30 uA follower of small units with no
+   resistor in the path follows a 0.22 V step in 0.15 to 0.21 ns, and with
+   that comparator the detector would draw 0.114 to 0.120 mW against
+   0.12 mW. But its small devices spread the thresholds over 16 fixed seeds
+   with standard deviations of 10.1 mV (V_over) and 12.7 mV (V_under),
+   against 6.3 and 3.3 mV today, which would take under_ua past both of its
+   limits; larger devices load `out` and `outc` past the 10 fF and the power.
+
+Not fixed: within detect_power, the detector's 10 fF on `out` and the
+threshold mismatch rows, these three attempts found no detector that
+catches 2 ns at 20 mV. detect_catch_ns and its mismatch row stay in the
+pending list with their figure, 1000 (a 2 ns excursion missed); the design
+note's section Short excursions has the numbers.
 
 ## A repeated time in detect_catch's tables
 One mismatch sample of detect_catch failed on a table whose time column
 repeated a value. A step just after a clock edge is shorter than wrdata's
 default digits resolve near 1 us, so two rows printed the same time. The
 bench now sets `numdgt=15` in its own start-up file, and every sample reads.
+
+## Metal1 slivers on the clear's delay chain
+The first drawing of the catchers' clear used 0.3 um wide devices in its
+delay chain, and DRC found seven Metal1 shapes under the 0.09 um2 minimum
+area: on a 0.3 um device the source and drain strips reached by Via1 alone
+are too small. The chain took 0.5u/0.5u devices, and DRC was clean; the
+chain has since given way to one slow NOR of 0.5u/1u devices (below).
+
+## The first catchers doubled the whole-circuit decks' time
+The first catchers had a read clock of their own, NOR(`clkg`, `pd`), with
+its complement, a second delayed copy, three slow inverters, an AOI gate and
+an inverter for the clear: ten more nodes switching at different instants
+around each falling edge. The detector alone took 86 s for 2 us of a
+0.5 ns-capped transient against 26 s before (68 000 Newton iterations
+against 29 000), and in the sign-off run auto_step's runs passed signoff's
+30-minute limit, where they had taken some 15 minutes. The flops now take
+`clkb` as their clock, with a NAND on `pdb` in each master's feedback for
+power-down, and the clear is two NOR gates; the same deck takes 48 s.
+
+## A clear timed from clkb never came at ss_cold
+A cheaper clear, NOR(`clkg`, two slow gates behind `clkb`), never rose at
+ss_cold: `clkb` leads `clkg` by a gate, so the delayed copy caught up with
+`clkg`'s fall before the NOR saw both low, and detect_catch's staircase read
+`over` high from its first read. The slow copy is now taken from `clkg`
+itself, `dlyc` = NOR(`clkg`, `pd`), so the pulse lasts one slow gate after
+`clkg` falls: 0.41 to 0.70 ns over the corners.
