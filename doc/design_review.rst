@@ -408,10 +408,11 @@ state says so; the README gives every corner from the CI run.
        (auto_phase_under); detect_catch places each excursion midway between
        edges and once across the read edge.
      - auto_phase (auto_phase_under); the planted fault catch_bypass
-     - Met. Both decisions are caught: ``under`` is the complement of a
-       catcher of ``out`` above V_under. auto_phase_under reads 0 at every
-       corner of the CI run; at tt both phases are in the low range within
-       165.6 and 175.6 ns. The planted fault that samples ``over`` straight
+     - Met for ``under``: it is the complement of a catcher of ``out`` above
+       V_under, and auto_phase_under reads 0. At tt both phases are in the
+       low range within 165.6 and 175.6 ns; at ss_hot both stop at mid,
+       since the comparators do not report the ones there, and
+       auto_phase_ns stands in the pending list. The planted fault that samples ``over`` straight
        from its comparator (tests/faults/catch_bypass.patch) is aimed at
        auto_phase_ns.
    * - E-2

@@ -89,7 +89,10 @@ them once a period, so that each decision covers the whole period. The two
 detect_catch rows stand in the pending list: the comparators do not report
 a 2 ns excursion of 20 mV, and three recorded attempts found no faster
 detector within the power, load and mismatch rows (design note, section
-Short excursions). The whole-circuit run therefore ends SIGNOFF OPEN. The controller's flow and the macro
+Short excursions). On the synchronous light both phases now reach the low
+range at tt, but at ss_hot they stop at mid, where the comparators do not
+report the ones, so auto_phase_ns stands in the pending list too. The
+whole-circuit run therefore ends SIGNOFF OPEN. The controller's flow and the macro
 with the detector and the controller are not built yet either. Transient rows run
 with `clk` at 50 MHz, so the detector's kick is inside them. The model rows compare the Python
 model, with its parameters from that corner's simulations of the extracted
@@ -261,8 +264,10 @@ hold compared one sample short (`tests/faults/short_hold.patch`), its
 testbench finds the outputs differing from the reference model. With the
 detector's `over` flop taking its comparator's output straight instead of
 its catcher, in the schematic and the drawn leaf
-(`tests/faults/catch_bypass.patch`), `over` is again one instant a period
-and auto_phase_ns is aimed to fail.
+(`tests/faults/catch_bypass.patch`), `over` is again one instant a period,
+and auto_phase_ns at tt reads 2000 ns with the ones between the rising
+edges (`signoff sim` of auto_phase at tt on the patched copy at commit
+12addf4).
 
 ## Automatic range
 

@@ -312,13 +312,18 @@ Each decision describes a whole period of `clk`: `over` is read high when
 stayed below V_under for all of it. The detector latches each crossing as
 its comparator reports it and reads the latches as `clk` falls; the
 controller samples them on the rising edge. So light that repeats with
-`clk` is ranged whatever its phase. On a 1010 pattern at 100 Mb/s
+`clk` is no longer seen at one phase only. On a 1010 pattern at 100 Mb/s
 synchronous with `clk`, ones of 80 uA from dark and the pins at high, the IP
 reaches the low range in 165.6 ns with the ones on the rising edges of
 `clk` and in 175.6 ns with them between, and stays there for the rest of
 the 2 us pattern with `under` low at every sample (auto_phase, `signoff sim
 signoff/hogback_tia.toml auto_phase --corner tt` at commit 12addf4, every
-leaf extracted; the README gives every corner).
+leaf extracted). At ss_hot, though, both phases stop at the mid range (a
+clean-clone CI run of commit e36d1b8): the ones stand some 0.13 V over the
+mid range's V_over for 10 ns, and the comparators, slowest there, do not
+report it. The row auto_phase_ns (at most 300 ns) stands in the pending
+list; for such light at high temperature on a low supply, select the range
+with `auto` low.
 
 The comparators take several nanoseconds to report a crossing of a few tens
 of millivolts: an excursion of `out` 20 mV over a threshold for 2 ns is not

@@ -596,8 +596,13 @@ auto_phase --corner tt` at commit 12addf4 gives:
 | changes once low (auto_phase_extra) | 0 | 0 |
 | samples of `under` once low (auto_phase_under) | 0 | 0 |
 
-against the row's 300 ns, and auto_step's figures stand as before the
-catchers: auto_down_ns 171.5 ns and auto_up_us 10.35 us. The README gives
+against the row's 300 ns. At ss_hot, though, both phases stop at the mid
+range (auto_phase_ns 2000 ns in a clean-clone CI run of commit e36d1b8,
+stopped before its other corners had read): the 80 uA ones stand some
+0.13 V over the mid range's V_over for 10 ns, and the comparators, slowest
+at ss_hot, do not report it, so the catchers have nothing to hold.
+auto_phase_ns stays in the pending list; it needs the faster comparators of
+the next section. auto_step's figures stand as before the catchers: auto_down_ns 171.5 ns and auto_up_us 10.35 us. The README gives
 every corner from the CI run. The two decks together took 26 CPU-minutes at
 tt, against some 23 before the catchers (section Failures, "The first
 catchers doubled the whole-circuit decks' time").
@@ -660,10 +665,11 @@ So, within detect_power, the 10 fF on `out` and the threshold mismatch
 rows, a detector that catches 2 ns at 20 mV was not found in three
 recorded attempts (today's comparators with catchers, the fast path above,
 and the comparator variants); detect_catch_ns and its mismatch row stay in
-the pending list with their figure, and so does the 0.2 ns path of review
-E-3. Light well over a threshold, such as auto_phase's 80 uA ones and
-auto_step's 150 uA, is caught within a bit; light that grazes a threshold
-by some 20 mV for less than about 10 ns may not be.
+the pending list with their figure, and so do auto_phase_ns at ss_hot and
+the 0.2 ns path of review E-3. Light well over a threshold, such as auto_phase's 80 uA ones and
+auto_step's 150 uA, is caught within a bit at tt; light that grazes a
+threshold by some 20 mV for less than about 10 ns may not be, and at
+ss_hot even 0.13 V for 10 ns was not.
 
 ## Reference and bias
 

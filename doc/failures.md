@@ -369,11 +369,13 @@ rising edges of `clk`, the controller never left the high range at any
 corner, and with the ones between the edges it stopped at mid at ss_hot and
 never moved at ss_cold (auto_phase at commit c69cf05). Each decision was the
 comparator's output at one instant, and the comparators answer some 5 ns
-late, so the flops saw one phase of the pattern only. Fixed: each comparator
-now sets an event catcher, read on the falling edge of `clkg` and cleared
-just after, so each decision covers the whole period. Both phases reach the
-low range in {phase_span} ns at every corner (auto_phase in the sign-off run
-of commit {commit}).
+late, so the flops saw one phase of the pattern only. Partly fixed: each
+comparator now sets an event catcher, read on the falling edge of `clkg` and
+cleared just after, so each decision covers the whole period, and at tt both
+phases reach the low range in 165.6 and 175.6 ns (auto_phase at commit
+12addf4). At ss_hot both phases still stop at mid (a CI run of commit
+e36d1b8): the comparators do not report the ones there, so auto_phase_ns
+stays in the pending list.
 
 ## Comparators too slow for a 2 ns excursion
 Catching an excursion of 20 mV over a threshold that lasts 2 ns takes a
@@ -382,10 +384,9 @@ in scratch runs unless said otherwise:
 1. Today's comparators. The five-transistor stage with a common-source stage
    answered a held 20 mV step after 6.3 ns (4.4 ns with a 10 uA tail); at
    ss_cold a PMOS mirror also held the pair's drains below their sources.
-   With the catchers built and drawn, detect_catch misses all 24
-   excursions of 0.5 to 2 ns at every corner and sample (the sign-off run
-   of commit {commit}), and a scratch run with longer excursions missed
-   even 10 ns over V_over at tt, ss_cold and ff_hot.
+   With the catchers built, detect_catch on the schematic misses all 24
+   excursions of 0.5 to 2 ns at tt, ss_cold and ff_hot (scratch runs), and
+   with longer excursions it missed even 10 ns over V_over there.
 2. Other comparators. A symmetrical OTA into an inverter had its output at a
    rail, from which 1.5 to 3 uA could not bring it to the inverter's
    threshold in 2 ns. A preamp with a cross-coupled decision stage latched
