@@ -15,7 +15,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all typical model test pytest budgets signoff crossings layout plots setup clean rtl lint ctrl-bench \
-	step-check
+	step-check hold-check cpu-table
 
 all: typical
 
@@ -81,6 +81,11 @@ step-check: setup layout rtl
 	signoff sim $(CONFIG) detect_ramp_hi --corner tt --samples 0
 	python3 benches/step_check.py
 
+# the catchers at tt on the drawn detector: every 6 ns excursion held to a
+# read, wherever it falls in the period (the catch_bypass fault's check)
+hold-check: setup layout
+	signoff sim $(CONFIG) detect_hold --corner tt --samples 0 --out build/hold_check
+
 # wiring that the macro adds to its leaves' nets, each held to its budget
 EXTRACTED := build/extracted
 budgets: setup layout
@@ -108,6 +113,11 @@ signoff: setup layout rtl
 	echo "signoff/pending:"; \
 	if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open items)"; fi; \
 	exit $$status
+
+# after a signoff run: each bench's time summed over its corners, seeds and
+# faults, largest first; a benchmark for the documents, which gates nothing
+cpu-table:
+	python3 model/cputime.py build/signoff/$(notdir $(basename $(CONFIG)))
 
 # outside CI: every bench once at each crossing corner, written to doc/crossings.md
 crossings: setup layout

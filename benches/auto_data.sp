@@ -8,6 +8,10 @@
 * timepoints than the default 7. 7 stopped auto_data at ff_hot on a step too
 * small; 5 ran it in 70% of the time
 .option xtrtol=5
+* The sign-off's reltol of 1e-4 serves the small-signal rows; this deck
+* counts clock samples. 1e-3 stopped it on a step too small, 3e-4 runs it in
+* 60% of the time with the same figures (design note, Step and length)
+.option reltol=3e-4
 .param supplyac=0
 
 * the pins name the top of the ladder: high, for the standard photodiode

@@ -18,7 +18,9 @@ xdut vdd 0 in out rng1 rng0 pd iref clk hogback_tia_fixed
 xpd in 0 photodiode
 
 .control
-tran 10p 200n
+* the 50 ps cap binds only between clock edges; at each kick reltol holds
+* the step near 9 ps
+tran 50p 200n
 if $sim_status gt 0
   echo "detect_error: the transient failed"
   quit 1

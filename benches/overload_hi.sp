@@ -14,7 +14,8 @@ xdut vdd 0 in out rng1 rng0 pd iref clk hogback_tia_fixed
 xpd in 0 photodiode
 
 .control
-tran 5p 130n
+* 25 ps cap: the PWL corners and clock edges are breakpoints, so the edges keep their steps
+tran 25p 130n
 set wr_singlescale
 set wr_vecnames
 wrdata overload.txt v(out) v(in)

@@ -22,7 +22,8 @@ save v(out) v(iref) i(vsupply)
 * run. It is the transient's own: a separate op would use up the controller's
 * one Icarus run
 optran 1 1 1 0 10u 0
-tran 1n 2u
+* the error control sets the steps at the clock edges; the cap only fills between
+tran 5n 2u
 if $sim_status gt 0
   echo "powerdown_error: the operating point or the transient failed"
   quit 1

@@ -16,7 +16,8 @@ xpd in 0 photodiode
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 60n
+* 25 ps cap: the PWL corners and clock edges are breakpoints, so the edges keep their steps
+tran 25p 60n
 wrdata pulse.txt v(out)
 meas tran rest avg v(out) from=2n to=5n
 * settled level: the pulse's last 20%

@@ -26,7 +26,8 @@ xdut vdd 0 in out rng1 rng0 pd iref clk auto sel1 sel0 hogback_tia
 xpd in 0 photodiode
 
 .control
-tran 10p 400n
+* the error control sets the steps through each change; the cap only fills the holds
+tran 100p 400n
 set wr_singlescale
 set wr_vecnames
 wrdata range.txt v(out) v(rng1) v(rng0)

@@ -14,7 +14,8 @@ xdut vdd 0 in out rng1 rng0 pd iref clk hogback_tia_fixed
 xpd in 0 photodiode_large
 
 .control
-tran 5p 40n
+* 25 ps cap: the PWL corners and clock edges are breakpoints, so the edges keep their steps
+tran 25p 40n
 meas tran rest avg v(out) from=2n to=5n
 meas tran final avg v(out) from=32n to=40n
 meas tran peak max v(out) from=5n to=40n

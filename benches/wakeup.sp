@@ -36,7 +36,8 @@ save v(out) v(pd) v(supply) i(vsupply) v(sel1) v(sel0) v(xdut.xopen.ref) v(xdut.
 * run. It is the transient's own: a separate op would use up the controller's
 * one Icarus run
 optran 1 1 1 0 10u 0
-tran 2n 12u
+* its final 2 us come after the last window close (6.3 us, ss_cold)
+tran 2n 9u
 if $sim_status gt 0
   echo "wakeup_error: the operating point or the transient failed"
   quit 1
@@ -56,7 +57,7 @@ wrdata wakeup.txt v(pd) supply_ma v(out) ref v(sel1) v(sel0)
 * fast-settle window: its length, and ref's largest excursion after it
 let pd_half = 0.5*v(supply)[0]
 meas tran pd_fall when v(pd)=pd_half fall=1 td=0.5u
-meas tran ref_rest avg v(xdut.xopen.ref) from=10u to=12u
+meas tran ref_rest avg v(xdut.xopen.ref) from=7u to=9u
 let window_on = v(xdut.xopen.xref.window) gt pd_half
 let window_close = vecmax(time*window_on)
 if window_close gt pd_fall

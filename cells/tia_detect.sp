@@ -132,11 +132,16 @@ xflopunder vdd vddl vss aboveseen clkb clkg pdb under tia_detect_flop
 xtail tail iref_th vss vss sg13_lv_nmos w=2u l=2u
 xpairm diode minus tail vss sg13_lv_nmos w=4u l=1u
 xpairp first plus tail vss sg13_lv_nmos w=4u l=1u
-xloadd diode diode vdd vdd sg13_lv_pmos w=2u l=1u
-xloadm first diode vdd vdd sg13_lv_pmos w=2u l=1u
-* second stage at twice the load's W, for its 5 uA
-xsecond rail first vdd vdd sg13_lv_pmos w=4u l=1u
-xsink rail iref_th vss vss sg13_lv_nmos w=2u l=2u
+* At 1.08 V, top's 0.94 V leaves the pair's drains little room under the
+* load's Vsg. A 2u x 1u load put the pair in triode at V_over, so first fell
+* only 20 mV below diode and the second stage took 10 ns to turn. 4u x 0.5u
+* keeps the load's area and lowers its Vsg by 70 mV
+xloadd diode diode vdd vdd sg13_lv_pmos w=4u l=0.5u
+xloadm first diode vdd vdd sg13_lv_pmos w=4u l=0.5u
+* second stage a copy of the load on half the sink unit's 5 uA: at balance
+* it carries the load's 2.5 uA, with half the gate area the 4u x 1u had
+xsecond rail first vdd vdd sg13_lv_pmos w=4u l=0.5u
+xsink rail iref_th vss vss sg13_lv_nmos w=1u l=2u
 * powered down: second stage off, its output low
 xoffgate first pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xoffrail rail pd vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -195,10 +195,10 @@ logic = [
 # band B: PMOS under NMOS, both facing one channel
 def comparator_pmos(name):
     return [
-        (pmos(2, 1, "vdd", f"{name}_diode", f"{name}_diode"),),
-        (pmos(2, 1, "vdd", f"{name}_diode", f"{name}_first"),),
+        (pmos(4, 0.5, "vdd", f"{name}_diode", f"{name}_diode"),),
+        (pmos(4, 0.5, "vdd", f"{name}_diode", f"{name}_first"),),
         (pmos(0.5, 0.13, "vdd", "pdb", f"{name}_first"),),
-        (pmos(4, 1, "vdd", f"{name}_first", f"{name}_rail"),),
+        (pmos(4, 0.5, "vdd", f"{name}_first", f"{name}_rail"),),
         (pmos(1, 0.13, "vdd", f"{name}_rail", f"{name}raw"),),
     ]
 
@@ -220,13 +220,18 @@ def unit(drain):
     return (nmos(2, 2, "vss", "iref_th", drain),)
 
 
+# the second stages' 2.5 uA sinks, half a unit
+def half_unit(drain):
+    return (nmos(1, 2, "vss", "iref_th", drain),)
+
+
 # the 10 uA sources and the bias diode as A B C B A; the NMOS units in one run
 analog_pmos = comparator_pmos("over") + [
     source("top"), source("outf"), source("pbias"), source("outf"), source("top"),
 ] + comparator_pmos("under") + [(pmos(0.5, 0.13, "vdd", "pdb", "pbias"),)]
 analog_nmos = comparator_nmos("over", "top", "outc") + [
-    unit("over_tail"), unit("over_rail"), unit("iref_th"), unit("pbias"), unit("iref_th"),
-    unit("under_rail"), unit("under_tail"),
+    unit("over_tail"), half_unit("over_rail"), unit("iref_th"), unit("pbias"), unit("iref_th"),
+    half_unit("under_rail"), unit("under_tail"),
 ] + comparator_nmos("under", "outc", "tapu") + [(nmos(0.5, 0.13, "vss", "pd", "iref_th"),)]
 
 # x: the rows from LEFT; the string row, the folded lift resistor on the left

@@ -235,7 +235,7 @@ def thresholds(table, vdd, start=SETTLE, what="staircase"):
 
 # excursions between the edges
 
-def excursions(found, rise_delay=0.0, fall_delay=0.0, durations=DURATIONS):
+def excursions(found, rise_delay=0.0, fall_delay=0.0, durations=DURATIONS, overdrive=OVERDRIVE):
     """The excursions, one a slot of SLOT_PERIODS clock periods from a rising edge.
 
     Each decision gets every duration midway after a rising edge and midway
@@ -247,7 +247,7 @@ def excursions(found, rise_delay=0.0, fall_delay=0.0, durations=DURATIONS):
     planned = []
     slot = FIRST_SLOT
     for decision in DECISIONS:
-        top = found[decision] + OVERDRIVE
+        top = found[decision] + overdrive
         cases = [(placement, duration) for duration in durations
                  for placement in ("after_rise", "after_fall")]
         cases += [("on_fall", max(durations)), ("on_rise", max(durations))]
@@ -368,7 +368,7 @@ def read_run(path):
     return read_table(path, COLUMNS)
 
 
-def run_bench(run, header, netlist, vdd, step):
+def run_bench(run, header, netlist, vdd, step, durations=DURATIONS, overdrive=OVERDRIVE):
     # wrdata at full precision, since a step after a clock edge can be shorter
     # than its default digits resolve at 1 us; no progress lines in the logs
     (run / ".spiceinit").write_text(spiceinit(header) + "set numdgt=15\nset norefvalue\n")
@@ -383,7 +383,8 @@ def run_bench(run, header, netlist, vdd, step):
     found = thresholds(stair, vdd, what="stair.txt")
 
     # excursions between and on the edges
-    planned, stop = excursions(found, *edge_delays(stair, vdd))
+    planned, stop = excursions(found, *edge_delays(stair, vdd), durations=durations,
+                               overdrive=overdrive)
     deck = run / "catch_excursions.sp"
     deck.write_text(deck_text("detect_catch: short excursions of out", header, netlist,
                               excursion_points(dark, planned), stop, "excursions.txt", step))
@@ -401,6 +402,12 @@ def parser():
             f" longer was caught; with a 2 ns excursion missed it reads {MISSED_NS:g}, which fails"
             " the rows' 2 ns limit."))
     top.add_argument("--step", type=float, default=STEP, help="transient step cap, s")
+    top.add_argument("--durations", type=float, nargs="+", default=[d * 1e9 for d in DURATIONS],
+                     help="excursion lengths, ns")
+    top.add_argument("--overdrive", type=float, default=OVERDRIVE * 1e3,
+                     help="excursion height over each threshold, mV")
+    top.add_argument("--require-ns", type=float,
+                     help="exit 1 unless catch_ns is at most this")
     return top
 
 
@@ -415,11 +422,18 @@ def main(argv=None):
         print(f"detect_catch: {missing} is not set (run it through signoff)", file=sys.stderr)
         return 2
     try:
-        lines = run_bench(run, header, netlist, vdd, args.step)
+        durations = tuple(sorted((d * 1e-9 for d in args.durations), reverse=True))
+        lines = run_bench(run, header, netlist, vdd, args.step, durations, args.overdrive * 1e-3)
     except (BenchError, MeasureError) as error:
         print(f"detect_catch: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    if args.require_ns is not None:
+        caught = float(lines[0].split("=")[1])
+        if caught > args.require_ns:
+            print(f"detect_catch: catch_ns {caught:g} is over the {args.require_ns:g} ns"
+                  " required", file=sys.stderr)
+            return 1
     return 0
 
 

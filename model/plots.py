@@ -558,6 +558,19 @@ def plot_psrr(data, out):
     return save(fig, out, "psrr.png")
 
 
+def code_axis(axis):
+    codes = list(AUTO_CODES)
+    axis.set_yticks(codes, list(AUTO_CODES.values()))
+    axis.set_ylim(codes[0] - 0.4, codes[-1] + 0.4)
+
+
+def share_limits(axes):
+    bottom = min(axis.get_ylim()[0] for axis in axes)
+    top = max(axis.get_ylim()[1] for axis in axes)
+    for axis in axes:
+        axis.set_ylim(bottom, top)
+
+
 def plot_auto(data, out):
     fig, ((code, code_zoom), (level, level_zoom)) = figure(
         tall=True, panels=2, widths=(3, 1), heights=(1, 2))
@@ -574,14 +587,9 @@ def plot_auto(data, out):
         column[1].set_xlim(*view)
         column[1].set_xlabel("time (µs)", fontsize=9)
 
-    codes = list(AUTO_CODES)
     for axis in (code, code_zoom):
-        axis.set_yticks(codes, list(AUTO_CODES.values()))
-        axis.set_ylim(codes[0] - 0.4, codes[-1] + 0.4)
-    bottom = min(axis.get_ylim()[0] for axis in (level, level_zoom))
-    top = max(axis.get_ylim()[1] for axis in (level, level_zoom))
-    for axis in (level, level_zoom):
-        axis.set_ylim(bottom, top)
+        code_axis(axis)
+    share_limits((level, level_zoom))
     for axis in (code_zoom, level_zoom):
         axis.tick_params(labelleft=False)
     level_zoom.set_xticks(np.arange(2.8, AUTO_ZOOM_US[1] + 0.01, 0.1))
@@ -612,15 +620,10 @@ def plot_phase(data, out):
             level.plot(time_ns[shown], table["v(out)"][shown], **corner_line(corner))
         level.set_xlim(PHASE_VIEW_S[0] * 1e9, PHASE_VIEW_S[1] * 1e9)
         level.set_xlabel(f"time from the pattern's start (ns), phase {name}", fontsize=9)
-        codes = list(AUTO_CODES)
-        code.set_yticks(codes, list(AUTO_CODES.values()))
-        code.set_ylim(codes[0] - 0.4, codes[-1] + 0.4)
+        code_axis(code)
     code_a.set_title("A: ones on the rising edges of clk", fontsize=9)
     code_b.set_title("B: ones between them", fontsize=9)
-    bottom = min(axis.get_ylim()[0] for axis in (level_a, level_b))
-    top = max(axis.get_ylim()[1] for axis in (level_a, level_b))
-    for axis in (level_a, level_b):
-        axis.set_ylim(bottom, top)
+    share_limits((level_a, level_b))
     for axis in (code_b, level_b):
         axis.tick_params(labelleft=False)
     code_a.set_ylabel("range in use", fontsize=9)

@@ -320,3 +320,22 @@ def test_help_names_the_missed_figure(capsys):
     with pytest.raises(SystemExit):
         catch.main(["--help"])
     assert "reads 1000" in " ".join(capsys.readouterr().out.split())
+
+
+def test_hold_check_excursions():
+    planned, _ = catch.excursions(FOUND, durations=(6e-9,), overdrive=0.3)
+    assert len(planned) == 2 * 4
+    assert {e.duration for e in planned} == {6e-9}
+    for excursion in planned:
+        assert excursion.top == pytest.approx(FOUND[excursion.decision] + 0.3)
+
+
+def test_required_catch(monkeypatch, tmp_path, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h.spice"),
+                        ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    for caught, code in ((6.0, 0), (catch.MISSED_NS, 1)):
+        monkeypatch.setattr(catch, "run_bench",
+                            lambda *args, caught=caught: [f"catch_ns = {caught:g}"])
+        assert catch.main(["--durations", "6", "--require-ns", "6"]) == code
+    assert "over the 6 ns required" in capsys.readouterr().err

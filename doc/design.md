@@ -524,7 +524,7 @@ again; 7 stopped auto_data at ff_hot on a step too small, and 5 runs the
 three long decks in some 70% of the time, with auto_step's figures at tt
 equal to the trtol-1 run's to four figures (auto_down_ns 171.43 against
 171.40 ns, auto_up_us 10.3506 both). The mid range's ramp reads `under`
-alone, up to 15 uA; its `over` threshold, near 50 uA and held by no row, has
+alone, from 4 to 14 uA; its `over` threshold, near 50 uA and held by no row, has
 its own datasheet deck, detect_ramp_mid_over, which signoff run does not
 run. The configuration lists the longest runs first, so that the short ones
 fill the cores at the end.
