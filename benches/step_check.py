@@ -18,7 +18,7 @@ from model.bench import spiceinit  # noqa: E402
 
 CAPPED = ROOT / "build" / "signoff" / "hogback_tia.sim.detect_ramp_hi" / "spec" / "detect_ramp_hi" / "tt"
 FINE = ROOT / "build" / "step_check"
-TRAN = re.compile(r"^tran 0\.5n 1\.6u$", re.MULTILINE)
+TRAN = re.compile(r"^tran 0\.5n 1\.3u$", re.MULTILINE)
 POST = ["python3", "model/ranging.py", "ramp", "--vdd", "1.2", "--decision", "under", "over",
         "--start", "100e-9"]
 
@@ -36,9 +36,9 @@ def main():
         sys.exit(f"step_check: no typical detect_ramp_hi run in {CAPPED}; run signoff sim first")
     shutil.rmtree(FINE, ignore_errors=True)
     shutil.copytree(CAPPED, FINE)
-    text, count = TRAN.subn("tran 10p 1.6u", (CAPPED / "run.sp").read_text())
+    text, count = TRAN.subn("tran 10p 1.3u", (CAPPED / "run.sp").read_text())
     if count != 1:
-        sys.exit("step_check: the deck's tran line is not 'tran 0.5n 1.6u'")
+        sys.exit("step_check: the deck's tran line is not 'tran 0.5n 1.3u'")
     (FINE / "run.sp").write_text(text)
     (FINE / "ramp.txt").unlink()
     (FINE / ".spiceinit").write_text(spiceinit(FINE / "run.sp"))

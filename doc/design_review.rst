@@ -383,11 +383,11 @@ Review of decisions that see every bit
 --------------------------------------
 
 The findings of the review of decisions that describe the whole clock period
-(E-1 to E-5). States come from runs at commit 12addf4 with every leaf
-extracted (``signoff sim signoff/hogback_tia.toml auto_step auto_phase
-detect_kick detect_power --corner tt`` and ``signoff run
-signoff/tia_detect.toml``), and from scratch runs on the schematic where the
-state says so; the README gives every corner from the CI run.
+(E-1 to E-5). States come from the full sign-off run of commit 2ef4645
+with every leaf extracted (``signoff run signoff/hogback_tia.toml`` in a
+clean clone), from ``signoff run signoff/tia_detect.toml`` on the same
+sources, and from scratch runs on the schematic where the state says so;
+the README gives every corner.
 
 .. list-table::
    :header-rows: 1
@@ -408,13 +408,13 @@ state says so; the README gives every corner from the CI run.
        (auto_phase_under); detect_catch places each excursion midway between
        edges and once across the read edge.
      - auto_phase (auto_phase_under); the planted fault catch_bypass
-     - Met for ``under``: it is the complement of a catcher of ``out`` above
-       V_under, and auto_phase_under reads 0. At tt both phases are in the
-       low range within 165.6 and 175.6 ns; at ss_hot both stop at mid,
-       since the comparators do not report the ones there, and
-       auto_phase_ns stands in the pending list. The planted fault that samples ``over`` straight
-       from its comparator (tests/faults/catch_bypass.patch) is aimed at
-       auto_phase_ns.
+     - Met. ``under`` is the complement of a catcher of ``out`` above
+       V_under, and auto_phase_under reads 0 at every corner. Both phases
+       are in the low range within 155.5 to 175.9 ns at every corner
+       (auto_phase_ns). The planted fault that samples ``over`` straight
+       from its comparator (tests/faults/catch_bypass.patch) is caught by
+       ``make hold-check``: the detector alone at tt must hold every 6 ns
+       excursion 300 mV over a threshold, wherever it falls in the period.
    * - E-2
      - A peak detector slow enough for PRBS-7's zeros holds the high range's
        peak above the mid range's ``over`` for some 16 samples after a step
@@ -431,8 +431,10 @@ state says so; the README gives every corner from the CI run.
      - ``outc`` follows a 0.22 V step within 0.2 ns at every corner, with
        the follower's current in detect_power and detect_kick rerun.
      - detect_catch, detect_power, detect_kick
-     - Open, in the pending list. The follower and comparators are today's,
-       so detect_catch misses every 0.5 to 2 ns excursion. Scratch runs on
+     - Open, in the pending list. The follower is today's, and the
+       comparators' shorter load keeps their pair saturated at 1.08 V but
+       does not make them answer in 2 ns, so detect_catch misses every 0.5
+       to 2 ns excursion. Scratch runs on
        the schematic: a 25 to 30 uA follower follows in 0.15 to 0.21 ns, but
        the comparators fast enough to use it miss at ff_hot, spend the power
        budget and spread the thresholds' mismatch two to four times (design
@@ -454,4 +456,5 @@ state says so; the README gives every corner from the CI run.
      - detect_supply (logic_dip_mv), detect_kick
      - Met. The gate on ``vddl`` doubles to 8u x 8u; logic_dip_mv reads
        50 to 69 mV over the corners against 100 mV, and detect_kick
-       0.0179 mV at tt against 0.05 mV, with detect_power 0.0754 mW.
+       0.019 to 0.033 mV over the corners against 0.05 mV, with
+       detect_power 0.0717 mW.

@@ -28,7 +28,7 @@ DECKS = {"ports_hi": ("model_ports.sp", "ports.txt"),
 # the model runs detect_kick itself, cut from 200 ns to 100 ns: from the second
 # clock period on each period's kick repeats to 0.1%, so the last two periods
 # give detect_kick's five-period figure (32.91 against 32.90 uV at ff_cold)
-SHORTENED = {"kick": ("tran 10p 200n", "tran 10p 100n")}
+SHORTENED = {"kick": ("tran 50p 200n", "tran 50p 100n")}
 
 # the clock's kick on out, high range and dark, over the last two clock
 # periods of the shortened detect_kick, after the detector's flops have taken

@@ -79,21 +79,20 @@ figure simulates all four leaves (`tia_core`, `tia_bias`, `tia_ref` and
 `tia_detect`) from their drawn layouts, extracted with capacitance, with
 `clk` running at 50 MHz. The wiring between the leaves is
 judged on the whole macro in its own row below. The figures come from one
-run, the `signoff run signoff/hogback_tia.toml` of the clean-clone CI run of
-commit 457a28c on 2026-12-23, which ended SIGNOFF PASS: every row is met at
-every corner and seed, and the four planted faults are caught. Since then two
-benches judge the detector on light that repeats with the clock and on short
-excursions (auto_phase and detect_catch, rows at the end of the second
-table), and the detector now latches each comparator's crossings and reads
-them once a period, so that each decision covers the whole period. The two
-detect_catch rows stand in the pending list: the comparators do not report
-a 2 ns excursion of 20 mV, and three recorded attempts found no faster
-detector within the power, load and mismatch rows (design note, section
-Short excursions). On the synchronous light both phases now reach the low
-range at tt, but at ss_hot they stop at mid, where the comparators do not
-report the ones, so auto_phase_ns stands in the pending list too. The
-whole-circuit run therefore ends SIGNOFF OPEN. The controller's flow and the macro
-with the detector and the controller are not built yet either. Transient rows run
+run, a full `signoff run signoff/hogback_tia.toml` of commit 2ef4645 in a
+clean clone on 2026-12-24, outside CI. Its spec check met every row at every
+corner and seed but the two detect_catch rows, which stand in the pending
+list as out of reach: the comparators do not report a 2 ns excursion of
+20 mV, and three recorded attempts found no faster detector within the
+power, load and mismatch rows (design note, section Short excursions). The
+whole-circuit run therefore ends SIGNOFF OPEN. Each decision of the detector
+now covers the whole clock period, and on light that repeats with the clock
+the IP reaches the low range in both phases at every corner (auto_phase).
+The controller's flow and the macro with the detector and the controller
+are not built yet either. The four model rows come from `signoff sim
+signoff/hogback_tia.toml model` at every corner on the same sources, with
+the model bench's cut of detect_kick fixed (failures note, "The model
+bench lost its kick run"). Transient rows run
 with `clk` at 50 MHz, so the detector's kick is inside them. The model rows compare the Python
 model, with its parameters from that corner's simulations of the extracted
 leaves, against the transistors. Mismatch rows take 16 fixed-seed samples at
@@ -107,26 +106,26 @@ The specification's rows, with the standard photodiode:
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | hi_zt, transimpedance (dBohm) | extracted | >= 74 | 80.55 | 81.42 | 81.35 | 79.64 | 79.65 |
-| hi_bw, bandwidth (MHz) | extracted | >= 150 | 201.1 | 188.5 | 171.2 | 224.8 | 213.2 |
+| hi_bw, bandwidth (MHz) | extracted | >= 150 | 201.1 | 188.6 | 171.2 | 224.8 | 213.1 |
 | hi_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 17.7 | 14.76 | 18.04 | 16.46 | 20.35 |
 | hi_pulse, 10 uA pulse (kOhm) | extracted | >= 5.012 | 10.7 |  |  |  |  |
 | lo_zt, transimpedance (dBohm) | extracted | >= 62 | 63.92 | 64.88 | 64.74 | 63.01 | 62.96 |
-| lo_bw, bandwidth (MHz) | extracted | >= 300 | 779.2 | 725.9 | 659.6 | 902.4 | 828.6 |
-| lo_linear, linear input (uA) | extracted | >= 120 | 221.0 | 248.0 | 214.0 | 236.0 | 186.0 |
+| lo_bw, bandwidth (MHz) | extracted | >= 300 | 779.2 | 725.9 | 659.7 | 902.5 | 828.6 |
+| lo_linear, linear input (uA) | extracted | >= 120 | 221 | 248 | 214 | 236 | 186 |
 | lo_pulse, 120 uA pulse (kOhm) | extracted | >= 1.259 | 1.576 | 1.753 | 1.753 | 1.415 | 1.411 |
 | hi_switch, switch share (%) | extracted | <= 10 | 1.595 | 2.268 | 2.247 | 1.299 | 1.518 |
-| lo_switch, switch share (%) | extracted | <= 10 | 2.499 | 3.516 | 3.525 | 2.038 | 2.4 |
+| lo_switch, switch share (%) | extracted | <= 10 | 2.499 | 3.516 | 3.525 | 2.037 | 2.4 |
 | ref_corner, reference filter (kHz) | extracted | <= 100 | 26.49 | 16.6 | 22.1 | 33.61 | 44.76 |
-| hi_pm, phase margin (deg) | extracted | >= 55 | 85.87 | 85.95 | 87.56 | 85.63 | 86.02 |
-| lo_pm, phase margin (deg) | extracted | >= 55 | 77.54 | 79.78 | 80.21 | 76.46 | 75.69 |
-| hi_pm_mismatch (deg) | extracted | >= 55 | 85.77 (worst of 16, sample 15) | | | | |
+| hi_pm, phase margin (deg) | extracted | >= 55 | 85.86 | 85.94 | 87.56 | 85.62 | 86.03 |
+| lo_pm, phase margin (deg) | extracted | >= 55 | 77.54 | 79.78 | 80.2 | 76.46 | 75.69 |
+| hi_pm_mismatch (deg) | extracted | >= 55 | 85.76 (worst of 16, sample 15) | | | | |
 | lo_pm_mismatch (deg) | extracted | >= 55 | 77.46 (worst of 16, sample 15) | | | | |
-| hi_overshoot, step (%) | extracted | <= 15 | 0.141 | 0.1132 | 0.1154 | 0.2584 | 0.2248 |
-| lo_overshoot, step (%) | extracted | <= 15 | 3.119 | 1.868 | 2.654 | 3.31 | 4.488 |
-| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.1779 (worst of 16, sample 8) | | | | |
-| lo_overshoot_mismatch (%) | extracted | <= 15 | 3.135 (worst of 16, sample 14) | | | | |
-| power, at rest, with the detector and clk (mW) | extracted | <= 4.5 | 2.478 |  |  |  |  |
-| model_hi_bw, model against transistors (%) | model | <= 10 | 0.3048 | 0.1777 | 0.3522 | 0.175 | 0.4481 |
+| hi_overshoot, step (%) | extracted | <= 15 | 0.1167 | 0.09881 | 0.1013 | 0.1469 | 0.1765 |
+| lo_overshoot, step (%) | extracted | <= 15 | 3.235 | 1.947 | 2.732 | 3.463 | 4.635 |
+| hi_overshoot_mismatch (%) | extracted | <= 15 | 0.1206 (worst of 16, sample 16) | | | | |
+| lo_overshoot_mismatch (%) | extracted | <= 15 | 3.249 (worst of 16, sample 14) | | | | |
+| power, at rest, with the detector and clk (mW) | extracted | <= 4.5 | 2.486 |  |  |  |  |
+| model_hi_bw, model against transistors (%) | model | <= 10 | 0.3094 | 0.1518 | 0.345 | 0.1758 | 0.4722 |
 
 The project's own rows, held as firmly as the specification's. The mid range's
 figures are with the large photodiode unless the row says otherwise. The six
@@ -137,51 +136,48 @@ filtered link's definitions. The two ctrl rows are neither model, schematic nor 
 They judge the range controller's RTL in Icarus, and no corner bears on
 them. The rows from over_ua on hold automatic ranging on the whole circuit;
 the datasheet's section Automatic range gives the thresholds of every range
-and the step times. The auto_phase, auto_phase_extra, auto_phase_under and
-detect_catch figures come from the CI run of commit 0316595 on 2026-12-23.
-auto_phase_ns reads a phase's whole 2 us when the low range never comes, and
-detect_catch_ns reads 1000 when a 2 ns excursion is missed: with today's
-detector every excursion of 0.5 to 2 ns is missed, and with the ones on the
-rising edges of `clk` the range never leaves high.
+and the step times. auto_phase_ns is the
+slower of its two phases, and detect_catch_ns reads 1000 when a 2 ns
+excursion is missed: every excursion of 0.5 to 2 ns is missed today.
 
 | row | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | mid_zt, transimpedance (dBohm) | extracted | >= 70 | 72.2 | 73.12 | 73.03 | 71.28 | 71.28 |
-| mid_bw, bandwidth (MHz) | extracted | >= 150 | 273.8 | 255.8 | 226.4 | 315.3 | 290.9 |
-| mid_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 34.68 | 28.98 | 35.86 | 31.72 | 39.7 |
-| mid_linear, linear input (uA) | extracted | >= 60 | 88.5 | 99.0 | 85.5 | 94.5 | 74.0 |
+| mid_bw, bandwidth (MHz) | extracted | >= 150 | 273.7 | 255.8 | 226.4 | 315.2 | 290.9 |
+| mid_noise, input noise 1-200 MHz (nA rms) | extracted | <= 60 | 34.68 | 28.98 | 35.86 | 31.73 | 39.7 |
+| mid_linear, linear input (uA) | extracted | >= 60 | 88.5 | 99 | 85.5 | 94.5 | 74 |
 | mid_switch, switch share (%) | extracted | <= 10 | 2.532 | 3.585 | 3.574 | 2.063 | 2.422 |
-| mid_pm, phase margin (deg) | extracted | >= 55 | 84.74 | 85.6 | 87.26 | 83.93 | 84.2 |
-| mid_pm_small, standard photodiode (deg) | extracted | >= 55 | 83.26 | 84.79 | 85.47 | 82.63 | 82.04 |
-| mid_pm_mismatch (deg) | extracted | >= 55 | 84.62 (worst of 16, sample 15) | | | | |
-| mid_pm_small_mismatch (deg) | extracted | >= 55 | 83.16 (worst of 16, sample 5) | | | | |
-| mid_overshoot, step (%) | extracted | <= 15 | 0.2806 | 0.1638 | 0.1705 | 0.5591 | 0.2824 |
-| mid_overshoot_mismatch (%) | extracted | <= 15 | 0.2965 (worst of 16, sample 5) | | | | |
-| pd_current, powered down (uA) | extracted | <= 10 | 2.556 | 1.375 | 2.022 | 3.381 | 5.090 |
-| pd_out, powered down (mV) | extracted | <= 100 | 0.02249 | 0.01878 | 0.04291 | 0.02241 | 0.1618 |
+| mid_pm, phase margin (deg) | extracted | >= 55 | 84.73 | 85.59 | 87.26 | 83.92 | 84.21 |
+| mid_pm_small, standard photodiode (deg) | extracted | >= 55 | 83.26 | 84.79 | 85.47 | 82.64 | 82.04 |
+| mid_pm_mismatch (deg) | extracted | >= 55 | 84.61 (worst of 16, sample 5) | | | | |
+| mid_pm_small_mismatch (deg) | extracted | >= 55 | 83.15 (worst of 16, sample 5) | | | | |
+| mid_overshoot, step (%) | extracted | <= 15 | 0.1507 | 0.1324 | 0.1438 | 0.1909 | 0.23 |
+| mid_overshoot_mismatch (%) | extracted | <= 15 | 0.1568 (worst of 16, sample 11) | | | | |
+| pd_current, powered down (uA) | extracted | <= 10 | 2.567 | 1.375 | 2.024 | 3.428 | 5.232 |
+| pd_out, powered down (mV) | extracted | <= 100 | 0.02205 | 0.01707 | 0.04116 | 0.02317 | 0.1621 |
 | wake_us, wake-up (us) | extracted | <= 2 | 0.8 | 0.94 | 0.92 | 0.7 | 0.68 |
-| range_settle_ns, range change (ns) | extracted | <= 20 | 1.607 | 1.615 | 1.695 | 1.516 | 1.598 |
-| hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 6.353 | 6.907 | 6.848 | 5.912 | 5.893 |
-| model_mid_bw, model against transistors (%) | model | <= 10 | 2.517 | 2.296 | 2.275 | 2.456 | 2.714 |
+| range_settle_ns, range change (ns) | extracted | <= 20 | 1.592 | 1.535 | 1.636 | 1.495 | 1.521 |
+| hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 6.338 | 6.888 | 6.838 | 5.903 | 5.888 |
+| model_mid_bw, model against transistors (%) | model | <= 10 | 2.531 | 2.294 | 2.27 | 2.478 | 2.727 |
 | model_bw, the model's own high-range bandwidth (MHz) | model | >= 150 | 201.7 | 188.9 | 171.8 | 225.2 | 214.1 |
 | hi_zt_raised, high range with the larger R_H (dBohm) | extracted | >= 79 | 80.55 | 81.42 | 81.35 | 79.64 | 79.65 |
-| hi_bw_margin, high range (MHz) | extracted | >= 155 | 201.1 | 188.5 | 171.2 | 224.8 | 213.2 |
+| hi_bw_margin, high range (MHz) | extracted | >= 155 | 201.1 | 188.6 | 171.2 | 224.8 | 213.1 |
 | hi_noise_low, input noise 1-200 MHz (nA rms) | extracted | <= 21 | 17.7 | 14.76 | 18.04 | 16.46 | 20.35 |
 | hi_noise_density, average over 1-200 MHz (pA/rtHz) | extracted | <= 1.70 | 1.445 | 1.226 | 1.54 | 1.309 | 1.638 |
-| hi_sensitivity, filtered link (uA pp) | model | <= 0.28 | 0.2328 | 0.1961 | 0.2429 | 0.2159 | 0.2663 |
+| hi_sensitivity, filtered link (uA pp) | model | <= 0.28 | 0.2313 | 0.1956 | 0.2425 | 0.2155 | 0.2668 |
 | power_budget, at rest without the detector (mW) | extracted | <= 2.45 | 2.406 |  |  |  |  |
 | ctrl_failures, controller against its reference model (cycles) | RTL | 0 | 0 (no corner) |  |  |  |  |
 | ctrl_unknown, unknown outputs after reset (cycles) | RTL | 0 | 0 (no corner) |  |  |  |  |
-| over_ua, high range's over threshold (uA) | extracted | 12 to 24 | 19.81 | 19.01 | 18.21 | 21.8 | 20.2 |
-| over_ua_mismatch (uA) | extracted | 12 to 24 | 17.81 to 20.61 (16 samples) | | | | |
-| under_ua, mid range's under threshold (uA) | extracted | 5 to 13 | 9.503 | 7.904 | 7.504 | 10.3 | 7.302 |
-| under_ua_mismatch (uA) | extracted | 5 to 13 | 6.503 to 10.90 (16 samples) | | | | |
-| detect_kick_mv, clock's kick on out, dark (mV) | extracted | <= 0.05 | 0.02680 | 0.02507 | 0.02486 | 0.03290 | 0.03097 |
-| detect_power, detector alone (mW) | extracted | <= 0.12 | 0.07095 | | | | |
-| auto_down_ns, 2 to 150 uA, to low and settled (ns) | extracted | <= 300 | 171.4 | 191.6 | 191.8 | 171.0 | 171.4 |
+| over_ua, high range's over threshold (uA) | extracted | 12 to 24 | 19.41 | 16.61 | 16.61 | 21.4 | 19.8 |
+| over_ua_mismatch (uA) | extracted | 12 to 24 | 18.61 to 21.81 (16 samples) | | | | |
+| under_ua, mid range's under threshold (uA) | extracted | 5 to 13 | 9.503 | 7.906 | 7.706 | 10.1 | 7.303 |
+| under_ua_mismatch (uA) | extracted | 5 to 13 | 6.903 to 11.9 (16 samples) | | | | |
+| detect_kick_mv, clock's kick on out, dark (mV) | extracted | <= 0.05 | 0.01933 | 0.02235 | 0.02251 | 0.0313 | 0.03349 |
+| detect_power, detector alone (mW) | extracted | <= 0.12 | 0.07168 | | | | |
+| auto_down_ns, 2 to 150 uA, to low and settled (ns) | extracted | <= 300 | 171.5 | 171.8 | 171.9 | 171.1 | 171.4 |
 | auto_up_us, 150 to 2 uA, back to high (us) | extracted | 8 to 15 | 10.35 | 10.35 | 10.35 | 10.35 | 10.35 |
 | auto_extra, changes after the first on PRBS-7 light | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
-| auto_phase_ns, synchronous 1010 light, to low (ns) | extracted | <= 300 | 2000, missed | 2000, missed | 2000, missed | 2000, missed | 2000, missed |
+| auto_phase_ns, synchronous 1010 light, to low (ns) | extracted | <= 300 | 175.6 | 175.9 | 175.9 | 165.5 | 175.5 |
 | auto_phase_extra, changes once low | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | auto_phase_under, under samples once low | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | detect_catch_ns, shortest excursion caught (ns) | extracted | <= 2 | 1000, missed | 1000, missed | 1000, missed | 1000, missed | 1000, missed |
@@ -265,9 +261,11 @@ testbench finds the outputs differing from the reference model. With the
 detector's `over` flop taking its comparator's output straight instead of
 its catcher, in the schematic and the drawn leaf
 (`tests/faults/catch_bypass.patch`), `over` is again one instant a period,
-and auto_phase_ns at tt reads 2000 ns with the ones between the rising
-edges (`signoff sim` of auto_phase at tt on the patched copy at commit
-12addf4).
+and `make hold-check` fails: on the detector alone at tt, three of the four
+excursions of `out` 300 mV over V_over for 6 ns, placed between the edges
+of `clkg` and across them, never reach the controller's samples, and
+catch_ns reads 1000 (the hold check's `signoff sim` on the patched copy at
+commit 9d7b4b8).
 
 ## Automatic range
 
@@ -312,10 +310,11 @@ the excursions to leave their rail, so both rows stand in the pending list.
     make ctrl-bench  # the compiled testbench, printing ctrl_failures and ctrl_unknown
     make step-check  # outside CI: detect_ramp_hi at a 10 ps step beside its 0.5 ns cap
 
-A clean-clone CI run (`.ci/run`, empty HOME) took 73.1 minutes on 8 cores at
-commit 0316595 (531 CPU-minutes), most of it the whole circuit's sign-off;
-at commit 457a28c it took 30.3 minutes. auto_phase adds about 8
-CPU-minutes a corner and detect_catch about 1.3 a run, 21 runs.
+The full `signoff run signoff/hogback_tia.toml` of commit 2ef4645 took
+76 minutes on 8 cores at `-j 6`, 437 CPU-minutes with its faults (`make
+cpu-table`), of which auto_data, wakeup, auto_step, detect_catch and
+auto_phase take 274. Each transient deck's step and length were chosen by a
+recorded check (design note, section Step and length of each deck).
 
 The first two set up a Python virtual environment in `.venv` from
 `requirements.txt` (numpy, scipy, matplotlib, pytest) on first use. They need

@@ -200,15 +200,16 @@ a microsecond. A fast-settle window in `tia_ref` holds `ref` at low impedance
 meanwhile, so the kick that the pair's gate charge gives `ref` is gone by the
 time the window closes. The wake-up time runs from `pd`'s fall, from the
 power-down operating point, until the supply current stays within 1% of its
-final value and `out` within 2 mV of its rest (wakeup bench, same run):
+final value and `out` within 2 mV of its rest (wakeup bench, the full
+sign-off run of commit 2ef4645):
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| wake-up (us), limit 2 | 0.800 | 0.932 | 0.914 | 0.695 | 0.678 |
-| supply current settled (us) | 0.800 | 0.932 | 0.914 | 0.695 | 0.678 |
-| `out` settled (us) | 0.320 | 0.364 | 0.402 | 0.254 | 0.282 |
-| fast-settle window (us) | 2.93 | 5.30 | 3.61 | 2.27 | 1.60 |
-| `ref` left after the window (mV) | 0.33 | 0.31 | 0.30 | 0.36 | 0.16 |
+| wake-up (us), limit 2 | 0.80 | 0.94 | 0.92 | 0.70 | 0.68 |
+| supply current settled (us) | 0.80 | 0.94 | 0.92 | 0.70 | 0.68 |
+| `out` settled (us) | 0.294 | 0.334 | 0.374 | 0.234 | 0.267 |
+| fast-settle window (us) | 2.93 | 5.30 | 3.61 | 2.27 | 1.61 |
+| `ref` left after the window, against its mean from 7 to 9 us (mV) | 0.30 | 0.09 | 0.20 | 0.42 | 0.32 |
 
 Without the window (a scratch copy with its switches held off, schematic
 core) `out` took 5.5
@@ -227,7 +228,7 @@ junctions and the pair clamp it. `out` is back within 10 mV of rest 5.9 to
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | least `in` during the pulse (V) | -0.388 | -0.475 | -0.408 | -0.376 | -0.307 |
-| recovery (ns) | 6.37 | 6.92 | 6.87 | 5.92 | 5.91 |
+| recovery (ns), the full sign-off run of commit 2ef4645 | 6.34 | 6.89 | 6.84 | 5.90 | 5.89 |
 
 ## Automatic range
 
@@ -251,57 +252,58 @@ The thresholds are a current from `iref` in units of the feedback's own
 resistor, so as photocurrent they hold over the resistor's corners. Measured
 on the whole circuit on slow ramps of light, with the detector and all the
 leaves extracted (`signoff sim signoff/hogback_tia.toml detect_ramp_hi
-detect_ramp_mid detect_ramp_mid_over detect_ramp_lo detect_kick --samples 0`
-at commit f22852b, and detect_ramp_lo again at commit 457a28c, whose default
-solver found the operating point at ss_cold), in uA:
+detect_ramp_mid detect_ramp_mid_over detect_ramp_lo --samples 0` on the
+sources of commit 2ef4645; the rows' figures are the full sign-off run's),
+in uA:
 
 | threshold | range | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `over`, row over_ua (12 to 24) | high | 19.8 | 19.0 | 18.2 | 21.8 | 20.2 |
-| `under` | high | 4.2 | 3.4 | 3.4 | 4.6 | 3.4 |
-| `over` | mid | 50.7 | 48.2 | 47.0 | 56.9 | 52.5 |
-| `under`, row under_ua (5 to 13) | mid | 9.5 | 7.9 | 7.5 | 10.3 | 7.3 |
-| `over` | low | 131 | 127 | 123 | 147 | 137 |
-| `under` | low | 25.2 | 20.4 | 20.4 | 27.6 | 19.6 |
+| `over`, row over_ua (12 to 24) | high | 19.4 | 16.6 | 16.6 | 21.4 | 19.8 |
+| `under` | high | 3.8 | 3.4 | 3.4 | 4.2 | 3.4 |
+| `over` | mid | 50.1 | 42.7 | 43.3 | 56.2 | 51.9 |
+| `under`, row under_ua (5 to 13) | mid | 9.5 | 7.9 | 7.7 | 10.1 | 7.3 |
+| `over` | low | 129 | 111 | 113 | 145 | 135 |
+| `under` | low | 24.4 | 20.4 | 20.4 | 26.8 | 19.6 |
 
 The ramps rise 0.4 uA a clock period through the high range's `over`, 0.2 uA
 through the mid range's `under`, 0.6 uA through its `over` and 1 to 2 uA in
 the low range, which is the resolution of each figure. Every `over` lies above the `under` of the range
 below it, so a step down is never undone by the next: after a step up the
 light is under 7.3 uA, which the high range reads as some 80 mV, and after a
-step down it is over 18 uA, which the mid range reads well above its `under`.
+step down it is over 16.6 uA, which the mid range reads well above its `under`.
 
 On a step of light from 2 to 150 uA, with the pins at high, the controller
 steps down twice and the low range is in, with `out` within 10 mV of its
-level, 171 to 192 ns after the step (auto_down_ns, limit 300 ns). When the
+level, 171 to 172 ns after the step (auto_down_ns, limit 300 ns). When the
 light falls back to 2 uA it climbs one range after 256 samples and the next
 after 256 more: mid at 5.15 us and high at 10.35 us after the fall at every
 corner (auto_up_us, 8 to 15 us), the counts and the blanking at 50 MHz. On
 6 us of PRBS-7 light at 100 Mb/s, ones 40 uA and zeros dark, from the top of
 the ladder, it steps down once, to mid, and makes no other change
-(auto_extra, limit 0). From the CI run's `signoff run
-signoff/hogback_tia.toml` at commit 457a28c, extracted:
+(auto_extra, limit 0). From the full sign-off run of commit 2ef4645,
+extracted:
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| auto_down_ns, to low and settled (ns) | 171.4 | 191.6 | 191.9 | 171.0 | 171.4 |
-| first step up, to mid (us) | 5.150 | 5.150 | 5.151 | 5.151 | 5.151 |
+| auto_down_ns, to low and settled (ns) | 171.5 | 171.8 | 171.9 | 171.1 | 171.4 |
+| first step up, to mid (us) | 5.151 | 5.151 | 5.151 | 5.151 | 5.151 |
 | auto_up_us, back to high (us) | 10.35 | 10.35 | 10.35 | 10.35 | 10.35 |
 | auto_extra on PRBS-7 light (changes) | 0 | 0 | 0 | 0 | 0 |
 
 The curves below are auto_step at each corner from the CI run of commit
-d060450, before the detector's logic had its own supply, when the run went
-on to 16.3 us; that run's auto_down_ns, first step and auto_up_us agree with
-the table's to 0.1 ns and 0.1 us.
+d060450, before the detector's logic had its own supply and before the
+catchers, when the run went on to 16.3 us; that run's auto_up_us and first
+step agree with the table's to 0.01 us, and its auto_down_ns was 171 to
+192 ns.
 
 ![automatic ranging](plots/auto.png)
 
-The clock's kick on `out` with no light, high range (detect_kick, the CI run
-of commit 457a28c), is 0.027 mV at tt and 0.025 to 0.033 mV over the corners,
-the most at ff_cold, against a row of 0.05 mV. The detector's logic runs on
+The clock's kick on `out` with no light, high range (detect_kick, the full
+sign-off run of commit 2ef4645), is 0.019 mV at tt and 0.019 to 0.033 mV
+over the corners, the most at ff_hot, against a row of 0.05 mV. The detector's logic runs on
 its own supply behind one rppd unit and a 0.8 pF gate, which dips 50 to
 69 mV at the clock's edges (logic_dip_mv, at most 100 mV, `signoff run
-signoff/tia_detect.toml` at commit 12addf4) and keeps the edges' current off
+signoff/tia_detect.toml` on the sources of commit 2ef4645) and keeps the edges' current off
 the package. The link budget takes the measured kick off
 the eye at every corner, so the sensitivity figures include it.
 
@@ -314,23 +316,27 @@ its comparator reports it and reads the latches as `clk` falls; the
 controller samples them on the rising edge. So light that repeats with
 `clk` is no longer seen at one phase only. On a 1010 pattern at 100 Mb/s
 synchronous with `clk`, ones of 80 uA from dark and the pins at high, the IP
-reaches the low range in 165.6 ns with the ones on the rising edges of
-`clk` and in 175.6 ns with them between, and stays there for the rest of
-the 2 us pattern with `under` low at every sample (auto_phase, `signoff sim
-signoff/hogback_tia.toml auto_phase --corner tt` at commit 12addf4, every
-leaf extracted). At ss_hot, though, both phases stop at the mid range (a
-clean-clone CI run of commit e36d1b8): the ones stand some 0.13 V over the
-mid range's V_over for 10 ns, and the comparators, slowest there, do not
-report it. The row auto_phase_ns (at most 300 ns) stands in the pending
-list; for such light at high temperature on a low supply, select the range
-with `auto` low.
+reaches the low range and stays there for the rest of the 2 us pattern,
+with `under` low at every sample, in both phases at every corner
+(auto_phase, the full sign-off run of commit 2ef4645, every leaf
+extracted):
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ones on the rising edges of `clk`, to low (ns) | 165.6 | 165.9 | 165.8 | 165.5 | 165.6 |
+| ones between them, to low (ns) | 175.6 | 175.9 | 175.9 | 155.5 | 175.5 |
+| changes once low, samples of `under` once low | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
+![synchronous light in both phases](plots/phase.png)
 
 The comparators take several nanoseconds to report a crossing of a few tens
 of millivolts: an excursion of `out` 20 mV over a threshold for 2 ns is not
-caught (detect_catch, a project row that stands unmet in the pending list),
-and in a scratch run on the schematic 20 mV over V_over for 10 ns was not
-caught either. Light well over a threshold, such as these 80 uA ones or the
-steps above, is caught within a bit.
+caught (detect_catch, a project row that stands unmet in the pending list).
+Larger excursions are caught wherever they fall in the period: 130 mV over
+V_over from 8 ns on at ss_cold and ss_hot, and 300 mV over from 6 ns on at
+tt (`signoff sim` of the detector alone, extracted, on the sources of
+commit 2ef4645). Light well over a threshold, such as these 80 uA ones or
+the steps above, is caught within a bit.
 
 ## Supply rejection
 

@@ -335,8 +335,12 @@ well at its source, 10 uA). A matched follower copies `ref`, and its 10 uA
 is the threshold string's own current. The followers shift both by the same
 Vsg, about 0.47 V at tt, so the comparisons sit near 0.7 V, where an NMOS
 pair works from 1.08 V. Two continuous-time comparators (5 uA NMOS pair, 4u/1u,
-mirror load, a common-source stage and an inverter) compare the copy of
-`out` with two taps of the string. Each comparator sets an event catcher, a
+PMOS mirror load of 4u/0.5u, a common-source stage of the same device on
+2.5 uA and an inverter) compare the copy of `out` with two taps of the
+string. The load's short L is for headroom: at 1.08 V, V_over's tap sits
+some 0.94 V up, and a 2u/1u load, with 70 mV more Vsg, put the pair in
+triode there, so the comparator answered a 130 mV overdrive after more than
+10 ns (section Failures, "Comparators too slow at the slow corners"). Each comparator sets an event catcher, a
 set-dominant latch, the moment it trips, and two static transmission-gate
 flops read the catchers on the falling edge of `clkg`. `over` means that
 `out` rose above V_over at some time in the period, and `under` that it
@@ -350,7 +354,10 @@ down. `pd` also pulls the leaf's bias to the rails and clears both flops and
 both catchers. Every bias comes from the 10 uA of `iref_th`, which the bias
 leaf mirrors from `vbp` and cuts in power-down. Inside the detector every
 mirror is built of one unit a type (NMOS 2u/2u, PMOS 8u/2u), because ratios
-of unlike widths moved by up to 40% (section Failures).
+of unlike widths moved by up to 40% (section Failures). The comparators'
+second-stage sinks are the one exception, 1u/2u, half a unit, so that the
+second stage, a copy of the load, carries the load's own 2.5 uA at balance
+and adds no systematic offset.
 
 `tia_detect` has a tenth port beyond the nine of the plan, `clkg`: the clock
 gate is in the leaf, and the controller must run on the gated clock.
@@ -587,25 +594,23 @@ holds nothing across a read, so it needs no discharge.
   without the clear (`signoff run signoff/tia_detect.toml` at commit
   12addf4).
 
-With every leaf extracted, `signoff sim signoff/hogback_tia.toml auto_step
-auto_phase --corner tt` at commit 12addf4 gives:
+With every leaf extracted, the full sign-off run of commit 2ef4645 gives:
 
-| at tt | phase A | phase B |
-|---|---|---|
-| time to the low range (ns) | 165.6 | 175.6 |
-| changes once low (auto_phase_extra) | 0 | 0 |
-| samples of `under` once low (auto_phase_under) | 0 | 0 |
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| phase A, ones on the rising edges, to low (ns) | 165.6 | 165.9 | 165.8 | 165.5 | 165.6 |
+| phase B, ones between them, to low (ns) | 175.6 | 175.9 | 175.9 | 155.5 | 175.5 |
+| changes once low (auto_phase_extra) | 0 | 0 | 0 | 0 | 0 |
+| samples of `under` once low (auto_phase_under) | 0 | 0 | 0 | 0 | 0 |
 
-against the row's 300 ns. At ss_hot, though, both phases stop at the mid
-range (auto_phase_ns 2000 ns in a clean-clone CI run of commit e36d1b8,
-stopped before its other corners had read): the 80 uA ones stand some
-0.13 V over the mid range's V_over for 10 ns, and the comparators, slowest
-at ss_hot, do not report it, so the catchers have nothing to hold.
-auto_phase_ns stays in the pending list; it needs the faster comparators of
-the next section. auto_step's figures stand as before the catchers: auto_down_ns 171.5 ns and auto_up_us 10.35 us. The README gives
-every corner from the CI run. The two decks together took 26 CPU-minutes at
-tt, against some 23 before the catchers (section Failures, "The first
-catchers doubled the whole-circuit decks' time").
+against the row's 300 ns. Until the comparators' load was shortened both
+phases stopped at the mid range at ss_cold and ss_hot (auto_phase_ns 2000 ns
+in the CI run of commit 474bd69). There the 80 uA ones stand some 0.13 V
+over the mid range's V_over for 10 ns, and with the pair in triode at
+V_over on 1.08 V the comparators did not report them (section Failures,
+"Comparators too slow at the slow corners"). auto_step's figures stand as
+before the catchers: auto_down_ns 171.1 to 171.9 ns and auto_up_us 10.35 us
+over the corners.
 
 ### Short excursions
 
@@ -806,6 +811,69 @@ TIA looked better than it is (design review finding S-5). With R_H of 13 units t
 filtered eye's ISI is 1.4-3.4% and 0.19-0.26 uA peak-to-peak gives Q = 7
 (BER 1.3e-12) at the five corners (commit 7a4fa91). The bit rate, the PRBS
 order and Q are arguments of `link.receiver_budget`.
+
+## Step and length of each deck
+
+CI has 120 minutes, on a machine that may have two cores, so every
+transient deck's step cap and length were chosen by a check. ngspice takes
+a `tran` line's first value as the largest step, so `tran 5p 40n` never
+steps more than 5 ps. Each deck ran with its old settings and with a
+cheaper one at tt and at the corner where its row is worst, both with every
+leaf extracted on the circuit of commit 9d7b4b8 (the detector's comparators
+as they were before the change in section Detector). The cheaper one was
+kept only where every printed figure moved by less than a tenth of its
+margin to its limit. CPU is the user and system time of each `signoff sim`,
+extraction included, on an 8-core machine running other work.
+
+| deck | old | new | figure, tt old / new | figure, worst corner old / new | CPU at tt (s) |
+|---|---|---|---|---|---|
+| step_hi | `tran 5p 40n` | `tran 25p 40n` | overshoot 0.1195 / 0.1172 % | ff_cold 0.1948 / 0.1881 % | 55.8 / 17.1 |
+| step_lo | `tran 5p 40n` | `tran 25p 40n` | 3.120 / 3.236 % | ff_hot 4.488 / 4.637 % | 54.9 / 16.3 |
+| step_mid | `tran 5p 40n` | `tran 25p 40n` | 0.1556 / 0.1526 % | ff_hot 0.2321 / 0.2219 % | 62.1 / 17.2 |
+| overload_hi | `tran 5p 130n` | `tran 25p 130n` | recover 6.353 / 6.338 ns | ss_cold 6.908 / 6.888 ns | 200.7 / 50.6 |
+| pulse_lo | `tran 5p 60n` | `tran 25p 60n` | 1.57643 / 1.57643 kOhm | ff_hot 1.41146 / 1.41146 kOhm | 101.7 / 28.1 |
+| pulse_hi | `tran 5p 60n` | `tran 25p 60n` | 10.6972 / 10.6972 kOhm | tt only | 90.3 / 25.1 |
+| detect_ramp_hi | 0 to 30 uA, `tran 0.5n 1.6u` | 1.2 to 25.2 uA, `tran 0.5n 1.3u` | over 19.4069 / 19.4069 uA | ff_cold 21.8047 / 21.8047 uA | 115.2 / 94.6 |
+| detect_ramp_mid | 0 to 15 uA, `tran 0.5n 1.6u` | 4 to 14 uA, `tran 0.5n 1.1u` | under 9.3035 / 9.3035 uA | ff_hot 7.3026 / 7.3026 uA | 113.4 / 81.2 |
+| detect_kick | `tran 10p 200n` | `tran 50p 200n` | kick 0.017879 / 0.017888 mV | ff_hot 0.030712 / 0.030713 mV | 171.9 / 65.6 |
+| wakeup | `tran 2n 12u` | `tran 2n 9u` | wake 0.80 / 0.80 us | ss_cold 0.94 / 0.94 us | 752.7 / 584.1 |
+| range_change | `tran 10p 400n` | `tran 100p 400n` | settle 1.607 / 1.592 ns | ss_hot 1.695 / 1.634 ns | 287.6 / 56.4 |
+| powerdown | `tran 1n 2u` | `tran 5n 2u` | 2.5697 / 2.5672 uA | ff_hot 5.2325 / 5.2312 uA | 48.4 / 40.1 |
+| auto_step | reltol 1e-4 | reltol 1e-3 | down 171.48 / 171.48 ns, up 10.3506 / 10.3506 us | ss_hot 171.96 / 171.94 ns, 10.3709 / 10.3709 us | 1184 / 628 |
+| auto_phase | reltol 1e-4 | reltol 1e-3 | 175.63 / 175.63 ns | ss_hot 2000 / 2000 ns (mid range in both) | 684 / 383 |
+| auto_data | reltol 1e-4 | reltol 3e-4 | extra 0 / 0 | every corner 0 in the full run | 929 / 568 |
+
+The 5 ps decks were bound by their cap: the old runs had one timepoint each
+5 ps, and at 25 ps the error control still takes short steps at the
+photocurrent's and the clock's edges, which are breakpoints. step_lo's
+overshoot reads 0.11 to 0.15 points more at 25 ps, at every corner and at
+all 16 seeds, under 1.5% of its margin. The ramps keep their slope, 0.4 uA a
+period for the high range and 0.2 uA for mid, and start on a level that the
+old ramp also read, at least 2 uA under the lowest threshold of any corner
+or seed and held for the first 100 ns, where the decisions settle; both
+read the same thresholds to every digit. The high range's ramp still ends
+past over_ua's 24 uA limit, so a threshold past it reads as a figure.
+detect_kick keeps its reltol of 1e-6; its 50 ps cap binds only between the
+clock's edges, where the kick's own steps stay near 9 ps. wakeup's length
+is set by the reference's fast-settle window, which closes at 6.3 us at
+ss_cold; the final values are taken over its last 2 us, 7 to 9 us. `ref`
+there still drifts with the divider's 5.8 us time constant, so the
+datasheet's figure for what `ref` keeps after the window is now read
+against its mean from 7 to 9 us. A 5 ns cap on wakeup gave no gain, since
+the clock's edges set its steps.
+
+The auto decks were not bound by their 0.5 ns cap: the clock's edges and
+the controller's bridges set their steps. The project's reltol of 1e-4 is
+kept for every other deck, for the small-signal and kick rows. The ranging
+counts clock samples, and at 1e-3 auto_step and auto_phase gave the same
+figures in 53 to 56% of the time. auto_data stopped at 1e-3 on a step too
+small at tt, with the default method and with the trapezoidal one, so it
+runs at 3e-4.
+
+The table of each bench's time over a whole run, corners, seeds and faults
+together, comes from `make cpu-table` after `signoff run`. It reads each
+run's start and end from its log files, which is its CPU time while each
+run has a core of its own.
 
 ## Layout
 

@@ -441,3 +441,34 @@ ss_cold: `clkb` leads `clkg` by a gate, so the delayed copy caught up with
 `over` high from its first read. The slow copy is now taken from `clkg`
 itself, `dlyc` = NOR(`clkg`, `pd`), so the pulse lasts one slow gate after
 `clkg` falls: 0.41 to 0.70 ns over the corners.
+
+## Comparators too slow at the slow corners
+On 1010 light synchronous with `clk`, ones of 80 uA, automatic ranging
+stopped in the mid range at ss_cold and ss_hot (auto_phase_ns 2000 ns in
+the CI run of commit 474bd69). The ones stand some 0.13 V over the mid
+range's V_over for 10 ns, and on the drawn detector at ss_cold even a
+10 ns excursion 130 mV over V_over was never reported. The cause was
+headroom, not current. At 1.08 V the tap for V_over sits some 0.94 V up, so
+the pair's drains had little room under the 2u/1u load's Vsg; the pair went
+into triode at V_over, `first` fell only 20 mV below `diode`, and the
+4u/1u second stage took about 10 ns to turn. The load is now 4u/0.5u, the
+same area and 70 mV less Vsg, and the second stage is a copy of it on half
+a sink unit, with half the gate area on `first`. On the extracted detector
+at ss_cold and ss_hot every excursion of 8 ns or more at 130 mV is caught,
+and auto_phase_ns reads 175.8 and 175.9 ns there (`signoff sim` of
+the detector alone on excursions from model.catch, and auto_phase, on the
+sources of commit 2ef4645). V_over at ss moved from 18.2-18.6 uA to 16.6 uA, since the
+triode pair had added a systematic offset there. Over the 16 seeds
+under_ua now spreads from 6.9 to 11.9 uA, against 7.7 to 10.3 uA before and
+a row of 5 to 13 uA. A DC mismatch run of the detector alone at tt gives
+V_under a sigma of 3.6 mV against 3.3 mV before, so the wider spread on the
+whole circuit is not yet explained.
+
+## The model bench lost its kick run
+The model bench runs detect_kick itself, cut from 200 ns to 100 ns by
+replacing its `tran` line. When detect_kick's step cap went from 10 ps to
+50 ps, the line to replace was no longer there, and the full sign-off run of
+commit 2ef4645 measured no model figure at any corner; the planted
+long_feedback fault then had no passing row to fail. The bench now cuts
+`tran 50p 200n`, and it stops with a message whenever the line is missing,
+as it did here.
