@@ -27,7 +27,8 @@ DECKS = {"ports_hi": ("model_ports.sp", "ports.txt"),
 
 # the model runs detect_kick itself, cut from 200 ns to 100 ns: from the second
 # clock period on each period's kick repeats to 0.1%, so the last two periods
-# give detect_kick's five-period figure (32.91 against 32.90 uV at ff_cold)
+# give detect_kick's five-period figure (32.91 against 32.90 uV at ff_cold,
+# checked when the deck's cap was 10 ps)
 SHORTENED = {"kick": ("tran 50p 200n", "tran 50p 100n")}
 
 # the clock's kick on out, high range and dark, over the last two clock

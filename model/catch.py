@@ -429,7 +429,7 @@ def main(argv=None):
         return 1
     print("\n".join(lines))
     if args.require_ns is not None:
-        caught = float(lines[0].split("=")[1])
+        caught = float(dict(line.split(" = ") for line in lines)["catch_ns"])
         if caught > args.require_ns:
             print(f"detect_catch: catch_ns {caught:g} is over the {args.require_ns:g} ns"
                   " required", file=sys.stderr)

@@ -80,16 +80,18 @@ figure simulates all four leaves (`tia_core`, `tia_bias`, `tia_ref` and
 `clk` running at 50 MHz. The wiring between the leaves is
 judged on the whole macro in its own row below. The figures come from one
 run, a full `signoff run signoff/hogback_tia.toml` of commit 2ef4645 in a
-clean clone on 2026-12-24, outside CI. Its spec check met every row at every
-corner and seed but the two detect_catch rows, which stand in the pending
-list as out of reach: the comparators do not report a 2 ns excursion of
+clean clone on 2026-12-24, outside CI. Its spec check met every row it
+measured at every corner and seed but the two detect_catch rows, which stand
+in the pending list as out of reach: the comparators do not report a 2 ns excursion of
 20 mV, and three recorded attempts found no faster detector within the
 power, load and mismatch rows (design note, section Short excursions). The
 whole-circuit run therefore ends SIGNOFF OPEN. Each decision of the detector
 now covers the whole clock period, and on light that repeats with the clock
 the IP reaches the low range in both phases at every corner (auto_phase).
 The controller's flow and the macro with the detector and the controller
-are not built yet either. The four model rows come from `signoff sim
+are not built yet either. That run's model bench stopped at every corner,
+so it measured none of the four model rows and its long_feedback fault had
+no passing row to fail. The model rows come from `signoff sim
 signoff/hogback_tia.toml model` at every corner on the same sources, with
 the model bench's cut of detect_kick fixed (failures note, "The model
 bench lost its kick run"). Transient rows run
@@ -314,7 +316,10 @@ The full `signoff run signoff/hogback_tia.toml` of commit 2ef4645 took
 76 minutes on 8 cores at `-j 6`, 437 CPU-minutes with its faults (`make
 cpu-table`), of which auto_data, wakeup, auto_step, detect_catch and
 auto_phase take 274. Each transient deck's step and length were chosen by a
-recorded check (design note, section Step and length of each deck).
+recorded check (design note, section Step and length of each deck). A
+clean-clone CI run of commit afb77e6 (`.ci/run`, empty HOME) took 58.5
+minutes on 8 cores, with every configuration's sign-off and all five
+planted faults of the whole circuit caught.
 
 The first two set up a Python virtual environment in `.venv` from
 `requirements.txt` (numpy, scipy, matplotlib, pytest) on first use. They need

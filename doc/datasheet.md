@@ -334,8 +334,9 @@ of millivolts: an excursion of `out` 20 mV over a threshold for 2 ns is not
 caught (detect_catch, a project row that stands unmet in the pending list).
 Larger excursions are caught wherever they fall in the period: 130 mV over
 V_over from 8 ns on at ss_cold and ss_hot, and 300 mV over from 6 ns on at
-tt (`signoff sim` of the detector alone, extracted, on the sources of
-commit 2ef4645). Light well over a threshold, such as these 80 uA ones or
+tt (the detector alone, extracted, on the sources of commit 2ef4645: the
+hold check's bench, and at ss a scratch bench of `python3 -m model.catch
+--durations 10 8 6 --overdrive 130` run through `signoff sim`). Light well over a threshold, such as these 80 uA ones or
 the steps above, is caught within a bit.
 
 ## Supply rejection

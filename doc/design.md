@@ -339,7 +339,7 @@ PMOS mirror load of 4u/0.5u, a common-source stage of the same device on
 2.5 uA and an inverter) compare the copy of `out` with two taps of the
 string. The load's short L is for headroom: at 1.08 V, V_over's tap sits
 some 0.94 V up, and a 2u/1u load, with 70 mV more Vsg, put the pair in
-triode there, so the comparator answered a 130 mV overdrive after more than
+triode there, so the comparator did not report a 130 mV overdrive lasting
 10 ns (section Failures, "Comparators too slow at the slow corners"). Each comparator sets an event catcher, a
 set-dominant latch, the moment it trips, and two static transmission-gate
 flops read the catchers on the falling edge of `clkg`. `over` means that
@@ -860,7 +860,16 @@ ss_cold; the final values are taken over its last 2 us, 7 to 9 us. `ref`
 there still drifts with the divider's 5.8 us time constant, so the
 datasheet's figure for what `ref` keeps after the window is now read
 against its mean from 7 to 9 us. A 5 ns cap on wakeup gave no gain, since
-the clock's edges set its steps.
+the clock's edges set its steps. detect_ramp_mid's operating point, with
+4 uA of light, now converges at ss_cold only through ngspice's transient
+operating point, after gmin and source stepping fail; signoff prints a note
+for it, and the threshold reads 7.9056 uA as with the old ramp from dark.
+
+step_hi and step_mid do not see an overshoot of the step itself, which is
+smaller than the clock's kick in the high and mid ranges: the peak that
+their overshoot_pct reads falls at 30.0 to 30.3 ns, just after the clock's rising edge at
+29.95 ns. It is the clock's kick, 20 to 40 uV on `out`, so both figures
+overstate the step's overshoot, far under the 15% row.
 
 The auto decks were not bound by their 0.5 ns cap: the clock's edges and
 the controller's bridges set their steps. The project's reltol of 1e-4 is

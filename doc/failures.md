@@ -472,3 +472,20 @@ commit 2ef4645 measured no model figure at any corner; the planted
 long_feedback fault then had no passing row to fail. The bench now cuts
 `tran 50p 200n`, and it stops with a message whenever the line is missing,
 as it did here.
+
+## auto_data stopped on a step too small at reltol 1e-3
+With reltol at 1e-3, which ran auto_step and auto_phase in 53 to 56% of the
+time with the same figures, auto_data stopped at tt with a step of 6e-22 s,
+at 4.74 us with gear and at 3.91 us with the trapezoidal method. The cause
+was not found; the failing instants come where the controller's bridges
+switch. auto_data runs at 3e-4, which gave the same figures in 61% of the
+time, and every corner ran in the full sign-off run of commit 2ef4645.
+
+## The hold check's first excursions were too small
+The check for the catch_bypass fault first used excursions 100 mV over each
+threshold for 6 ns. On the drawn detector at tt, with the comparators' old
+2u/1u load, the over comparator did not report them at all, so the clean
+copy failed. The comparators answer an
+overdrive of that size only after several ns. The check now uses 300 mV,
+the core's own swing in overload, which the clean copy catches in all four
+placements and the patched copy misses in three.
