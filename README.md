@@ -194,30 +194,29 @@ large photodiode, the most at ff_hot in both, with the clock's measured kick
 taken off the eye.
 
 Every drawn block is also judged on its own layout, in a configuration of
-kind analog, and each of these runs ended SIGNOFF PASS on the same sources
-but the detector's, whose configuration carried a stray copy of the bias
-leaf's row in that run and passes without it (`signoff run
-signoff/tia_detect.toml` at the commit after). DRC is clean and LVS matches
-in all five. The core, bias and reference each hold one locked row; the
+kind analog. The figures below come from `signoff run` of each of the five
+configurations at commit d5a3a4b, whose circuit and layouts are those of
+2ef4645, and each run ended SIGNOFF PASS. DRC is clean and LVS matches in
+all five. The core, bias and reference each hold one locked row; the
 detector's holds the project's own row on its logic supply.
 
 | configuration | block | LVS | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|---|---|
 | `signoff/tia_core.toml` | `tia_core` | 52 devices, 10 ports | 76.5 x 59.2 | 4525 | 324.3 |
-| `signoff/tia_bias.toml` | `tia_bias` | 10 devices, 6 ports | 38.2 x 57.4 | 2194 | 70.4 |
+| `signoff/tia_bias.toml` | `tia_bias` | 10 devices, 6 ports | 38.2 x 57.4 | 2194 | 70.2 |
 | `signoff/tia_ref.toml` | `tia_ref` | 77 devices, 4 ports | 108.8 x 54.7 | 5950 | 811.8 |
-| `signoff/tia_detect.toml` | `tia_detect` | 107 devices, 10 ports | 60.8 x 53.5 | 3252 | 350.7 |
+| `signoff/tia_detect.toml` | `tia_detect` | 133 devices, 10 ports | 88.5 x 55.6 | 4919 | 439.4 |
 | `signoff/macro.toml` | `hogback_tia_analog`, with its LEF | 139 devices, 8 ports | 117.7 x 121.0 | 14233 (budget 15000) | 1235.7 |
 
 | row | block | kind | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| core_hi_bw, high range around the drawn core (MHz) | `tia_core` | extracted | >= 150 | 199.4 | 187.2 | 169.9 | 223.0 | 211.1 |
+| core_hi_bw, high range around the drawn core (MHz) | `tia_core` | extracted | >= 150 | 201.1 | 188.7 | 171.3 | 224.9 | 213.1 |
 | in_wiring, on `in` (fF) | `tia_core` | extracted | <= 40 | 7.346 | | | | |
 | out_wiring, on `out` (fF) | `tia_core` | extracted | <= 40 | 37.90 | | | | |
-| bias_hi_bw, high range around the drawn bias (MHz) | `tia_bias` | extracted | >= 150 | 188.2 | 177.5 | 162.5 | 207.9 | 198.2 |
+| bias_hi_bw, high range around the drawn bias (MHz) | `tia_bias` | extracted | >= 150 | 189.8 | 178.9 | 163.7 | 209.7 | 200.0 |
 | bias_tail_ma, tail current it sets (mA) | `tia_bias` | extracted | 1.8 to 2.2 | 1.954 | 1.814 | 1.886 | 2.007 | 2.029 |
 | ref_corner_drawn, the drawn divider alone (kHz) | `tia_ref` | extracted | <= 100 | 26.18 | 16.44 | 21.89 | 33.14 | 44.16 |
-| logic_dip_mv, the detector's logic supply at the clock's edges (mV) | `tia_detect` | extracted | <= 100 | 67.60 | 55.25 | 55.23 | 78.07 | 77.35 |
+| logic_dip_mv, the detector's logic supply at the clock's edges (mV) | `tia_detect` | extracted | <= 100 | 60.12 | 50.19 | 50.35 | 69.18 | 68.65 |
 | macro_hi_bw, high range of the whole macro (MHz) | `hogback_tia_analog` | extracted | >= 150 | 196.3 | 184.3 | 167.3 | 219.6 | 207.9 |
 
 The core's two wiring rows hold the same at every corner. In the bias's
@@ -231,10 +230,10 @@ own:
 |---|---|---|
 | `in` (with `ing`) | 5.10 | 10 |
 | `out` | 1.16 | 10 |
-| `vbp` | 1.64 | 30 |
-| `ref` | 15.43 | 30 |
+| `vbp` | 1.52 | 30 |
+| `ref` | 15.27 | 30 |
 
-![hogback_tia layout](doc/plots/hogback_tia_analog_layout.png)
+![hogback_tia_analog layout](doc/plots/hogback_tia_analog_layout.png)
 
 The macro has the core at the top left, the bias leaf at its right under its
 own 3 pF capacitor, and the reference leaf along the bottom under its 5.4 pF

@@ -85,9 +85,9 @@ signoff/hogback_tia.toml` at commit 7a4fa91, untrimmed, before the detector
 and the controller were in the circuit. The model rows come from the `model`
 bench of the same run. Mismatch rows take 16 fixed-seed samples at tt and
 give the worst sample. The README's results table gives every row again from
-the CI run of commit 457a28c, with the detector drawn and `clk` running: there
-pd_current reads 1.37 to 5.09 uA, most of it the detector's lift resistor,
-and power 2.478 mW at tt.
+the full sign-off run of commit 2ef4645, with the detector drawn and `clk`
+running: there power reads 2.486 mW at tt. The two power-down rows below are
+from that run, since the detector changed them (section Power-down).
 
 | corner | process | vdd | temp | rppd, cap_cmim |
 |---|---|---|---|---|
@@ -139,8 +139,8 @@ power-down and the mode changes:
 | mid_pm_small_mismatch (deg) | extracted | >= 55 | 83.64 (worst of 16, sample 15) |  |  |  |  |
 | mid_overshoot, step (%) | extracted | <= 15 | 0.05331 | 0.008826 | 0.01610 | 0.05932 | 0.1463 |
 | mid_overshoot_mismatch (%) | extracted | <= 15 | 0.06220 (worst of 16, sample 15) |  |  |  |  |
-| pd_current, powered down (uA) | extracted | <= 10 | 0.1582 | 0.09562 | 0.1401 | 0.2000 | 0.4705 |
-| pd_out, powered down (mV) | extracted | <= 100 | 0.002658 | 0.0001088 | 0.02307 | 0.002240 | 0.1390 |
+| pd_current, powered down, run of 2ef4645 (uA) | extracted | <= 10 | 2.567 | 1.375 | 2.024 | 3.428 | 5.232 |
+| pd_out, powered down, run of 2ef4645 (mV) | extracted | <= 100 | 0.02205 | 0.01707 | 0.04116 | 0.02317 | 0.1621 |
 | wake_us, wake-up (us) | extracted | <= 2 | 0.7998 | 0.9319 | 0.9142 | 0.6954 | 0.6778 |
 | range_settle_ns, range change (ns) | extracted | <= 20 | 1.311 | 1.315 | 1.405 | 1.231 | 1.303 |
 | hi_overload_ns, 200 uA overload (ns) | extracted | <= 20 | 6.367 | 6.923 | 6.867 | 5.923 | 5.912 |
@@ -183,14 +183,25 @@ margin is 83 to 86 deg.
 ### Power-down
 
 With `pd` at `vdd` the tail is off, `out` is held at `vss` by the core's
-pull-down, and `iref` is clamped to `vss` so that a shared reference sink is
-fed from ground. Only the reference divider stays on. From the `powerdown`
-bench of the same run:
+pull-down, `iref` is clamped to `vss` so that a shared reference sink is fed
+from ground, and `clk` is stopped inside the IP. Two paths from `vdd` stay
+on: the reference divider, and the detector's 324 kOhm lift resistor, which
+still conducts through the `out` follower while `out` is held low. The lift
+resistor draws most of the supply current, 84% at ff_hot and 91 to 93% at
+the other corners, and the divider and leakage the rest. Supply current and
+`out` are the rows pd_current and pd_out of the full sign-off run of commit
+2ef4645, with every leaf extracted, `clk` running at 50 MHz into its pin and
+the 50 uA sink on `iref`. `iref` is from `signoff sim
+signoff/hogback_tia.toml powerdown` at every corner on commit d5a3a4b, whose
+circuit is that of 2ef4645 and which gives the same supply current and `out`
+to four figures. The lift resistor's current is from a scratch copy of that
+run with a 0 V source in series with the extracted resistor.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| supply current (uA) | 0.158 | 0.096 | 0.140 | 0.200 | 0.470 |
-| `out` (mV) | 0.003 | 0.0001 | 0.023 | 0.002 | 0.139 |
+| supply current (uA), limit 10 | 2.567 | 1.375 | 2.024 | 3.428 | 5.232 |
+| of which the lift resistor (uA) | 2.38 | 1.28 | 1.88 | 3.14 | 4.41 |
+| `out` (mV), limit 100 | 0.022 | 0.017 | 0.041 | 0.023 | 0.162 |
 | `iref` (mV), 50 uA sink connected | -16.3 | -19.2 | -22.6 | -13.1 | -16.5 |
 
 ### Wake-up
@@ -303,7 +314,8 @@ sign-off run of commit 2ef4645), is 0.019 mV at tt and 0.019 to 0.033 mV
 over the corners, the most at ff_hot, against a row of 0.05 mV. The detector's logic runs on
 its own supply behind one rppd unit and a 0.8 pF gate, which dips 50 to
 69 mV at the clock's edges (logic_dip_mv, at most 100 mV, `signoff run
-signoff/tia_detect.toml` on the sources of commit 2ef4645) and keeps the edges' current off
+signoff/tia_detect.toml` at commit d5a3a4b, whose detector is that of 2ef4645;
+the README gives each corner) and keeps the edges' current off
 the package. The link budget takes the measured kick off
 the eye at every corner, so the sensitivity figures include it.
 
@@ -532,18 +544,32 @@ The model's eye at tt for 10 uA peak-to-peak over the PRBS-15 record at
 
 ## Layout
 
-The whole IP is one macro, `hogback_tia`, 117.66 um x 120.97 um
-(14,233 um2 from its LVS, against a budget of 15,000 um2).
-`layout/hogback_tia.py` places the three drawn leaves, wires them, and writes
-the GDS and a LEF abstract (CLASS BLOCK, each pin on its own metal, and
-obstructions over the rest of every metal up to TopMetal1). `signoff run
-signoff/macro.toml` at commit 7a4fa91 finds it DRC-clean,
+The drawn macro is `hogback_tia_analog`, written by
+`layout/hogback_tia_analog.py`, and it holds the three analog leaves,
+`tia_core`, `tia_bias` and `tia_ref`, without the detector and the
+controller. Its 8 pins are those of the fixed-range IP: `vdd`, `vss`, `in`,
+`out`, `rng1`, `rng0`, `pd` and `iref`. It has no `clk`, `auto`, `sel1` or
+`sel0`, and it does not bring out `ref` or the detector's threshold current,
+so the detector can't be wired to it from outside. Automatic ranging exists
+today in the simulated whole circuit, `hogback_tia` in
+`cells/hogback_tia.sp`, and not as one drawn block: the macro with the
+detector and the controller stands unbuilt in the pending list (macro_auto).
+The detector is drawn as a leaf of its own, `tia_detect`
+(`layout/tia_detect.py`, 88.51 um x 55.57 um, DRC-clean and LVS-matched with
+133 devices and 10 ports in `signoff run signoff/tia_detect.toml` at commit
+d5a3a4b), and the controller is RTL only.
+
+The macro is 117.66 um x 120.97 um (14,233 um2 from its LVS, against a
+budget of 15,000 um2). Its script places the three drawn leaves, wires them,
+and writes the GDS and a LEF abstract (CLASS BLOCK, each pin on its own
+metal, and obstructions over the rest of every metal up to TopMetal1).
+`signoff run signoff/macro.toml` at commit d5a3a4b finds it DRC-clean,
 LVS-matched (139 devices, 8 ports) and its LEF true of the layout. Its own
 row, macro_hi_bw, is the high range of the whole extracted macro with the
 photodiode, the 100 fF load and the 50 uA sink: 167.3 MHz at ss_hot, the
 least of the five corners, against 150 MHz.
 
-![hogback_tia layout](plots/hogback_tia_analog_layout.png)
+![hogback_tia_analog layout](plots/hogback_tia_analog_layout.png)
 
 | block | lower-left corner (um) | size (um) | what sets its outline |
 |---|---|---|---|
@@ -570,16 +596,16 @@ wide (`vss` 2 um):
 | `iref` | Metal3 | top | x = 91.46 |
 
 Extracted wiring, from the leaves' and the macro's own extractions at commit
-7a4fa91 (`make budgets`). Each coupling capacitor counts on both of its nets.
+d5a3a4b (`make budgets`). Each coupling capacitor counts on both of its nets.
 The macro's share is its figure less its leaves' own on the same nets.
 
 | net | in the macro (fF) | in its leaves (fF) | added by the macro (fF) | budget for the addition (fF) |
 |---|---|---|---|---|
 | `in`, with `ing` | 19.17 | 14.07 (core) | 5.10 | 10 |
 | `out` | 39.05 | 37.90 (core) | 1.16 | 10 |
-| `vbp` | 94.20 | 80.30 (core), 12.25 (bias) | 1.64 | 30 |
-| `ref` | 52.45 | 7.21 (core), 29.81 (reference) | 15.43 | 30 |
-| all nets | 1227.7 | 324.3 (core), 61.8 (bias), 811.8 (reference) | 29.8 | |
+| `vbp` | 98.10 | 80.30 (core), 16.29 (bias) | 1.52 | 30 |
+| `ref` | 52.29 | 7.21 (core), 29.81 (reference) | 15.27 | 30 |
+| all nets | 1235.7 | 324.3 (core), 70.2 (bias), 811.8 (reference) | 29.4 | |
 
 The design note's section Layout describes the core's own layout. Its `in` and `out`
 carry 7.3 fF and 37.9 fF of wiring against 40 fF each, and the switch nodes

@@ -276,10 +276,13 @@ the tail off nothing else defines it. It adds about 1 fF to `out`.
 The reference divider stays on (0.15 uA at tt). Before the detector the
 powerdown bench read 0.16 uA at tt and 0.47 uA at ff_hot, where leakage
 doubles it, against 10 uA, with `out` within a millivolt of ground. With the
-detector drawn and `clk` running it reads 2.56 uA at tt and 1.37 to 5.09 uA
-over the corners (CI run of commit 457a28c): the detector's lift resistor
-still conducts from `vdd` through the follower while `out` is held low,
-about 2 uA at tt, which a `pd` switch in series would remove.
+detector drawn and `clk` running it reads 2.567 uA at tt and 1.375 to
+5.232 uA over the corners (pd_current, the full sign-off run of commit
+2ef4645): the detector's lift resistor still conducts from `vdd` through the
+follower while `out` is held low, 2.38 uA at tt and 84 to 93% of the supply
+current over the corners (a scratch copy of `signoff sim` of powerdown at
+commit d5a3a4b, a 0 V source in series with the extracted resistor), which a
+`pd` switch in series would remove.
 
 ### Wake-up
 
