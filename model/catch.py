@@ -427,7 +427,10 @@ def main(argv=None):
     except (BenchError, MeasureError) as error:
         print(f"detect_catch: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
+    # flushed before any verdict on stderr, so that the verdict is the last line
+    # of the output whatever the buffering, and signoff's summary of a failed
+    # command, its last line, carries it
+    print("\n".join(lines), flush=True)
     if args.require_ns is not None:
         caught = float(dict(line.split(" = ") for line in lines)["catch_ns"])
         if caught > args.require_ns:

@@ -1,6 +1,8 @@
 """Tests of model/catch.py: synthetic staircases and excursions, and broken files."""
 
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -339,3 +341,18 @@ def test_required_catch(monkeypatch, tmp_path, capsys):
                             lambda *args, caught=caught: [f"catch_ns = {caught:g}"])
         assert catch.main(["--durations", "6", "--require-ns", "6"]) == code
     assert "over the 6 ns required" in capsys.readouterr().err
+
+
+def test_required_catch_message_comes_last(tmp_path):
+    """The hold check's verdict is the last line of the bench's output, so signoff's
+    one-line summary carries it whatever Python's stdout buffering is."""
+    driver = ("import sys; from model import catch; "
+              "catch.run_bench = lambda *args: ['v_over_mv = 192', 'catch_ns = 1000', "
+              "'v_under_mv = 30']; sys.exit(catch.main(['--durations', '6', '--require-ns', '6']))")
+    env = {key: value for key, value in os.environ.items() if key != "PYTHONUNBUFFERED"}
+    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="n.spice",
+               SIGNOFF_VDD="1.2")
+    done = subprocess.run([sys.executable, "-c", driver], cwd=ROOT, env=env, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=False)
+    assert done.returncode == 1
+    assert done.stdout.splitlines()[-1].endswith("catch_ns 1000 is over the 6 ns required")
