@@ -496,9 +496,9 @@ and the kit's variables set, failed the catch_bypass fault: the patched copy
 missed the excursions, but `make hold-check` did not print "catch_ns 1000 is
 over the 6 ns required". signoff sums up a failed bench command by the last
 line of its output. `model/catch.py` printed its figures on stdout and then
-its verdict on stderr, and without PYTHONUNBUFFERED, which the shell of every
-earlier run had set, the buffered figures came out after the verdict, so the
-summary showed `v_under_mv = 30`. The figures are now flushed before the
+its verdict on stderr, and without PYTHONUNBUFFERED, which this machine's
+shell sets, the buffered figures came out after the verdict, so the summary
+showed `v_under_mv = 30`. The figures are now flushed before the
 verdict, and a test runs the command without PYTHONUNBUFFERED and requires
 the verdict on the last line. The patched copy's `make hold-check`, run
 again without the variable, ends with the verdict.
