@@ -353,6 +353,7 @@ def test_required_catch_message_comes_last(tmp_path):
     env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="n.spice",
                SIGNOFF_VDD="1.2")
     done = subprocess.run([sys.executable, "-c", driver], cwd=ROOT, env=env, text=True,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=False)
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=False,
+                          timeout=120)
     assert done.returncode == 1
     assert done.stdout.splitlines()[-1].endswith("catch_ns 1000 is over the 6 ns required")

@@ -197,7 +197,8 @@ Every drawn block is also judged on its own layout, in a configuration of
 kind analog. The figures below come from `signoff run` of each of the five
 configurations at commit d5a3a4b, whose circuit and layouts are those of
 2ef4645, and each run ended SIGNOFF PASS. DRC is clean and LVS matches in
-all five. The core, bias and reference each hold one locked row; the
+all five; those runs apply neither the kit's antenna rules nor its density
+rules. The core, bias and reference each hold one locked row; the
 detector's holds the project's own row on its logic supply.
 
 | configuration | block | LVS | size (um) | area (um2) | extracted wiring (fF) |

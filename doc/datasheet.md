@@ -555,7 +555,7 @@ today in the simulated whole circuit, `hogback_tia` in
 `cells/hogback_tia.sp`, and not as one drawn block: the macro with the
 detector and the controller stands unbuilt in the pending list (macro_auto).
 The detector is drawn as a leaf of its own, `tia_detect`
-(`layout/tia_detect.py`, 88.51 um x 55.57 um, DRC-clean and LVS-matched with
+(`layout/tia_detect.py`, 88.51 um x 55.57 um, DRC-clean without the antenna and density rules and LVS-matched with
 133 devices and 10 ports in `signoff run signoff/tia_detect.toml` at commit
 d5a3a4b), and the controller is RTL only.
 
@@ -563,8 +563,9 @@ The macro is 117.66 um x 120.97 um (14,233 um2 from its LVS, against a
 budget of 15,000 um2). Its script places the three drawn leaves, wires them,
 and writes the GDS and a LEF abstract (CLASS BLOCK, each pin on its own
 metal, and obstructions over the rest of every metal up to TopMetal1).
-`signoff run signoff/macro.toml` at commit d5a3a4b finds it DRC-clean,
-LVS-matched (139 devices, 8 ports) and its LEF true of the layout. Its own
+`signoff run signoff/macro.toml` at commit d5a3a4b finds it DRC-clean
+(the kit's deck without its antenna and density rules, which that run does
+not apply), LVS-matched (139 devices, 8 ports) and its LEF true of the layout. Its own
 row, macro_hi_bw, is the high range of the whole extracted macro with the
 photodiode, the 100 fF load and the 50 uA sink: 167.3 MHz at ss_hot, the
 least of the five corners, against 150 MHz.

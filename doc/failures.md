@@ -491,8 +491,8 @@ the core's own swing in overload, which the clean copy catches in all four
 placements and the patched copy misses in three.
 
 ## The hold check's verdict hung on Python's buffering
-A clean-clone `.ci/run` of commit f023e8b, started with only PATH, HOME, CI
-and the kit's variables set, failed the catch_bypass fault: the patched copy
+A clean-clone `.ci/run` of commit f023e8b, started by `env -i` with only
+PATH, HOME, CI, TERM, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE set, failed the catch_bypass fault: the patched copy
 missed the excursions, but `make hold-check` did not print "catch_ns 1000 is
 over the 6 ns required". signoff sums up a failed bench command by the last
 line of its output. `model/catch.py` printed its figures on stdout and then
